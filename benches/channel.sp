@@ -1,0 +1,62 @@
+caetia channel: self-trim on the gate-level controller, then a 10 uA, 200 ns pulse
+.param rsel=0 dvdd=1.8
+.param tcode=0 test_mode=1 rst_release=2u clock_on=1 pulse_amp=0
+.param clk_high={dvdd*clock_on}
+.include macro.inc
+.include trim_pins.inc
+
+* offset of 5 LSB at 20k, so the search has work to do
+ioffset 0 apd dc 250n
+
+* test mode, rst_n released at 2 us, eight rising clk edges at 2 MHz
+vtest test_en_drive 0 dc {dvdd*test_mode}
+vpd pd_drive 0 dc 0
+vrst rst_n_drive 0 pwl(0 0 {rst_release} 0 {rst_release+2n} {dvdd})
+vclk clk_drive 0 pwl(0 0 2.25u 0 2.252u {clk_high} 2.5u {clk_high} 2.502u 0
++ 2.75u 0 2.752u {clk_high} 3u {clk_high} 3.002u 0 3.25u 0 3.252u {clk_high} 3.5u {clk_high} 3.502u 0
++ 3.75u 0 3.752u {clk_high} 4u {clk_high} 4.002u 0 4.25u 0 4.252u {clk_high} 4.5u {clk_high} 4.502u 0
++ 4.75u 0 4.752u {clk_high} 5u {clk_high} 5.002u 0 5.25u 0 5.252u {clk_high} 5.5u {clk_high} 5.502u 0
++ 5.75u 0 5.752u {clk_high} 6u {clk_high} 6.002u 0)
+
+* photocurrent pulse, 10 uA for 200 ns at 1 us
+iph 0 apd pulse(0 {pulse_amp} 1u 2n 2n 200n 10u)
+
+.control
+save v(vod) v(dvdd) v(trim_code0) v(trim_code1) v(trim_code2) v(trim_code3) v(trim_code4) v(trim_done)
+
+* self-trim; the flops need steps well under their 2 ns clock edge
+tran 0.5n 6.5u 0 0.5n
+let last = length(time)-1
+let threshold = v(dvdd)[last]/2
+let code = (v(trim_code0)[last] gt threshold) + 2*(v(trim_code1)[last] gt threshold) + 4*(v(trim_code2)[last] gt threshold)
+let code = code + 8*(v(trim_code3)[last] gt threshold) + 16*(v(trim_code4)[last] gt threshold)
+let done = v(trim_done)[last] > threshold
+set code = "$&code"
+set done = "$&done"
+echo "trim_code = $code"
+echo "trim_done = $done"
+
+* the tester applies the code at trim in normal mode, then the pulse
+alterparam tcode=$code
+alterparam test_mode=0
+alterparam rst_release=1
+alterparam clock_on=0
+alterparam pulse_amp=10u
+reset
+tran 0.5n 1.5u
+meas tran vod_base avg v(vod) from=0.7u to=0.98u
+meas tran vod_pulse avg v(vod) from=1.1u to=1.2u
+let vod_trimmed_mv = abs(vod_base)*1e3
+print vod_trimmed_mv
+if $done gt 0.5
+  if vod_trimmed_mv le 5
+    let pulse_kohm = (vod_pulse-vod_base)/10u/1e3
+    print pulse_kohm
+  else
+    echo "no pulse figure: the offset after self-trim exceeds 5 mV"
+  end
+else
+  echo "no pulse figure: trim_done is low after eight clock edges"
+end
+.endc
+.end

@@ -1,0 +1,21 @@
+caetia step: photocurrent step sized for 100 mV of Vod at every range
+.param rsel=0 tcode=16 dvdd=1.8
+.param rf={rsel==0 ? 20k : rsel==1 ? 50k : rsel==2 ? 100k : rsel==3 ? 200k : rsel==4 ? 400k : 800k}
+.param istep={0.1/rf}
+.param tstep=0.5u
+.include macro.inc
+.include trim_pins.inc
+.include normal_mode.inc
+vpd pd_drive 0 dc 0
+
+* the step, and a copy in volts for the measure
+iph 0 apd pulse(0 {istep} {tstep} 2n 2n 10u 20u)
+vstep_copy step_copy 0 pulse(0 {istep} {tstep} 2n 2n 10u 20u)
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 0.5n 3.5u
+wrdata step.txt v(vod) v(step_copy)
+.endc
+.end

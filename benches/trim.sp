@@ -1,0 +1,118 @@
+caetia trim: five-step search on the transistor comparator, then the offset
+* The search runs at 27 C and 1.80 V in the corner's process, as the tester
+* trims a part once. The code is then kept and the offset read at the corner.
+.param dvdd=1.8 code=16 half_on=1 clock_high=0
+.param bit0={dvdd*(code-2*floor(code/2))}
+.param bit1={dvdd*(floor(code/2)-2*floor(code/4))}
+.param bit2={dvdd*(floor(code/4)-2*floor(code/8))}
+.param bit3={dvdd*(floor(code/8)-2*floor(code/16))}
+.param bit4={dvdd*floor(code/16)}
+
+vavdd avdd 0 dc {vdd}
+vdvdd dvdd 0 dc {dvdd}
+btemp temp_sense 0 v=temper
+
+* detector and dummy as in the channel
+cdet apd 0 0.35p
+rdet apd inp 20
+idark 0 apd dc 1n
+cloadp outp 0 0.5p
+cloadn outn 0 0.5p
+
+* controller outputs, as the trim deck's own sources through 50 Ohm
+vc0 c0_drive 0 dc {bit0}
+vc1 c1_drive 0 dc {bit1}
+vc2 c2_drive 0 dc {bit2}
+vc3 c3_drive 0 dc {bit3}
+vc4 c4_drive 0 dc {bit4}
+vhalf half_drive 0 dc {dvdd*half_on}
+vs0 s0_drive 0 dc {dvdd}
+rc0 c0_drive c0 50
+rc1 c1_drive c1 50
+rc2 c2_drive c2 50
+rc3 c3_drive c3 50
+rc4 c4_drive c4 50
+rhalf half_drive half 50
+rs0 s0_drive s0 50
+rs1 s1 0 50
+rs2 s2 0 50
+rs3 s3 0 50
+rs4 s4 0 50
+rs5 s5 0 50
+rpd pd 0 50
+
+* comparator clock: low settles, one rising edge at 20 ns evaluates
+vclk clk_drive 0 pwl(0 0 20n 0 22n {dvdd*clock_high})
+rclk clk_drive cmp_clk 50
+
+xbias avdd 0 pd ib_fda ib_dac vocm caetia_bias
+xcore avdd 0 inp inn outp outn ib_fda ib_dac vocm pd s0 s1 s2 s3 s4 s5 c0 c1 c2 c3 c4 half caetia_core
+xcmp dvdd 0 cmp_clk outp outn cmp_q caetia_cmp
+xload cmp_q 0 0 dvdd dvdd cmp_qb sky130_fd_sc_hd__inv_1
+
+.control
+* the corner's own conditions
+op
+let corner_temp = v(temp_sense)
+let corner_vdd = v(avdd)
+let corner_dvdd = v(dvdd)
+set corner_temp = "$&corner_temp"
+set corner_vdd = "$&corner_vdd"
+set corner_dvdd = "$&corner_dvdd"
+
+* search at 27 C and 1.80 V, half-LSB cell on, one compare a bit
+alterparam vdd=1.8
+alterparam dvdd=1.8
+alterparam half_on=1
+alterparam clock_high=1
+set result = 0
+set weight = 16
+repeat 5
+  let trial = $result + $weight
+  set trial = "$&trial"
+  alterparam code=$trial
+  reset
+  option temp=27
+  tran 0.2n 60n
+  let decision = v(cmp_q)[length(time)-1]
+  if decision gt 0.9
+    set result = "$trial"
+  end
+  let next_weight = $weight / 2
+  set weight = "$&next_weight"
+end
+echo "trim_code = $result"
+
+* offset at the corner, normal mode, clock held low
+alterparam vdd=$corner_vdd
+alterparam dvdd=$corner_dvdd
+alterparam half_on=0
+alterparam clock_high=0
+alterparam code=$result
+reset
+option temp=$corner_temp
+op
+let vos_trimmed = abs(v(outp)-v(outn))*1e3
+set vos_trimmed = "$&vos_trimmed"
+
+alterparam code=15
+reset
+option temp=$corner_temp
+op
+let vod15 = (v(outp)-v(outn))*1e3
+set vod15 = "$&vod15"
+
+alterparam code=16
+reset
+option temp=$corner_temp
+op
+let vod16 = (v(outp)-v(outn))*1e3
+let vos_untrimmed = ($vod15 + vod16)/2
+let step = $vod15 - vod16
+set vos_untrimmed = "$&vos_untrimmed"
+set step = "$&step"
+echo "vos_trimmed_mv = $vos_trimmed"
+echo "vos_untrimmed_mv = $vos_untrimmed"
+echo "step_mv = $step"
+.endc
+.end

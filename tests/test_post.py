@@ -1,0 +1,212 @@
+"""Known answers for the bench measures."""
+
+import cmath
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import post  # noqa: E402
+
+
+def write_table(path, names, rows):
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
+
+
+def step_rows(amplitude, peak_share, start=1e-6, stop=3e-6, points=3001):
+    """A step at start that peaks at (1 + peak_share) of its amplitude 50 ns later and settles by 300 ns."""
+    rows = []
+    for index in range(points):
+        t = stop * index / (points - 1)
+        if t < start:
+            value = 0.0
+        elif t < start + 50e-9:
+            value = amplitude * (1 + peak_share) * (t - start) / 50e-9
+        elif t < start + 300e-9:
+            value = amplitude * (1 + peak_share * (start + 300e-9 - t) / 250e-9)
+        else:
+            value = amplitude
+        stimulus = 1e-6 if t >= start else 0.0
+        rows.append((t, value, stimulus))
+    return rows
+
+
+# Table reading
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(post.MeasureError):
+        post.read_table(tmp_path / "none.txt", ["time"])
+
+
+def test_garbled_line_fails(tmp_path):
+    path = tmp_path / "step.txt"
+    path.write_text("time v(vod)\n0 0\n1e-9 0\n2e-9 abc\n3e-9 1\n")
+    with pytest.raises(post.MeasureError):
+        post.read_table(path, ["time", "v(vod)"])
+
+
+def test_missing_column_fails(tmp_path):
+    path = tmp_path / "step.txt"
+    write_table(path, ["time", "v(vod)"], [(t * 1e-9, 0.0) for t in range(5)])
+    with pytest.raises(post.MeasureError):
+        post.read_table(path, ["time", "v(step_copy)"])
+
+
+# Step and settling
+
+@pytest.mark.parametrize("amplitude", [0.1, -0.1])
+def test_overshoot_of_a_known_step(tmp_path, amplitude):
+    write_table(tmp_path / "step.txt", ["time", "v(vod)", "v(step_copy)"], step_rows(amplitude, 0.04))
+    figures = post.step(tmp_path)
+    assert figures["overshoot_pct"] == pytest.approx(4.0, abs=0.05)
+    assert figures["settled_mv"] == pytest.approx(amplitude * 1e3, rel=1e-3)
+    assert figures["gain_kohm"] == pytest.approx(amplitude / 1e-6 / 1e3, rel=1e-3)
+
+
+def test_step_with_no_overshoot_reads_zero(tmp_path):
+    write_table(tmp_path / "step.txt", ["time", "v(vod)", "v(step_copy)"], step_rows(0.1, 0.0))
+    assert post.step(tmp_path)["overshoot_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_settling_of_an_exponential():
+    time = [index * 1e-9 for index in range(5001)]
+    signal = [0.0 if t < 1e-6 else math.exp(-(t - 1e-6) / 100e-9) for t in time]
+    assert post.settling_time(time, signal, 1e-6, 0.0, 1e-3) == pytest.approx(100e-9 * math.log(1000), rel=0.01)
+
+
+def test_settling_from_below():
+    time = [index * 1e-9 for index in range(5001)]
+    signal = [0.2 - 0.2 * math.exp(-t / 200e-9) for t in time]
+    assert post.settling_time(time, signal, 0.0, 0.2, 1e-3) == pytest.approx(200e-9 * math.log(200), rel=0.01)
+
+
+def test_unsettled_output_fails():
+    time = [index * 1e-9 for index in range(100)]
+    with pytest.raises(post.MeasureError):
+        post.settling_time(time, [t * 1e6 for t in time], 0.0, 0.0, 1e-3)
+
+
+def wake_rows(tau_p, tau_n):
+    rows = []
+    for index in range(5001):
+        t = index * 1e-9
+        pd = 1.8 if t < 1e-6 else 0.0
+        outp = 1.8 if t < 1e-6 else 1.05 + 0.75 * math.exp(-(t - 1e-6) / tau_p)
+        outn = 1.8 if t < 1e-6 else 0.85 + 0.95 * math.exp(-(t - 1e-6) / tau_n)
+        rows.append((t, outp, outn, pd))
+    return rows
+
+
+@pytest.mark.parametrize("tau_p, tau_n", [(50e-9, 100e-9), (100e-9, 50e-9)])
+def test_wake_takes_the_slower_output(tmp_path, tau_p, tau_n):
+    write_table(tmp_path / "wake.txt", ["time", "v(outp)", "v(outn)", "v(pd_copy)"], wake_rows(tau_p, tau_n))
+    figures = post.wake(tmp_path)
+    slower = 100e-9 * math.log(0.95 / 1e-3) if tau_n > tau_p else 100e-9 * math.log(0.75 / 1e-3)
+    assert figures["t_wake_us"] == pytest.approx(slower * 1e6, rel=0.01)
+    assert figures["vod_settled_mv"] == pytest.approx(200, abs=0.1)
+
+
+def test_overload_recovery(tmp_path):
+    rows = []
+    for index in range(8001):
+        t = index * 1e-9
+        photo = 10e-6 if 1e-6 <= t < 3e-6 else 0.0
+        vod = 0.002 + (0.5 if 1e-6 <= t < 3e-6 else 0.5 * math.exp(-(t - 3e-6) / 300e-9) if t >= 3e-6 else 0.0)
+        rows.append((t, vod, photo))
+    write_table(tmp_path / "overload.txt", ["time", "v(vod)", "v(photo_copy)"], rows)
+    assert post.overload(tmp_path)["t_recover_us"] == pytest.approx(0.3 * math.log(500), rel=0.01)
+
+
+# Frequency domain
+
+def two_pole(freq, gain, first, second):
+    return [gain / ((1 + 1j * f / first) * (1 + 1j * f / second)) for f in freq]
+
+
+def brute_margin(function):
+    """Phase margin from a fine search of a loop gain given as a function of frequency."""
+    freq = [10 ** (3 + index * 1e-5) for index in range(700001)]
+    crossing = next(f for f in freq if abs(function(f)) < 1)
+    return 180 + math.degrees(cmath.phase(function(crossing)))
+
+
+def test_phase_margin_of_two_poles():
+    freq = [10 ** (3 + index / 50) for index in range(351)]
+    gain = two_pole(freq, 1000, 1e6, 500e6)
+    expected = brute_margin(lambda f: 1000 / ((1 + 1j * f / 1e6) * (1 + 1j * f / 500e6)))
+    assert post.phase_margin(freq, gain) == pytest.approx(expected, abs=0.2)
+    assert 30 < expected < 70
+
+
+def test_phase_margin_of_an_inverted_loop_fails():
+    freq = [10 ** (3 + index / 50) for index in range(351)]
+    with pytest.raises(post.MeasureError):
+        post.phase_margin(freq, [-value for value in two_pole(freq, 1000, 1e6, 500e6)])
+
+
+def two_crossings(first_phase, second_phase):
+    """|T| falls through 1 near 3 MHz, rises again, and falls through 1 near 50 MHz."""
+    freq = [10 ** (5 + index / 200) for index in range(801)]
+    points = [(1e5, 10.0), (1e7, 0.3), (2e7, 3.0), (1e8, 0.1), (1e9, 0.01)]
+    gain = []
+    for f in freq:
+        for (f0, m0), (f1, m1) in zip(points, points[1:]):
+            if f0 <= f <= f1:
+                share = math.log(f / f0) / math.log(f1 / f0)
+                magnitude = math.exp(math.log(m0) + share * math.log(m1 / m0))
+                break
+        phase = 0 if f < 1e6 else first_phase if f < 1.5e7 else second_phase
+        gain.append(magnitude * cmath.exp(1j * math.radians(phase)))
+    return freq, gain
+
+
+@pytest.mark.parametrize("first, second", [(-120, -150), (-150, -120)])
+def test_phase_margin_takes_the_worst_crossing(first, second):
+    freq, gain = two_crossings(first, second)
+    assert len(post.unity_crossings(freq, gain)) == 2
+    assert post.phase_margin(freq, gain) == pytest.approx(30, abs=0.01)
+
+
+def test_bandwidth_of_one_pole():
+    freq = [10 ** (4 + index / 100) for index in range(501)]
+    assert post.bandwidth(freq, [20e3 / (1 + 1j * f / 50e6) for f in freq]) == pytest.approx(50e6, rel=0.005)
+
+
+def test_tian_probe_recovers_a_known_loop(tmp_path):
+    deck = ROOT / "tests/cases/tian_known.sp"
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+    for mode, gain in (("dm", 1000), ("cm", 300)):
+        freq, b, d = post.loop_readings(tmp_path, f"{mode}_voltage", mode)
+        _, a, c = post.loop_readings(tmp_path, f"{mode}_current", mode)
+        measured = [post.tian_loop_gain(*values) for values in zip(a, b, c, d)]
+
+        def known(f, gain=gain):
+            load = 1e3 / (1 + 2j * math.pi * f * 1e3 * 1e-12)
+            return gain / (1 + 1j * f / 1e6) * load / (load + 100)
+
+        for f, value in zip(freq, measured):
+            assert abs(value - known(f)) <= 1e-3 * abs(known(f)), (mode, f)
+        assert post.phase_margin(freq, measured) == pytest.approx(brute_margin(known), abs=0.3)
+
+
+def test_amplifier_gain_of_a_known_loop(tmp_path):
+    """In the known loop the amplifier's input is the loaded node, its gain -1000 H(s), its output 100 Ohm."""
+    deck = ROOT / "tests/cases/tian_known.sp"
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+    runs = []
+    for run in ("dm_voltage", "dm_current"):
+        freq, current, node = post.loop_readings(tmp_path, run, "dm")
+        table = post.read_table(tmp_path / f"loop_{run}.txt", ["v(amp_outp)", "v(amp_outn)"])
+        output = [(p - n) / 2 for p, n in zip(table["v(amp_outp)"], table["v(amp_outn)"])]
+        runs.append(list(zip(output, node, current, node)))
+    loaded = post.amplifier_gain(*runs)
+    for f, value in zip(freq, loaded):
+        load = 1e3 / (1 + 2j * math.pi * f * 1e3 * 1e-12)
+        known = -1000 / (1 + 1j * f / 1e6) * load / (load + 100)
+        assert abs(value - known) <= 1e-3 * abs(known), f
