@@ -24,13 +24,16 @@ iph 0 apd pulse(0 {pulse_amp} 1u 2n 2n 200n 10u)
 .control
 save v(vod) v(dvdd) v(trim_code0) v(trim_code1) v(trim_code2) v(trim_code3) v(trim_code4) v(trim_done)
 
-* self-trim; the flops need steps well under their 2 ns clock edge
+* self-trim: with the default step control the flip-flops' internal nodes
+* can switch inside one step and lose a clock edge, so the search runs with
+* Gear integration and a tight truncation-error factor
+option method=gear trtol=1
 tran 0.5n 6.5u 0 0.5n
 let last = length(time)-1
 let threshold = v(dvdd)[last]/2
 let code = (v(trim_code0)[last] gt threshold) + 2*(v(trim_code1)[last] gt threshold) + 4*(v(trim_code2)[last] gt threshold)
 let code = code + 8*(v(trim_code3)[last] gt threshold) + 16*(v(trim_code4)[last] gt threshold)
-let done = v(trim_done)[last] > threshold
+let done = (v(trim_done)[last] gt threshold)
 set code = "$&code"
 set done = "$&done"
 echo "trim_code = $code"

@@ -192,12 +192,13 @@ def bandwidth(freq, response):
 # Benches
 
 def step(folder):
-    table = read_table(folder / "step.txt", ["time", "v(vod)", "v(step_copy)"])
+    table = read_table(folder / "step.txt", ["time", "v(vod)", "v(step_copy)", "v(rf_copy)"])
     time = table["time"]
     start = edge_time(time, table["v(step_copy)"])
     percent, change = overshoot(time, table["v(vod)"], start)
-    current = table["v(step_copy)"][-1] - table["v(step_copy)"][0]
-    return {"overshoot_pct": percent, "settled_mv": change * 1e3, "gain_kohm": change / current / 1e3}
+    gain = change / (table["v(step_copy)"][-1] - table["v(step_copy)"][0])
+    return {"overshoot_pct": percent, "settled_mv": change * 1e3, "gain_kohm": gain / 1e3,
+            "gain_ratio": gain / table["v(rf_copy)"][0]}
 
 
 def overload(folder):

@@ -11,11 +11,12 @@ vpd pd_drive 0 dc 0
 * the step, and a copy in volts for the measure
 iph 0 apd pulse(0 {istep} {tstep} 2n 2n 10u 20u)
 vstep_copy step_copy 0 pulse(0 {istep} {tstep} 2n 2n 10u 20u)
+vrf_copy rf_copy 0 dc {rf}
 
 .control
 set wr_singlescale
 set wr_vecnames
 tran 0.5n 3.5u
-wrdata step.txt v(vod) v(step_copy)
+wrdata step.txt v(vod) v(step_copy) v(rf_copy)
 .endc
 .end

@@ -31,7 +31,7 @@ def step_rows(amplitude, peak_share, start=1e-6, stop=3e-6, points=3001):
         else:
             value = amplitude
         stimulus = 1e-6 if t >= start else 0.0
-        rows.append((t, value, stimulus))
+        rows.append((t, value, stimulus, 100e3))
     return rows
 
 
@@ -60,15 +60,16 @@ def test_missing_column_fails(tmp_path):
 
 @pytest.mark.parametrize("amplitude", [0.1, -0.1])
 def test_overshoot_of_a_known_step(tmp_path, amplitude):
-    write_table(tmp_path / "step.txt", ["time", "v(vod)", "v(step_copy)"], step_rows(amplitude, 0.04))
+    write_table(tmp_path / "step.txt", ["time", "v(vod)", "v(step_copy)", "v(rf_copy)"], step_rows(amplitude, 0.04))
     figures = post.step(tmp_path)
+    assert figures["gain_ratio"] == pytest.approx(amplitude / 1e-6 / 100e3, rel=1e-3)
     assert figures["overshoot_pct"] == pytest.approx(4.0, abs=0.05)
     assert figures["settled_mv"] == pytest.approx(amplitude * 1e3, rel=1e-3)
     assert figures["gain_kohm"] == pytest.approx(amplitude / 1e-6 / 1e3, rel=1e-3)
 
 
 def test_step_with_no_overshoot_reads_zero(tmp_path):
-    write_table(tmp_path / "step.txt", ["time", "v(vod)", "v(step_copy)"], step_rows(0.1, 0.0))
+    write_table(tmp_path / "step.txt", ["time", "v(vod)", "v(step_copy)", "v(rf_copy)"], step_rows(0.1, 0.0))
     assert post.step(tmp_path)["overshoot_pct"] == pytest.approx(0.0, abs=1e-6)
 
 
