@@ -114,7 +114,7 @@ Second review
        outputs move together.
      - The wake bench holds 10 uA of photocurrent, starts from a settled power-down and times
        outp and outn each to 1 mV of their final values. A project row holds the settled Vod
-       near 200 mV.
+       between 150 and 250 mV, the band of the channel rows.
      - wake bench: 0.12 us, Vod settles at 199 mV
    * - No row checks that the macro's own search reduces the offset, so swapped comparator
        inputs would pass.

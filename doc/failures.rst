@@ -50,3 +50,12 @@ failure moved between mismatch samples when the time step or the integration met
 In the failing runs one flip-flop's output started to switch and fell back inside one 0.4 ns
 step, with node voltages above the supply. ngspice's trapezoidal steps were too long across
 the flip-flops' internal transitions while the analog part set the pace.
+Gear integration alone moved the failure to other samples. The channel bench now runs the
+search with Gear integration, a truncation-error factor of 1 (trtol) and steps of at most
+0.5 ns, and all three mismatch samples and every corner then finish their search with
+trim_done high. The standalone controller and its Icarus test were correct throughout.
+
+The first channel runs also put 5 pF of tester load on each read-back pin. A dfrtp_1 that
+drives its own next-state logic and a pin directly then switches in 35 ns, which made the
+step-size trouble worse. The bench now loads each pin with 50 fF, the next cell and its wire
+inside a chip, and a pad buffer is expected between the macro and any package pin.
