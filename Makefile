@@ -1,4 +1,5 @@
 # caetia build
+SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := caetia_bias caetia_fda caetia_trim_dac caetia_ladder caetia_cmp
@@ -47,9 +48,9 @@ channel: netlist ctrl
 test: netlist ctrl
 	python3 -m pytest -q tests
 	$(MAKE) --no-print-directory test-rtl
-	signoff run signoff/caetia.toml > build/signoff.log 2>&1; status=$$?; cat build/signoff.log; \
+	signoff run signoff/caetia.toml 2>&1 | tee build/signoff.log; status=$${PIPESTATUS[0]}; \
 	echo "--- signoff/pending"; cat signoff/pending; \
-	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)$$' || exit 1; exit $$status
+	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || exit 1; exit $$status
 
 clean:
 	rm -rf build spec

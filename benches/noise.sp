@@ -9,10 +9,16 @@ vpd pd_drive 0 dc 0
 iph 0 apd dc 0 ac 1
 
 .control
-ac lin 1 100k 100k
-let zmid = mag(v(vod))
-set zmid = "$&zmid"
 noise v(outp,outn) iph dec 40 1k 50meg
+* midband transimpedance from the same run: output over input-referred density,
+* at the 81st point, which is 100 kHz
+setplot noise1
+let gain = onoise_spectrum/inoise_spectrum
+let zmid = gain[80]
+let zmid_freq = frequency[80]
+set zmid = "$&zmid"
+set zmid_freq = "$&zmid_freq"
+echo "zmid_freq_hz = $zmid_freq"
 setplot noise2
 let in_rms_na = onoise_total/$zmid*1e9
 let zmid_kohm = $zmid/1e3

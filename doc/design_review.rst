@@ -40,7 +40,7 @@ Serious findings
      - 110 um by 0.5 um gives only 5.7 mS at 1.2 mA, and 20k overshoots or loses bandwidth.
      - serious
      - Input pair of 220 um at L = 0.25 um (nf = 44), gm1 of 10.4 mS at tt.
-     - ac bench (54.1 MHz tt, 43.0 MHz ss_hot), loop bench (gbw_ratio 7.0 or more)
+     - ac bench (54.0 MHz tt, 43.0 MHz ss_hot), loop bench (gbw_ratio 7.0 or more)
    * - R4
      - The first-stage node and the real output load put the second pole near 420 MHz, and
        ff_cold loses its phase margin.

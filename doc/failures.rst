@@ -59,3 +59,13 @@ The first channel runs also put 5 pF of tester load on each read-back pin. A dfr
 drives its own next-state logic and a pin directly then switches in 35 ns, which made the
 step-size trouble worse. The bench now loads each pin with 50 fF, the next cell and its wire
 inside a chip, and a pad buffer is expected between the macro and any package pin.
+
+Operating point of the noise bench at ss_cold
+---------------------------------------------
+
+At ss, -20 C, 1.62 V and the 20k range the noise bench's operating point does not converge by
+gmin or source stepping, and ngspice falls back to a transient operating point (signoff notes
+it). The ac bench at the same corner converges, and the noise figure (7.87 nA) agrees with a
+run whose first operating point did converge (7.87 nA). The bench now takes the midband
+transimpedance from the noise run itself, so that only one operating point is solved. Which
+node holds the solver back is not found yet.

@@ -27,7 +27,38 @@ A photocurrent I into `inp` gives Vod = outp - outn = +I Rf, where Rf is the sel
 
 ## Results
 
-RESULTS_TABLE
+From `signoff run signoff/caetia.toml` on commit 1596ade, run by `.ci/run` in a clean clone on 2026-12-22. caetia_core is not drawn yet, so every figure comes from the schematic (xschem leaves with junction areas and wire-load estimates, the controller as kit cells at transistor level) and none from an extracted layout. The verdict was SIGNOFF OPEN: every binding row that has a bench is met at the four corners, and the rows of the model, the logic bench and the logic flow are not built yet (signoff/pending). Stretch rows gate nothing.
+
+| Row | Limit | Worst | Unit | Where | From | Status |
+|---|---|---|---|---|---|---|
+| Bandwidth at 20 kOhm | at least 35 | 43.041 | MHz | ss_hot rsel=0 | schematic | met |
+| Bandwidth at 20 kOhm, stretch | at least 60 | 54.003 | MHz | tt rsel=0 | schematic | missed (stretch) |
+| Step overshoot, every range | at most 5 | 2.5145 | % | ss_cold rsel=0 | schematic | met |
+| Phase margin of the differential loop, every range | at least 55 | 56.64 | deg | ss_cold rsel=4 | schematic | met |
+| Phase margin of the common-mode loop, every range | at least 50 | 62.508 | deg | ff_cold rsel=0 | schematic | met |
+| Amplifier gain-bandwidth over closed-loop bandwidth, every range | at least 4 | 7.0434 |  | ss_cold rsel=0 | schematic | met |
+| Beta-multiplier current after a supply ramp | at least 10, at most 40 | 13.883 | uA | ss_cold | schematic | met |
+| Output common mode against vocm after a supply ramp from 0 V | at most 50 | 16.75 | mV | ff_cold | schematic | met |
+| Input-referred noise at 20 kOhm, 1 kHz to 50 MHz | at most 25 | 9.2415 | nA | ff_cold rsel=0 | schematic | met |
+| Input-referred noise at 800 kOhm, 1 kHz to 50 MHz, stretch | at most 1 | 1.2198 | nA | tt rsel=5 | schematic | missed (stretch) |
+| Differential output offset at 20 kOhm after trim | at most 5 | 1.8334 | mV | ss_hot sample 1 | schematic | met |
+| Differential output offset at 20 kOhm before trim (reported) | no limit | -2.2915 | mV | tt sample 1 | schematic | measured (stretch) |
+| Output offset step of one trim code (reported) | at least 0.5, at most 1.5 | 1.2777 | mV | ss_hot | schematic | met (stretch) |
+| Comparator input offset, sigma | at most 1 | 0.83864 | mV | tt, sigma of 30 samples | schematic | met |
+| Wake-up from power-down to within 1 mV at 20 kOhm | at most 1 | 0.18905 | us | ss_cold | schematic | met |
+| Analog supply current | at most 6.5 | 4.0904 | mA | tt | schematic | met |
+| Power-down current at typical process and 85 C | at most 5 | 0.023502 | uA | tt temp=85 | schematic | met |
+| Channel transimpedance from a 10 uA pulse after self-trim, typical | at least 19, at most 21 | 20.217 | kOhm | tt sample 3 | schematic | met |
+| Channel transimpedance from a 10 uA pulse after self-trim, every corner | at least 15, at most 25 | 17.228 | kOhm | ff_cold | schematic | met |
+| Model 20 kOhm bandwidth against the transistors | at most 10 |  | % |  | - | not built yet |
+| Self-checking logic bench around the model, failures | at most 0 |  |  |  | - | not built yet |
+| Logic outputs unknown after reset | at most 0 |  |  |  | - | not built yet |
+| Routed logic, worst setup slack at slow and fast with 5% derate | at least 0 |  | ns |  | - | not built yet |
+| Routed logic, worst hold slack at slow and fast with 5% derate | at least 0 |  | ns |  | - | not built yet |
+| Routed logic, routing, antenna and electrical violations | at most 0 |  |  |  | - | not built yet |
+| Settled Vod after wake-up with 10 uA of photocurrent at 20k, within the channel's transimpedance band | at least 150, at most 250 | 171.72 | mV | ff_cold | schematic | met |
+| Vod back within 1 mV after 2 us of 10 uA into the 800k range | at most 5 | 2.7817 | us | ss_hot | schematic | met |
+| Settled step response over the nominal feedback resistance, every range | at least 0.75, at most 1.25 | 1.1397 |  | ss_hot rsel=5 | schematic | met |
 
 ## Ports
 
