@@ -1,7 +1,10 @@
 Design failures
 ===============
 
-Each entry is a failure met while building caetia: what failed, why, and what changed.
+Each entry is a failure met while building caetia: what failed, why, and what changed. The
+figures of the first four entries come from block benches run while the cells were designed,
+which are not kept in the repository. The others come from the project's own benches, named in
+each entry.
 
 Amplifier stuck with a starved tail
 -----------------------------------
@@ -35,7 +38,7 @@ That geometry is not used.
 Loaded gain read through the loop probe
 ---------------------------------------
 
-The first loop bench took the amplifier's gain as output over input voltage during the
+The first loop bench (benches/loop.sp) took the amplifier's gain as output over input voltage during the
 voltage injection, and read a GBW of 230 MHz at 20k falling to 100 MHz at 800k. The probe's
 own injection drives current into the amplifier's output, so that ratio is not the gain. The
 gain and output impedance are now separated from the two injections, which gives 434 to
@@ -44,7 +47,7 @@ gain and output impedance are now separated from the two injections, which gives
 Self-trim losing a clock edge
 -----------------------------
 
-In the first channel runs the gate-level controller skipped or mistook a clock edge, so the
+In the first runs of the channel bench (benches/channel.sp) the gate-level controller skipped or mistook a clock edge, so the
 search ended one step short with trim_done low. The same netlist ran correctly alone, and the
 failure moved between mismatch samples when the time step or the integration method changed.
 In the failing runs one flip-flop's output started to switch and fell back inside one 0.4 ns

@@ -27,7 +27,7 @@ A photocurrent I into `inp` gives Vod = outp - outn = +I Rf, where Rf is the sel
 
 ## Results
 
-From `signoff run signoff/caetia.toml` on commit 1596ade, run by `.ci/run` in a clean clone on 2026-12-22. caetia_core is not drawn yet, so every figure comes from the schematic (xschem leaves with junction areas and wire-load estimates, the controller as kit cells at transistor level) and none from an extracted layout. The verdict was SIGNOFF OPEN: every binding row that has a bench is met at the four corners, and the rows of the model, the logic bench and the logic flow are not built yet (signoff/pending). Stretch rows gate nothing.
+From `signoff run signoff/caetia.toml` on commit 78dd66a, run by `.ci/run` in a clean clone on 2026-12-22 (18 min 52 s on 8 cores). caetia_core is not drawn yet, so every figure comes from the schematic (xschem leaves with junction areas and wire-load estimates, the controller as kit cells at transistor level) and none from an extracted layout. The verdict was SIGNOFF OPEN: every binding row that has a bench is met at the four corners, and the rows of the model, the logic bench and the logic flow are not built yet (signoff/pending). Stretch rows gate nothing.
 
 | Row | Limit | Worst | Unit | Where | From | Status |
 |---|---|---|---|---|---|---|
@@ -66,7 +66,7 @@ From `signoff run signoff/caetia.toml` on commit 1596ade, run by `.ci/run` in a 
 |---|---|---|---|
 | inp | in | analog | APD anode, photocurrent flows into the pin |
 | inn | in | analog | dummy side, 0.35 pF MIM on chip, left open in use |
-| outp, outn | out | analog | differential output, common mode vocm (about 0.96 V), next stage 0.5 pF each |
+| outp, outn | out | analog | differential output at the common mode vocm, next stage 0.5 pF each |
 | avdd, avss | supply | analog | 1.62 to 1.98 V |
 | dvdd, dvss | supply | digital | 1.62 to 1.98 V, logic and comparator |
 | pd | in | dvdd | power-down, active high |
