@@ -10,12 +10,13 @@ iph 0 apd dc 0 ac 1
 
 .control
 noise v(outp,outn) iph dec 40 1k 50meg
-* midband transimpedance from the same run: output over input-referred density,
-* at the 81st point, which is 100 kHz
+* midband transimpedance from the same run: output over input-referred density
+* at 100 kHz, which is point 40 * log10(100k / 1k) of the sweep above
 setplot noise1
 let gain = onoise_spectrum/inoise_spectrum
-let zmid = gain[80]
-let zmid_freq = frequency[80]
+let midband = 40*log10(100k/1k)
+let zmid = gain[midband]
+let zmid_freq = frequency[midband]
 set zmid = "$&zmid"
 set zmid_freq = "$&zmid_freq"
 echo "zmid_freq_hz = $zmid_freq"
