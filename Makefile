@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := caetia_bias caetia_fda caetia_trim_dac caetia_ladder caetia_cmp
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlist schematics ctrl test test-rtl channel clean
+.PHONY: all netlist ctrl test test-rtl channel clean
 
 all: netlist ctrl channel
 
@@ -17,11 +17,6 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@rm -f $@
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o ../build/xschem $*.sch >/dev/null 2>&1 || true
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
-
-# Run by hand after a table edit, then commit the result. The netlist rule
-# reads the committed .sch files and never calls the generators.
-schematics:
-	for name in fda ladder trim_dac cmp; do python3 scripts/schematics/$$name.py || exit 1; done
 
 # controller: Yosys to kit cells, then one SPICE subcircuit
 CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
