@@ -2,7 +2,7 @@ caetia step: photocurrent step sized for 100 mV of Vod at every range
 .param rsel=0 tcode=16 dvdd=1.8
 .param rf={rsel==0 ? 20k : rsel==1 ? 50k : rsel==2 ? 100k : rsel==3 ? 200k : rsel==4 ? 400k : 800k}
 .param istep={0.1/rf}
-.param tstep=0.5u
+.param tstep=0.3u
 .include macro.inc
 .include trim_pins.inc
 .include normal_mode.inc
@@ -16,7 +16,7 @@ vrf_copy rf_copy 0 dc {rf}
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.5n 3.5u
+tran 0.5n 2.3u
 wrdata step.txt v(vod) v(step_copy) v(rf_copy)
 .endc
 .end

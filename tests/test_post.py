@@ -211,3 +211,22 @@ def test_amplifier_gain_of_a_known_loop(tmp_path):
         load = 1e3 / (1 + 2j * math.pi * f * 1e3 * 1e-12)
         known = -1000 / (1 + 1j * f / 1e6) * load / (load + 100)
         assert abs(value - known) <= 1e-3 * abs(known), f
+
+
+def one_pole_with_zero(f, zero=200e6):
+    """1 GHz gain-bandwidth, 1 MHz pole, and a zero that flattens the gain near 5."""
+    return 1000 * (1 + 1j * f / zero) / (1 + 1j * f / 1e6)
+
+
+def test_gain_bandwidth_on_the_slope():
+    freq = [10 ** (4 + index / 40) for index in range(241)]
+    gain = [one_pole_with_zero(f) for f in freq]
+    assert post.gain_bandwidth(freq, gain) / 1e6 == pytest.approx(1000, rel=0.01)
+    half = [g / 2 for g in gain]
+    assert post.gain_bandwidth(freq, half) / 1e6 == pytest.approx(500, rel=0.01)
+
+
+def test_gain_bandwidth_needs_the_band():
+    freq = [10 ** (4 + index / 40) for index in range(80)]
+    with pytest.raises(post.MeasureError):
+        post.gain_bandwidth(freq, [one_pole_with_zero(f) for f in freq])

@@ -18,7 +18,7 @@ T {twin of M6P} 1240 -925 0 0 0.15 0.15 {}
 T {sink 60 units, 1.2 mA} 1240 -705 0 0 0.15 0.15 {}
 T {twin of M7P} 1240 -485 0 0 0.15 0.15 {}
 T {Miller compensation} 1620 -1320 0 0 0.4 0.4 {}
-T {nulling, about 1.5/gm2} 1660 -1145 0 0 0.15 0.15 {}
+T {above 1/gm2, LHP zero for phase lead} 1660 -1145 0 0 0.15 0.15 {}
 T {Cc = gm1 / (2 pi GBW)} 1660 -925 0 0 0.15 0.15 {}
 T {twin of RZP} 1660 -705 0 0 0.15 0.15 {}
 T {twin of CCP} 1660 -485 0 0 0.15 0.15 {}
@@ -34,7 +34,7 @@ T {twin of RSP4} 2280 -665 0 0 0.15 0.15 {}
 T {CM loop zero} 2080 -465 0 0 0.15 0.15 {}
 T {twin of CSP} 2280 -465 0 0 0.15 0.15 {}
 T {CM error amplifier} 2670 -1320 0 0 0.4 0.4 {}
-T {EA pair, CM only} 2710 -1145 0 0 0.15 0.15 {}
+T {EA pair, wide and short for eatail headroom} 2710 -1145 0 0 0.15 0.15 {}
 T {twin of M8A} 2710 -925 0 0 0.15 0.15 {}
 T {EA tail 15 units, 0.3 mA} 2710 -705 0 0 0.15 0.15 {}
 T {diode, mirrors into M5} 2710 -485 0 0 0.15 0.15 {}
@@ -133,9 +133,9 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_high_po_5p73.sym} 1680 -1200 0 0 {name=RZP L=1 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1680 -1200 0 0 {name=RZP L=4 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 -980 0 0 {name=CCP model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
-C {sky130_fd_pr/res_high_po_5p73.sym} 1680 -760 0 0 {name=RZN L=1 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1680 -760 0 0 {name=RZN L=4 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 -540 0 0 {name=CCN model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2100 -1200 0 0 {name=RSP1 L=24.16 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2100 -1040 0 0 {name=RSP2 L=24.16 model=res_high_po_0p35 spiceprefix=X mult=1}
@@ -147,12 +147,12 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 2300 -880 0 0 {name=RSN3 L=24.16 model=res
 C {sky130_fd_pr/res_high_po_0p35.sym} 2300 -720 0 0 {name=RSN4 L=24.16 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -520 0 0 {name=CSP model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 -520 0 0 {name=CSN model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2730 -1200 0 0 {name=M8A L=0.5 W=20 nf=4 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2730 -1200 0 0 {name=M8A L=0.25 W=40 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2730 -980 0 0 {name=M8B L=0.5 W=20 nf=4 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2730 -980 0 0 {name=M8B L=0.25 W=40 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0

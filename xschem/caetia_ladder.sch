@@ -7,32 +7,32 @@ E {}
 T {ports} -400 -500 0 0 0.3 0.3 {}
 T {segment 1, 20k in 1 piece(s)} 0 10 0 0 0.25 0.25 {}
 T {20k less typ gate Ron} -20 155 0 0 0.15 0.15 {}
-T {Cf range 20k, ladder solve} 180 155 0 0 0.15 0.15 {}
+T {Cf 20k, sets bw_20k and its overshoot} 180 155 0 0 0.15 0.15 {}
 T {MIM bottom plate est.} 360 155 0 0 0.15 0.15 {}
 T {wire-load estimate} 560 155 0 0 0.15 0.15 {}
 T {segment 2, 30k in 2 piece(s)} 0 310 0 0 0.25 0.25 {}
 T {30k, pieces <= 25k} -20 455 0 0 0.15 0.15 {}
-T {Cf range 50k, ladder solve} 280 455 0 0 0.15 0.15 {}
+T {Cf 50k, sized for 60 deg at ss_cold_rc_low} 280 455 0 0 0.15 0.15 {}
 T {MIM bottom plate est.} 460 455 0 0 0.15 0.15 {}
 T {wire-load estimate} 660 455 0 0 0.15 0.15 {}
 T {segment 3, 50k in 2 piece(s)} 0 610 0 0 0.25 0.25 {}
 T {50k, pieces <= 25k} -20 755 0 0 0.15 0.15 {}
-T {Cf range 100k, ladder solve} 280 755 0 0 0.15 0.15 {}
+T {Cf 100k, sized for 60 deg at ss_cold_rc_low} 280 755 0 0 0.15 0.15 {}
 T {MIM bottom plate est.} 460 755 0 0 0.15 0.15 {}
 T {wire-load estimate} 660 755 0 0 0.15 0.15 {}
 T {segment 4, 100k in 4 piece(s)} 0 910 0 0 0.25 0.25 {}
 T {100k, pieces <= 25k} -20 1055 0 0 0.15 0.15 {}
-T {Cf range 200k, ladder solve} 480 1055 0 0 0.15 0.15 {}
+T {Cf 200k, sized for 60 deg at ss_cold_rc_low} 480 1055 0 0 0.15 0.15 {}
 T {MIM bottom plate est.} 660 1055 0 0 0.15 0.15 {}
 T {wire-load estimate} 860 1055 0 0 0.15 0.15 {}
 T {segment 5, 200k in 8 piece(s)} 0 1210 0 0 0.25 0.25 {}
 T {200k, pieces <= 25k} -20 1355 0 0 0.15 0.15 {}
-T {Cf range 400k, ladder solve} 880 1355 0 0 0.15 0.15 {}
+T {Cf 400k, sized for 60 deg at ss_cold_rc_low} 880 1355 0 0 0.15 0.15 {}
 T {MIM bottom plate est.} 1060 1355 0 0 0.15 0.15 {}
 T {wire-load estimate} 1260 1355 0 0 0.15 0.15 {}
 T {segment 6, 400k in 16 piece(s)} 0 1510 0 0 0.25 0.25 {}
 T {400k, pieces <= 25k} -20 1655 0 0 0.15 0.15 {}
-T {Cf range 800k, ladder solve} 1680 1655 0 0 0.15 0.15 {}
+T {Cf 800k, sized for 60 deg at ss_cold_rc_low} 1680 1655 0 0 0.15 0.15 {}
 T {MIM bottom plate est.} 1860 1655 0 0 0.15 0.15 {}
 T {wire-load estimate} 2060 1655 0 0 0.15 0.15 {}
 T {tap 20k gate} 2360 10 0 0 0.25 0.25 {}
@@ -90,24 +90,24 @@ C {devices/iopin.sym} -400 -140 0 0 {name=p8 lab=s3}
 C {devices/iopin.sym} -400 -100 0 0 {name=p9 lab=s4}
 C {devices/iopin.sym} -400 -60 0 0 {name=p10 lab=s5}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 100 0 0 {name=R1 L=19.08 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 100 0 0 {name=C1 model=cap_mim_m3_1 W=9.63 L=9.63 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 100 0 0 {name=C1 model=cap_mim_m3_1 W=9.2 L=9.2 MF=1 spiceprefix=X}
 C {devices/capa.sym} 380 100 0 0 {name=Cb1 m=1 value=9.6f}
 C {devices/capa.sym} 580 100 0 0 {name=Cw1 m=1 value=3f}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 400 0 0 {name=R2 L=14.11 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 100 400 0 0 {name=R3 L=14.11 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 400 0 0 {name=C2 model=cap_mim_m3_1 W=11.98 L=11.98 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 400 0 0 {name=C2 model=cap_mim_m3_1 W=13.69 L=13.69 MF=1 spiceprefix=X}
 C {devices/capa.sym} 480 400 0 0 {name=Cb2 m=1 value=14.7f}
 C {devices/capa.sym} 680 400 0 0 {name=Cw2 m=1 value=3f}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 700 0 0 {name=R4 L=24.16 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 100 700 0 0 {name=R5 L=24.16 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 700 0 0 {name=C3 model=cap_mim_m3_1 W=11.95 L=11.95 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 700 0 0 {name=C3 model=cap_mim_m3_1 W=13.63 L=13.63 MF=1 spiceprefix=X}
 C {devices/capa.sym} 480 700 0 0 {name=Cb3 m=1 value=14.6f}
 C {devices/capa.sym} 680 700 0 0 {name=Cw3 m=1 value=3f}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 1000 0 0 {name=R6 L=24.16 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 100 1000 0 0 {name=R7 L=24.16 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 200 1000 0 0 {name=R8 L=24.16 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 300 1000 0 0 {name=R9 L=24.16 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 1000 0 0 {name=C4 model=cap_mim_m3_1 W=10.57 L=10.57 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 1000 0 0 {name=C4 model=cap_mim_m3_1 W=12.1 L=12.1 MF=1 spiceprefix=X}
 C {devices/capa.sym} 680 1000 0 0 {name=Cb4 m=1 value=11.5f}
 C {devices/capa.sym} 880 1000 0 0 {name=Cw4 m=1 value=3f}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 1300 0 0 {name=R10 L=24.16 model=res_high_po_0p35 spiceprefix=X mult=1}
@@ -118,7 +118,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 400 1300 0 0 {name=R14 L=24.16 model=res_h
 C {sky130_fd_pr/res_high_po_0p35.sym} 500 1300 0 0 {name=R15 L=24.16 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 600 1300 0 0 {name=R16 L=24.16 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 700 1300 0 0 {name=R17 L=24.16 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1300 0 0 {name=C5 model=cap_mim_m3_1 W=9.31 L=9.31 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1300 0 0 {name=C5 model=cap_mim_m3_1 W=10.64 L=10.64 MF=1 spiceprefix=X}
 C {devices/capa.sym} 1080 1300 0 0 {name=Cb5 m=1 value=9.0f}
 C {devices/capa.sym} 1280 1300 0 0 {name=Cw5 m=1 value=3f}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 1600 0 0 {name=R18 L=24.16 model=res_high_po_0p35 spiceprefix=X mult=1}
@@ -137,7 +137,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 1200 1600 0 0 {name=R30 L=24.16 model=res_
 C {sky130_fd_pr/res_high_po_0p35.sym} 1300 1600 0 0 {name=R31 L=24.16 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1400 1600 0 0 {name=R32 L=24.16 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1500 1600 0 0 {name=R33 L=24.16 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 1600 0 0 {name=C6 model=cap_mim_m3_1 W=8.4 L=8.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 1600 0 0 {name=C6 model=cap_mim_m3_1 W=9.6 L=9.6 MF=1 spiceprefix=X}
 C {devices/capa.sym} 1880 1600 0 0 {name=Cb6 m=1 value=7.3f}
 C {devices/capa.sym} 2080 1600 0 0 {name=Cw6 m=1 value=3f}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 100 0 0 {name=MN1 L=0.15 W=44 nf=8 mult=1
