@@ -50,3 +50,9 @@ xdut inp inn outp outn avdd 0 dvdd 0 pd range0 range1 range2 trim0 trim1 trim2 t
 
 * differential output for measures
 bvod vod 0 v=v(outp)-v(outn)
+
+* Start the operating point near the working state. Without it ngspice needs
+* gmin stepping at most corners, and at ss_cold the noise deck fell back to a
+* transient operating point.
+.nodeset v(outp)=0.95 v(outn)=0.95 v(inp)=0.95 v(inn)=0.95
+.nodeset v(xdut.xcore.o1p)={vdd-0.65} v(xdut.xcore.o1n)={vdd-0.65} v(xdut.xcore.xfda.cmfb)={vdd-1.1}
