@@ -95,19 +95,19 @@ C {devices/capa.sym} 380 100 0 0 {name=Cb1 m=1 value=9.6f}
 C {devices/capa.sym} 580 100 0 0 {name=Cw1 m=1 value=3f}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 400 0 0 {name=R2 L=14.11 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 100 400 0 0 {name=R3 L=14.11 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 400 0 0 {name=C2 model=cap_mim_m3_1 W=13.69 L=13.69 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 400 0 0 {name=C2 model=cap_mim_m3_1 W=13.27 L=13.27 MF=1 spiceprefix=X}
 C {devices/capa.sym} 480 400 0 0 {name=Cb2 m=1 value=14.7f}
 C {devices/capa.sym} 680 400 0 0 {name=Cw2 m=1 value=3f}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 700 0 0 {name=R4 L=24.16 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 100 700 0 0 {name=R5 L=24.16 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 700 0 0 {name=C3 model=cap_mim_m3_1 W=13.63 L=13.63 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 700 0 0 {name=C3 model=cap_mim_m3_1 W=13.27 L=13.27 MF=1 spiceprefix=X}
 C {devices/capa.sym} 480 700 0 0 {name=Cb3 m=1 value=14.6f}
 C {devices/capa.sym} 680 700 0 0 {name=Cw3 m=1 value=3f}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 1000 0 0 {name=R6 L=24.16 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 100 1000 0 0 {name=R7 L=24.16 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 200 1000 0 0 {name=R8 L=24.16 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 300 1000 0 0 {name=R9 L=24.16 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 1000 0 0 {name=C4 model=cap_mim_m3_1 W=12.1 L=12.1 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 1000 0 0 {name=C4 model=cap_mim_m3_1 W=11.25 L=11.25 MF=1 spiceprefix=X}
 C {devices/capa.sym} 680 1000 0 0 {name=Cb4 m=1 value=11.5f}
 C {devices/capa.sym} 880 1000 0 0 {name=Cw4 m=1 value=3f}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 1300 0 0 {name=R10 L=24.16 model=res_high_po_0p35 spiceprefix=X mult=1}
@@ -118,7 +118,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 400 1300 0 0 {name=R14 L=24.16 model=res_h
 C {sky130_fd_pr/res_high_po_0p35.sym} 500 1300 0 0 {name=R15 L=24.16 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 600 1300 0 0 {name=R16 L=24.16 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 700 1300 0 0 {name=R17 L=24.16 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1300 0 0 {name=C5 model=cap_mim_m3_1 W=10.64 L=10.64 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1300 0 0 {name=C5 model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
 C {devices/capa.sym} 1080 1300 0 0 {name=Cb5 m=1 value=9.0f}
 C {devices/capa.sym} 1280 1300 0 0 {name=Cw5 m=1 value=3f}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 1600 0 0 {name=R18 L=24.16 model=res_high_po_0p35 spiceprefix=X mult=1}
@@ -137,7 +137,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 1200 1600 0 0 {name=R30 L=24.16 model=res_
 C {sky130_fd_pr/res_high_po_0p35.sym} 1300 1600 0 0 {name=R31 L=24.16 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1400 1600 0 0 {name=R32 L=24.16 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1500 1600 0 0 {name=R33 L=24.16 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 1600 0 0 {name=C6 model=cap_mim_m3_1 W=9.6 L=9.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 1600 0 0 {name=C6 model=cap_mim_m3_1 W=8.79 L=8.79 MF=1 spiceprefix=X}
 C {devices/capa.sym} 1880 1600 0 0 {name=Cb6 m=1 value=7.3f}
 C {devices/capa.sym} 2080 1600 0 0 {name=Cw6 m=1 value=3f}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 100 0 0 {name=MN1 L=0.15 W=44 nf=8 mult=1
