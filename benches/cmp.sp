@@ -21,6 +21,10 @@ xdut dvdd 0 clk inp inn q caetia_cmp
 * next stage: one kit inverter, as in the controller
 xload q 0 0 dvdd dvdd qb sky130_fd_sc_hd__inv_1
 
+* With the default truncation control a 2 ns step across the precharge edge
+* flipped the output latch at ff_cold, so the step control is tightened.
+.option trtol=1
+
 .control
 tran 2n 51u
 let threshold = v(dvdd)[0]/2

@@ -41,7 +41,7 @@ save v(outp) v(outn) v(xdut.vocm)
 
 * fast ramp
 tran 2n 4u uic
-let ibias_ua = @m.xdut.xbias.xmp2.msky130_fd_pr__pfet_01v8[id]*1e6
+let ibias_ua = @m.xdut.xbias.xmp2.msky130_fd_pr__pfet_01v8_lvt[id]*1e6
 let cm_error_mv = abs((v(outp)[length(time)-1]+v(outn)[length(time)-1])/2-v(xdut.vocm)[length(time)-1])*1e3
 print ibias_ua cm_error_mv
 
@@ -49,7 +49,7 @@ print ibias_ua cm_error_mv
 alterparam tramp=100u
 reset
 tran 20n 103u uic
-let ibias_ua = @m.xdut.xbias.xmp2.msky130_fd_pr__pfet_01v8[id]*1e6
+let ibias_ua = @m.xdut.xbias.xmp2.msky130_fd_pr__pfet_01v8_lvt[id]*1e6
 let cm_error_mv = abs((v(outp)[length(time)-1]+v(outn)[length(time)-1])/2-v(xdut.vocm)[length(time)-1])*1e3
 print ibias_ua cm_error_mv
 .endc

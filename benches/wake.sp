@@ -4,15 +4,15 @@ caetia wake: power-down release at 20k with 10 uA of photocurrent held
 .include trim_pins.inc
 .include normal_mode.inc
 
-* settled power-down first, then pd falls at 1 us
-vpd pd_drive 0 pwl(0 {dvdd} 1u {dvdd} 1.002u 0)
-vpd_copy pd_copy 0 pwl(0 {dvdd} 1u {dvdd} 1.002u 0)
+* 0.5 us of power-down first, then pd falls
+vpd pd_drive 0 pwl(0 {dvdd} 0.5u {dvdd} 0.502u 0)
+vpd_copy pd_copy 0 pwl(0 {dvdd} 0.5u {dvdd} 0.502u 0)
 iph 0 apd dc 10u
 
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.5n 5u
+tran 0.5n 3u
 wrdata wake.txt v(outp) v(outn) v(pd_copy)
 .endc
 .end

@@ -66,9 +66,46 @@ inside a chip, and a pad buffer is expected between the macro and any package pi
 Operating point of the noise bench at ss_cold
 ---------------------------------------------
 
-At ss, -20 C, 1.62 V and the 20k range the noise bench's operating point does not converge by
-gmin or source stepping, and ngspice falls back to a transient operating point (signoff notes
-it). The ac bench at the same corner converges, and the noise figure (7.87 nA) agrees with a
-run whose first operating point did converge (7.87 nA). The bench now takes the midband
-transimpedance from the noise run itself, so that only one operating point is solved. Which
-node holds the solver back is not found yet.
+At ss, -20 C, 1.62 V and the 20k range the noise bench's operating point did not converge by
+gmin or source stepping, and ngspice fell back to a transient operating point (signoff noted
+it). The figure agreed with a converged run, so the fallback only cost trust. A nodeset of
+outp, outn, inp and inn at 0.95 V, the first-stage outputs at vdd - 0.65 V and the CMFB gate
+at vdd - 1.1 V now sits in benches/macro.inc, which every channel deck includes. With it the
+noise deck converges on its first Newton pass at ss_cold and ss_hot, and without gmin
+stepping at tt (``signoff sim signoff/caetia.toml noise --corner ss_cold,ss_hot``).
+
+Differential loop short of phase at ss transistors with low R and C
+-------------------------------------------------------------------
+
+At ss, -20 C, 1.62 V with R and C low, pm_diff was 51.0 deg at 200k and 400k and 52.4 deg at
+800k (loop bench, schematic). Splitting the loop gain into the amplifier and the feedback
+factor showed the amplifier near -85 deg at crossover and the feedback factor near -35 deg
+from 10 to 200 MHz. The segments have unequal time constants (20k with 147 fF against 100k
+with 258 fF at this corner), so the fast first segment leaves a resistive part in the
+feedback impedance that the MIMs of the upper segments cannot cancel. Raising those MIMs by
+30 % gained only 4 to 5 deg and halved the bandwidth of the upper ranges.
+
+The nulling resistors (RZP, RZN) were raised from L = 1 um to L = 4 um of res_high_po_5p73,
+about three times 1/gm2. The zero then moves into the left half-plane near 300 MHz and gives
+the amplifier phase lead at the crossovers of every range. Cf of the 20k range went down from
+191 to 175 fF to keep its bandwidth, and the MIMs of segments 2 to 6 went up by 10 to 20 %.
+pm_diff is now at least 60.6 deg at ss_cold_rc_low and at every range and corner (loop bench,
+schematic). The cost is bandwidth on the upper ranges (see the datasheet figures in the
+README).
+
+Gain-bandwidth read past the lead zero
+--------------------------------------
+
+With the lead zero in place the amplifier's gain flattens near 3 above about 300 MHz, so its
+first unity crossing moved out to 1.3 GHz and gbw_ratio jumped from 8 to 25 at 20k. That
+figure no longer said anything about the amplifier's gain-bandwidth. The loop bench now reads
+the least product of gain and frequency between 10 and 50 MHz, on the single-pole slope, which
+gives 370 MHz at ss_hot and 650 MHz at ss_cold_rc_low. A test on a known pole and zero holds
+the measure (tests/test_post.py).
+
+CMFB tail out of headroom
+-------------------------
+
+The CMFB tail (M9 of caetia_fda) was 21 to 30 mV above its saturation voltage at ss_hot,
+ss_cold and ss_cold_rc_low, because the error-amplifier pair (20 um by 0.5 um) needed most of
+vocm as gate-source voltage. The pair is now 40 um by 0.25 um, which adds 22 to 44 mV.

@@ -8,8 +8,8 @@ T {StrongARM latch, evaluates while clk is high} 0 -100 0 0 0.5 0.5 {}
 T {SR latch holds q through precharge} 1200 -100 0 0 0.5 0.5 {}
 T {xp and xn have no precharge switch of their own. They reset to dvdd - Vth through M3 and M4,
 because a minimum pfet there turned off unevenly and added about 1 mV of offset.} 0 880 0 0 0.3 0.3 {}
-T {50 um2 for 0.7 mV sigma} 180 655 0 0 0.15 0.15 {}
-T {50 um2 for 0.7 mV sigma} 680 655 0 0 0.15 0.15 {}
+T {70 um2 for 0.7 mV sigma, the pair sets nearly all of it} 180 655 0 0 0.15 0.15 {}
+T {70 um2 for 0.7 mV sigma, the pair sets nearly all of it} 680 655 0 0 0.15 0.15 {}
 T {tail switch, decides in 2 ns} 430 815 0 0 0.15 0.15 {}
 T {5 um2, adds 0.2 mV} 180 495 0 0 0.15 0.15 {}
 T {5 um2, adds 0.2 mV} 680 495 0 0 0.15 0.15 {}
@@ -34,12 +34,12 @@ T {from the amplifier} -320 1155 0 0 0.15 0.15 {}
 T {from the amplifier} -120 1155 0 0 0.15 0.15 {}
 T {from the controller} 80 1155 0 0 0.15 0.15 {}
 T {to the controller} 280 1155 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=M1 L=2.5 W=20 nf=4 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=M1 L=2.5 W=28 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 700 600 0 0 {name=M2 L=2.5 W=20 nf=4 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 700 600 0 0 {name=M2 L=2.5 W=28 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
