@@ -3,13 +3,14 @@ caetia idd: supply currents in operation and in power-down
 .include macro.inc
 .include trim_pins.inc
 .include normal_mode.inc
-vpd pd_drive 0 pwl(0 0 3u 0 3.002u {dvdd})
+vpd pd_drive 0 pwl(0 0 1.5u 0 1.502u {dvdd})
 iph 0 apd dc 0
 
-.tran 1n 8u
-.meas tran iavdd avg i(vavdd) from=2u to=3u
+* steps of up to 5 ns, because nothing moves but the pd edge
+.tran 5n 4u
+.meas tran iavdd avg i(vavdd) from=1u to=1.5u
 .meas tran iavdd_ma param='-iavdd*1e3'
-.meas tran ipd_avdd avg i(vavdd) from=7u to=8u
-.meas tran ipd_dvdd avg i(vdvdd) from=7u to=8u
+.meas tran ipd_avdd avg i(vavdd) from=3.5u to=4u
+.meas tran ipd_dvdd avg i(vdvdd) from=3.5u to=4u
 .meas tran ipd_ua param='-(ipd_avdd+ipd_dvdd)*1e6'
 .end
