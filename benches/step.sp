@@ -3,6 +3,8 @@ caetia step: photocurrent step sized for 100 mV of Vod at every range
 .param rf={rsel==0 ? 20k : rsel==1 ? 50k : rsel==2 ? 100k : rsel==3 ? 200k : rsel==4 ? 400k : 800k}
 .param istep={0.1/rf}
 .param tstep=0.3u
+* fine steps only where the 20k overshoot is measured
+.param tmax={rsel==0 ? 0.5n : 2n}
 .include macro.inc
 .include trim_pins.inc
 .include normal_mode.inc
@@ -13,10 +15,12 @@ iph 0 apd pulse(0 {istep} {tstep} 2n 2n 10u 20u)
 vstep_copy step_copy 0 pulse(0 {istep} {tstep} 2n 2n 10u 20u)
 vrf_copy rf_copy 0 dc {rf}
 
+.tran {tmax} 1.8u
+
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.5n 2.3u
+run
 wrdata step.txt v(vod) v(step_copy) v(rf_copy)
 .endc
 .end
