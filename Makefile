@@ -5,9 +5,9 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := caetia_bias caetia_fda caetia_trim_dac caetia_ladder caetia_cmp
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlist ctrl test test-rtl channel clean
+.PHONY: all netlist ctrl test test-rtl channel layout layout-png clean
 
-all: netlist ctrl channel
+all: netlist ctrl layout channel
 
 netlist: $(NETLISTS)
 
@@ -36,16 +36,50 @@ test-rtl: rtl/caetia_ctrl.sv tests/ctrl/tb_caetia_ctrl.sv
 	vvp -n build/ctrl/tb_caetia_ctrl.vvp
 
 # the channel at tt: self-trim, then the pulse
-channel: netlist ctrl
+channel: netlist ctrl layout
 	signoff sim signoff/caetia.toml channel --corner tt
 
+# caetia_core drawn by one Magic script; every output stays under build/layout
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/caetia_core.gds
+
+build/layout/caetia_core.gds: layout/caetia_core.tcl
+	@rm -rf build/layout && mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/caetia_core.tcl </dev/null > build/layout/magic.log 2>&1
+	@test -s $@ || { echo "magic wrote no GDS; see build/layout/magic.log"; exit 1; }
+
+layout-png: doc/layout_core.png
+
+doc/layout_core.png: build/layout/caetia_core.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< $@
+
 # unit tests, the RTL test, then the whole sign-off
-test: netlist ctrl
+test: netlist ctrl layout
 	python3 -m pytest -q tests
 	$(MAKE) --no-print-directory test-rtl
 	signoff run signoff/caetia.toml 2>&1 | tee build/signoff.log; status=$${PIPESTATUS[0]}; \
 	echo "--- signoff/pending"; cat signoff/pending; \
 	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || exit 1; exit $$status
+
+# corner crossings: each block's shortest bench once, outside CI, at the corners of crossings/crossings.toml
+CROSSING_RUNS := build/crossings
+
+# scripts/crossings.py lists one signoff sim call a bench and crossing. Its --at values hold each
+# crossing's own temperature and supplies, because some rows move a run (startup to 1.56 V, idd to
+# 85 C). The pipe ends in tee, so a failing run does not stop the loop and the record lists it.
+.PHONY: crossings
+crossings: netlist ctrl
+	rm -rf $(CROSSING_RUNS) && mkdir -p $(CROSSING_RUNS)
+	python3 scripts/crossings.py stamp $(CROSSING_RUNS)
+	python3 scripts/crossings.py calls > $(CROSSING_RUNS)/calls
+	while read -r folder options; do \
+	  TIMEFORMAT='%R %U %S'; \
+	  { time signoff sim crossings/crossings.toml $$options -j 2 --out $(CROSSING_RUNS)/$$folder < /dev/null 2>&1 \
+	    | tee $(CROSSING_RUNS)/$$folder.log; } 2> $(CROSSING_RUNS)/$$folder.time; \
+	done < $(CROSSING_RUNS)/calls
+	python3 scripts/crossings.py record $(CROSSING_RUNS) doc/crossings.rst
 
 clean:
 	rm -rf build spec

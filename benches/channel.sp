@@ -1,6 +1,6 @@
 caetia channel: self-trim on the gate-level controller, then a 10 uA, 200 ns pulse
 .param rsel=0 dvdd=1.8
-.param tcode=0 test_mode=1 rst_release=2u clock_on=1 pulse_amp=0
+.param tcode=0 test_mode=1 rst_release=0.4u clock_on=1 pulse_amp=0
 .param clk_high={dvdd*clock_on}
 .include macro.inc
 .include trim_pins.inc
@@ -8,15 +8,16 @@ caetia channel: self-trim on the gate-level controller, then a 10 uA, 200 ns pul
 * offset of 5 LSB at 20k, so the search has work to do
 ioffset 0 apd dc 250n
 
-* test mode, rst_n released at 2 us, eight rising clk edges at 2 MHz
+* test mode, rst_n released at 0.4 us, eight rising clk edges at 2 MHz. The
+* operating point already has the tester's 2 us of settling behind it.
 vtest test_en_drive 0 dc {dvdd*test_mode}
 vpd pd_drive 0 dc 0
 vrst rst_n_drive 0 pwl(0 0 {rst_release} 0 {rst_release+2n} {dvdd})
-vclk clk_drive 0 pwl(0 0 2.25u 0 2.252u {clk_high} 2.5u {clk_high} 2.502u 0
-+ 2.75u 0 2.752u {clk_high} 3u {clk_high} 3.002u 0 3.25u 0 3.252u {clk_high} 3.5u {clk_high} 3.502u 0
-+ 3.75u 0 3.752u {clk_high} 4u {clk_high} 4.002u 0 4.25u 0 4.252u {clk_high} 4.5u {clk_high} 4.502u 0
-+ 4.75u 0 4.752u {clk_high} 5u {clk_high} 5.002u 0 5.25u 0 5.252u {clk_high} 5.5u {clk_high} 5.502u 0
-+ 5.75u 0 5.752u {clk_high} 6u {clk_high} 6.002u 0)
+vclk clk_drive 0 pwl(0 0 0.65u 0 0.652u {clk_high} 0.9u {clk_high} 0.902u 0
++ 1.15u 0 1.152u {clk_high} 1.4u {clk_high} 1.402u 0 1.65u 0 1.652u {clk_high} 1.9u {clk_high} 1.902u 0
++ 2.15u 0 2.152u {clk_high} 2.4u {clk_high} 2.402u 0 2.65u 0 2.652u {clk_high} 2.9u {clk_high} 2.902u 0
++ 3.15u 0 3.152u {clk_high} 3.4u {clk_high} 3.402u 0 3.65u 0 3.652u {clk_high} 3.9u {clk_high} 3.902u 0
++ 4.15u 0 4.152u {clk_high} 4.4u {clk_high} 4.402u 0)
 
 * photocurrent pulse, 10 uA for 200 ns at 1 us
 iph 0 apd pulse(0 {pulse_amp} 1u 2n 2n 200n 10u)
@@ -28,7 +29,7 @@ save v(vod) v(dvdd) v(trim_code0) v(trim_code1) v(trim_code2) v(trim_code3) v(tr
 * can switch inside one step and lose a clock edge, so the search runs with
 * Gear integration and a tight truncation-error factor
 option method=gear trtol=1
-tran 0.5n 6.5u 0 0.5n
+tran 0.5n 4.9u 0 0.5n
 let last = length(time)-1
 let threshold = v(dvdd)[last]/2
 let code = (v(trim_code0)[last] gt threshold) + 2*(v(trim_code1)[last] gt threshold) + 4*(v(trim_code2)[last] gt threshold)

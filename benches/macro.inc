@@ -55,4 +55,4 @@ bvod vod 0 v=v(outp)-v(outn)
 * gmin stepping at most corners, and at ss_cold the noise deck fell back to a
 * transient operating point.
 .nodeset v(outp)=0.95 v(outn)=0.95 v(inp)=0.95 v(inn)=0.95
-.nodeset v(xdut.xcore.o1p)={vdd-0.65} v(xdut.xcore.o1n)={vdd-0.65} v(xdut.xcore.xfda.cmfb)={vdd-1.1}
+.nodeset v(xdut.xcore.o1p)={vdd-0.65} v(xdut.xcore.o1n)={vdd-0.65}

@@ -55,21 +55,6 @@ T {second stage off} 3970 -705 0 0 0.15 0.15 {}
 T {twin of MC5} 3970 -485 0 0 0.15 0.15 {}
 T {park at avdd} 3970 -265 0 0 0.15 0.15 {}
 T {twin of MC7} 3970 -45 0 0 0.15 0.15 {}
-T {Wire loads and MIM bottom plates (estimates)} -60 -440 0 0 0.4 0.4 {}
-T {wire est.} -20 -245 0 0 0.15 0.15 {}
-T {wire est.} 180 -245 0 0 0.15 0.15 {}
-T {wire est.} 380 -245 0 0 0.15 0.15 {}
-T {wire est.} 580 -245 0 0 0.15 0.15 {}
-T {wire est.} 780 -245 0 0 0.15 0.15 {}
-T {wire est.} 980 -245 0 0 0.15 0.15 {}
-T {wire est.} 1180 -245 0 0 0.15 0.15 {}
-T {wire est.} -20 -85 0 0 0.15 0.15 {}
-T {wire est.} 180 -85 0 0 0.15 0.15 {}
-T {wire est.} 380 -85 0 0 0.15 0.15 {}
-T {CCP bottom plate est.} 580 -85 0 0 0.15 0.15 {}
-T {CCN bottom plate est.} 780 -85 0 0 0.15 0.15 {}
-T {CSP bottom plate est.} 980 -85 0 0 0.15 0.15 {}
-T {CSN bottom plate est.} 1180 -85 0 0 0.15 0.15 {}
 C {devices/iopin.sym} -400 -1400 0 0 {name=p1 lab=avdd}
 C {devices/iopin.sym} -400 -1360 0 0 {name=p2 lab=avss}
 C {devices/iopin.sym} -400 -1320 0 0 {name=p3 lab=inp}
@@ -242,20 +227,6 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-C {devices/capa.sym} 0 -300 0 0 {name=CW1 m=1 value=15f}
-C {devices/capa.sym} 200 -300 0 0 {name=CW2 m=1 value=15f}
-C {devices/capa.sym} 400 -300 0 0 {name=CW3 m=1 value=30f}
-C {devices/capa.sym} 600 -300 0 0 {name=CW4 m=1 value=30f}
-C {devices/capa.sym} 800 -300 0 0 {name=CW5 m=1 value=10f}
-C {devices/capa.sym} 1000 -300 0 0 {name=CW6 m=1 value=10f}
-C {devices/capa.sym} 1200 -300 0 0 {name=CW7 m=1 value=10f}
-C {devices/capa.sym} 0 -140 0 0 {name=CW8 m=1 value=20f}
-C {devices/capa.sym} 200 -140 0 0 {name=CW9 m=1 value=10f}
-C {devices/capa.sym} 400 -140 0 0 {name=CW10 m=1 value=5f}
-C {devices/capa.sym} 600 -140 0 0 {name=CBP1 m=1 value=150f}
-C {devices/capa.sym} 800 -140 0 0 {name=CBP2 m=1 value=150f}
-C {devices/capa.sym} 1000 -140 0 0 {name=CBP3 m=1 value=5f}
-C {devices/capa.sym} 1200 -140 0 0 {name=CBP4 m=1 value=5f}
 C {devices/lab_pin.sym} 20 -1230 0 1 {name=l1 lab=ibias}
 C {devices/lab_pin.sym} 20 -1170 0 1 {name=l2 lab=avss}
 C {devices/lab_pin.sym} 20 -1200 0 1 {name=l3 lab=avss}
@@ -410,31 +381,3 @@ C {devices/lab_pin.sym} 4010 -130 0 1 {name=l151 lab=avdd}
 C {devices/lab_pin.sym} 4010 -70 0 1 {name=l152 lab=outn}
 C {devices/lab_pin.sym} 4010 -100 0 1 {name=l153 lab=avdd}
 C {devices/lab_pin.sym} 3970 -100 0 0 {name=l154 lab=pdb}
-C {devices/lab_pin.sym} 0 -330 0 1 {name=l155 lab=o1p}
-C {devices/lab_pin.sym} 0 -270 0 1 {name=l156 lab=avss}
-C {devices/lab_pin.sym} 200 -330 0 1 {name=l157 lab=o1n}
-C {devices/lab_pin.sym} 200 -270 0 1 {name=l158 lab=avss}
-C {devices/lab_pin.sym} 400 -330 0 1 {name=l159 lab=outp}
-C {devices/lab_pin.sym} 400 -270 0 1 {name=l160 lab=avss}
-C {devices/lab_pin.sym} 600 -330 0 1 {name=l161 lab=outn}
-C {devices/lab_pin.sym} 600 -270 0 1 {name=l162 lab=avss}
-C {devices/lab_pin.sym} 800 -330 0 1 {name=l163 lab=inp}
-C {devices/lab_pin.sym} 800 -270 0 1 {name=l164 lab=avss}
-C {devices/lab_pin.sym} 1000 -330 0 1 {name=l165 lab=inn}
-C {devices/lab_pin.sym} 1000 -270 0 1 {name=l166 lab=avss}
-C {devices/lab_pin.sym} 1200 -330 0 1 {name=l167 lab=tail}
-C {devices/lab_pin.sym} 1200 -270 0 1 {name=l168 lab=avss}
-C {devices/lab_pin.sym} 0 -170 0 1 {name=l169 lab=ibias}
-C {devices/lab_pin.sym} 0 -110 0 1 {name=l170 lab=avss}
-C {devices/lab_pin.sym} 200 -170 0 1 {name=l171 lab=cmfb}
-C {devices/lab_pin.sym} 200 -110 0 1 {name=l172 lab=avss}
-C {devices/lab_pin.sym} 400 -170 0 1 {name=l173 lab=cms}
-C {devices/lab_pin.sym} 400 -110 0 1 {name=l174 lab=avss}
-C {devices/lab_pin.sym} 600 -170 0 1 {name=l175 lab=outp}
-C {devices/lab_pin.sym} 600 -110 0 1 {name=l176 lab=avss}
-C {devices/lab_pin.sym} 800 -170 0 1 {name=l177 lab=outn}
-C {devices/lab_pin.sym} 800 -110 0 1 {name=l178 lab=avss}
-C {devices/lab_pin.sym} 1000 -170 0 1 {name=l179 lab=sensep}
-C {devices/lab_pin.sym} 1000 -110 0 1 {name=l180 lab=avss}
-C {devices/lab_pin.sym} 1200 -170 0 1 {name=l181 lab=sensen}
-C {devices/lab_pin.sym} 1200 -110 0 1 {name=l182 lab=avss}

@@ -8,33 +8,21 @@ T {ports} -400 -500 0 0 0.3 0.3 {}
 T {segment 1, 20k in 1 piece(s)} 0 10 0 0 0.25 0.25 {}
 T {20k less typ gate Ron} -20 155 0 0 0.15 0.15 {}
 T {Cf 20k, sets bw_20k and its overshoot} 180 155 0 0 0.15 0.15 {}
-T {MIM bottom plate est.} 360 155 0 0 0.15 0.15 {}
-T {wire-load estimate} 560 155 0 0 0.15 0.15 {}
 T {segment 2, 30k in 2 piece(s)} 0 310 0 0 0.25 0.25 {}
 T {30k, pieces <= 25k} -20 455 0 0 0.15 0.15 {}
 T {Cf 50k, sized for 60 deg at ss_cold_rc_low} 280 455 0 0 0.15 0.15 {}
-T {MIM bottom plate est.} 460 455 0 0 0.15 0.15 {}
-T {wire-load estimate} 660 455 0 0 0.15 0.15 {}
 T {segment 3, 50k in 2 piece(s)} 0 610 0 0 0.25 0.25 {}
 T {50k, pieces <= 25k} -20 755 0 0 0.15 0.15 {}
 T {Cf 100k, sized for 60 deg at ss_cold_rc_low} 280 755 0 0 0.15 0.15 {}
-T {MIM bottom plate est.} 460 755 0 0 0.15 0.15 {}
-T {wire-load estimate} 660 755 0 0 0.15 0.15 {}
 T {segment 4, 100k in 4 piece(s)} 0 910 0 0 0.25 0.25 {}
 T {100k, pieces <= 25k} -20 1055 0 0 0.15 0.15 {}
 T {Cf 200k, sized for 60 deg at ss_cold_rc_low} 480 1055 0 0 0.15 0.15 {}
-T {MIM bottom plate est.} 660 1055 0 0 0.15 0.15 {}
-T {wire-load estimate} 860 1055 0 0 0.15 0.15 {}
 T {segment 5, 200k in 8 piece(s)} 0 1210 0 0 0.25 0.25 {}
 T {200k, pieces <= 25k} -20 1355 0 0 0.15 0.15 {}
 T {Cf 400k, sized for 60 deg at ss_cold_rc_low} 880 1355 0 0 0.15 0.15 {}
-T {MIM bottom plate est.} 1060 1355 0 0 0.15 0.15 {}
-T {wire-load estimate} 1260 1355 0 0 0.15 0.15 {}
 T {segment 6, 400k in 16 piece(s)} 0 1510 0 0 0.25 0.25 {}
 T {400k, pieces <= 25k} -20 1655 0 0 0.15 0.15 {}
 T {Cf 800k, sized for 60 deg at ss_cold_rc_low} 1680 1655 0 0 0.15 0.15 {}
-T {MIM bottom plate est.} 1860 1655 0 0 0.15 0.15 {}
-T {wire-load estimate} 2060 1655 0 0 0.15 0.15 {}
 T {tap 20k gate} 2360 10 0 0 0.25 0.25 {}
 T {Ron < 200 ohm ss cold} 2380 155 0 0 0.15 0.15 {}
 T {Wp/Wn 2.9, least width} 2680 155 0 0 0.15 0.15 {}
@@ -77,8 +65,6 @@ T {long L, dvdd input} 3030 1615 0 0 0.15 0.15 {}
 T {long L, low leakage} 3030 1735 0 0 0.15 0.15 {}
 T {long L, low leakage} 3280 1615 0 0 0.15 0.15 {}
 T {long L, low leakage} 3280 1735 0 0 0.15 0.15 {}
-T {wire-load estimate} -420 255 0 0 0.15 0.15 {}
-T {wire-load estimate} -220 255 0 0 0.15 0.15 {}
 C {devices/iopin.sym} -400 -420 0 0 {name=p1 lab=avdd}
 C {devices/iopin.sym} -400 -380 0 0 {name=p2 lab=avss}
 C {devices/iopin.sym} -400 -340 0 0 {name=p3 lab=in}
@@ -91,25 +77,17 @@ C {devices/iopin.sym} -400 -100 0 0 {name=p9 lab=s4}
 C {devices/iopin.sym} -400 -60 0 0 {name=p10 lab=s5}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 100 0 0 {name=R1 L=19.08 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 100 0 0 {name=C1 model=cap_mim_m3_1 W=9.2 L=9.2 MF=1 spiceprefix=X}
-C {devices/capa.sym} 380 100 0 0 {name=Cb1 m=1 value=9.6f}
-C {devices/capa.sym} 580 100 0 0 {name=Cw1 m=1 value=3f}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 400 0 0 {name=R2 L=14.11 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 100 400 0 0 {name=R3 L=14.11 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 400 0 0 {name=C2 model=cap_mim_m3_1 W=13.27 L=13.27 MF=1 spiceprefix=X}
-C {devices/capa.sym} 480 400 0 0 {name=Cb2 m=1 value=14.7f}
-C {devices/capa.sym} 680 400 0 0 {name=Cw2 m=1 value=3f}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 700 0 0 {name=R4 L=24.16 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 100 700 0 0 {name=R5 L=24.16 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 700 0 0 {name=C3 model=cap_mim_m3_1 W=13.27 L=13.27 MF=1 spiceprefix=X}
-C {devices/capa.sym} 480 700 0 0 {name=Cb3 m=1 value=14.6f}
-C {devices/capa.sym} 680 700 0 0 {name=Cw3 m=1 value=3f}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 1000 0 0 {name=R6 L=24.16 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 100 1000 0 0 {name=R7 L=24.16 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 200 1000 0 0 {name=R8 L=24.16 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 300 1000 0 0 {name=R9 L=24.16 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 1000 0 0 {name=C4 model=cap_mim_m3_1 W=11.25 L=11.25 MF=1 spiceprefix=X}
-C {devices/capa.sym} 680 1000 0 0 {name=Cb4 m=1 value=11.5f}
-C {devices/capa.sym} 880 1000 0 0 {name=Cw4 m=1 value=3f}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 1000 0 0 {name=C4 model=cap_mim_m3_1 W=12.1 L=12.1 MF=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 1300 0 0 {name=R10 L=24.16 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 100 1300 0 0 {name=R11 L=24.16 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 200 1300 0 0 {name=R12 L=24.16 model=res_high_po_0p35 spiceprefix=X mult=1}
@@ -118,9 +96,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 400 1300 0 0 {name=R14 L=24.16 model=res_h
 C {sky130_fd_pr/res_high_po_0p35.sym} 500 1300 0 0 {name=R15 L=24.16 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 600 1300 0 0 {name=R16 L=24.16 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 700 1300 0 0 {name=R17 L=24.16 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1300 0 0 {name=C5 model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
-C {devices/capa.sym} 1080 1300 0 0 {name=Cb5 m=1 value=9.0f}
-C {devices/capa.sym} 1280 1300 0 0 {name=Cw5 m=1 value=3f}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1300 0 0 {name=C5 model=cap_mim_m3_1 W=11.25 L=11.25 MF=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 1600 0 0 {name=R18 L=24.16 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 100 1600 0 0 {name=R19 L=24.16 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 200 1600 0 0 {name=R20 L=24.16 model=res_high_po_0p35 spiceprefix=X mult=1}
@@ -137,9 +113,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 1200 1600 0 0 {name=R30 L=24.16 model=res_
 C {sky130_fd_pr/res_high_po_0p35.sym} 1300 1600 0 0 {name=R31 L=24.16 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1400 1600 0 0 {name=R32 L=24.16 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1500 1600 0 0 {name=R33 L=24.16 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 1600 0 0 {name=C6 model=cap_mim_m3_1 W=8.79 L=8.79 MF=1 spiceprefix=X}
-C {devices/capa.sym} 1880 1600 0 0 {name=Cb6 m=1 value=7.3f}
-C {devices/capa.sym} 2080 1600 0 0 {name=Cw6 m=1 value=3f}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 1600 0 0 {name=C6 model=cap_mim_m3_1 W=10.57 L=10.57 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 100 0 0 {name=MN1 L=0.15 W=44 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -320,17 +294,11 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
-C {devices/capa.sym} -400 200 0 0 {name=Cwin m=1 value=5f}
-C {devices/capa.sym} -200 200 0 0 {name=Cwout m=1 value=10f}
 C {devices/lab_pin.sym} 0 70 0 1 {name=l1 lab=in}
 C {devices/lab_pin.sym} 0 130 0 1 {name=l2 lab=t1}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l3 lab=avss}
 C {devices/lab_pin.sym} 200 70 0 1 {name=l4 lab=in}
 C {devices/lab_pin.sym} 200 130 0 1 {name=l5 lab=t1}
-C {devices/lab_pin.sym} 380 70 0 1 {name=l6 lab=t1}
-C {devices/lab_pin.sym} 380 130 0 1 {name=l7 lab=avss}
-C {devices/lab_pin.sym} 580 70 0 1 {name=l8 lab=t1}
-C {devices/lab_pin.sym} 580 130 0 1 {name=l9 lab=avss}
 C {devices/lab_pin.sym} 0 370 0 1 {name=l10 lab=t1}
 C {devices/lab_pin.sym} 0 430 0 1 {name=l11 lab=r2_1}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l12 lab=avss}
@@ -339,10 +307,6 @@ C {devices/lab_pin.sym} 100 430 0 1 {name=l14 lab=t2}
 C {devices/lab_pin.sym} 80 400 0 0 {name=l15 lab=avss}
 C {devices/lab_pin.sym} 300 370 0 1 {name=l16 lab=t1}
 C {devices/lab_pin.sym} 300 430 0 1 {name=l17 lab=t2}
-C {devices/lab_pin.sym} 480 370 0 1 {name=l18 lab=t2}
-C {devices/lab_pin.sym} 480 430 0 1 {name=l19 lab=avss}
-C {devices/lab_pin.sym} 680 370 0 1 {name=l20 lab=t2}
-C {devices/lab_pin.sym} 680 430 0 1 {name=l21 lab=avss}
 C {devices/lab_pin.sym} 0 670 0 1 {name=l22 lab=t2}
 C {devices/lab_pin.sym} 0 730 0 1 {name=l23 lab=r3_1}
 C {devices/lab_pin.sym} -20 700 0 0 {name=l24 lab=avss}
@@ -351,10 +315,6 @@ C {devices/lab_pin.sym} 100 730 0 1 {name=l26 lab=t3}
 C {devices/lab_pin.sym} 80 700 0 0 {name=l27 lab=avss}
 C {devices/lab_pin.sym} 300 670 0 1 {name=l28 lab=t2}
 C {devices/lab_pin.sym} 300 730 0 1 {name=l29 lab=t3}
-C {devices/lab_pin.sym} 480 670 0 1 {name=l30 lab=t3}
-C {devices/lab_pin.sym} 480 730 0 1 {name=l31 lab=avss}
-C {devices/lab_pin.sym} 680 670 0 1 {name=l32 lab=t3}
-C {devices/lab_pin.sym} 680 730 0 1 {name=l33 lab=avss}
 C {devices/lab_pin.sym} 0 970 0 1 {name=l34 lab=t3}
 C {devices/lab_pin.sym} 0 1030 0 1 {name=l35 lab=r4_1}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l36 lab=avss}
@@ -369,10 +329,6 @@ C {devices/lab_pin.sym} 300 1030 0 1 {name=l44 lab=t4}
 C {devices/lab_pin.sym} 280 1000 0 0 {name=l45 lab=avss}
 C {devices/lab_pin.sym} 500 970 0 1 {name=l46 lab=t3}
 C {devices/lab_pin.sym} 500 1030 0 1 {name=l47 lab=t4}
-C {devices/lab_pin.sym} 680 970 0 1 {name=l48 lab=t4}
-C {devices/lab_pin.sym} 680 1030 0 1 {name=l49 lab=avss}
-C {devices/lab_pin.sym} 880 970 0 1 {name=l50 lab=t4}
-C {devices/lab_pin.sym} 880 1030 0 1 {name=l51 lab=avss}
 C {devices/lab_pin.sym} 0 1270 0 1 {name=l52 lab=t4}
 C {devices/lab_pin.sym} 0 1330 0 1 {name=l53 lab=r5_1}
 C {devices/lab_pin.sym} -20 1300 0 0 {name=l54 lab=avss}
@@ -399,10 +355,6 @@ C {devices/lab_pin.sym} 700 1330 0 1 {name=l74 lab=t5}
 C {devices/lab_pin.sym} 680 1300 0 0 {name=l75 lab=avss}
 C {devices/lab_pin.sym} 900 1270 0 1 {name=l76 lab=t4}
 C {devices/lab_pin.sym} 900 1330 0 1 {name=l77 lab=t5}
-C {devices/lab_pin.sym} 1080 1270 0 1 {name=l78 lab=t5}
-C {devices/lab_pin.sym} 1080 1330 0 1 {name=l79 lab=avss}
-C {devices/lab_pin.sym} 1280 1270 0 1 {name=l80 lab=t5}
-C {devices/lab_pin.sym} 1280 1330 0 1 {name=l81 lab=avss}
 C {devices/lab_pin.sym} 0 1570 0 1 {name=l82 lab=t5}
 C {devices/lab_pin.sym} 0 1630 0 1 {name=l83 lab=r6_1}
 C {devices/lab_pin.sym} -20 1600 0 0 {name=l84 lab=avss}
@@ -453,10 +405,6 @@ C {devices/lab_pin.sym} 1500 1630 0 1 {name=l128 lab=t6}
 C {devices/lab_pin.sym} 1480 1600 0 0 {name=l129 lab=avss}
 C {devices/lab_pin.sym} 1700 1570 0 1 {name=l130 lab=t5}
 C {devices/lab_pin.sym} 1700 1630 0 1 {name=l131 lab=t6}
-C {devices/lab_pin.sym} 1880 1570 0 1 {name=l132 lab=t6}
-C {devices/lab_pin.sym} 1880 1630 0 1 {name=l133 lab=avss}
-C {devices/lab_pin.sym} 2080 1570 0 1 {name=l134 lab=t6}
-C {devices/lab_pin.sym} 2080 1630 0 1 {name=l135 lab=avss}
 C {devices/lab_pin.sym} 2420 70 0 1 {name=l136 lab=t1}
 C {devices/lab_pin.sym} 2420 130 0 1 {name=l137 lab=out}
 C {devices/lab_pin.sym} 2420 100 0 1 {name=l138 lab=avss}
@@ -601,7 +549,3 @@ C {devices/lab_pin.sym} 3320 1650 0 1 {name=l276 lab=on6}
 C {devices/lab_pin.sym} 3320 1710 0 1 {name=l277 lab=avss}
 C {devices/lab_pin.sym} 3320 1680 0 1 {name=l278 lab=avss}
 C {devices/lab_pin.sym} 3280 1680 0 0 {name=l279 lab=onb6}
-C {devices/lab_pin.sym} -400 170 0 1 {name=l280 lab=in}
-C {devices/lab_pin.sym} -400 230 0 1 {name=l281 lab=avss}
-C {devices/lab_pin.sym} -200 170 0 1 {name=l282 lab=out}
-C {devices/lab_pin.sym} -200 230 0 1 {name=l283 lab=avss}

@@ -55,9 +55,6 @@ T {long L, dvdd input} 5220 55 0 0 0.15 0.15 {}
 T {long L, low leakage} 5220 175 0 0 0.15 0.15 {}
 T {long L, low leakage} 5470 55 0 0 0.15 0.15 {}
 T {long L, low leakage} 5470 175 0 0 0.15 0.15 {}
-T {wire-load estimate} -620 455 0 0 0.15 0.15 {}
-T {wire-load estimate} -420 455 0 0 0.15 0.15 {}
-T {wire-load estimate} -220 455 0 0 0.15 0.15 {}
 C {devices/iopin.sym} -600 -420 0 0 {name=p1 lab=avdd}
 C {devices/iopin.sym} -600 -380 0 0 {name=p2 lab=avss}
 C {devices/iopin.sym} -600 -340 0 0 {name=p3 lab=o1p}
@@ -285,9 +282,6 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
-C {devices/capa.sym} -600 400 0 0 {name=Cwg m=1 value=10f}
-C {devices/capa.sym} -400 400 0 0 {name=Cwp m=1 value=5f}
-C {devices/capa.sym} -200 400 0 0 {name=Cwn m=1 value=5f}
 C {devices/lab_pin.sym} -180 -30 0 1 {name=l1 lab=ibias}
 C {devices/lab_pin.sym} -180 30 0 1 {name=l2 lab=avss}
 C {devices/lab_pin.sym} -180 0 0 1 {name=l3 lab=avss}
@@ -460,9 +454,3 @@ C {devices/lab_pin.sym} 5510 90 0 1 {name=l169 lab=halfa}
 C {devices/lab_pin.sym} 5510 150 0 1 {name=l170 lab=avss}
 C {devices/lab_pin.sym} 5510 120 0 1 {name=l171 lab=avss}
 C {devices/lab_pin.sym} 5470 120 0 0 {name=l172 lab=halfb}
-C {devices/lab_pin.sym} -600 370 0 1 {name=l173 lab=ibias}
-C {devices/lab_pin.sym} -600 430 0 1 {name=l174 lab=avss}
-C {devices/lab_pin.sym} -400 370 0 1 {name=l175 lab=o1p}
-C {devices/lab_pin.sym} -400 430 0 1 {name=l176 lab=avss}
-C {devices/lab_pin.sym} -200 370 0 1 {name=l177 lab=o1n}
-C {devices/lab_pin.sym} -200 430 0 1 {name=l178 lab=avss}
