@@ -15,13 +15,13 @@ array set size {
     start_load_w 1   start_load_l 4
     pd_inv_n_w 0.5  pd_inv_n_l 0.15  pd_inv_p_w 0.42  pd_inv_p_l 1
     clamp_l 0.15  clamp_bias_w 1  clamp_start_w 0.5  clamp_w 1  clamp_out_w 2
-    miller_side 38  null_l 4
+    miller_side 38  null_l 2.5
     sense_l 24.16 sense_n 4  sense_side 7
     dac_l 2  dac_unit_w 2  dac_switch_w {0.42 0.42 0.6 1.2 2.4}  dac_switch_l 0.15
     dac_inv_n_w 0.42  dac_inv_p_w 1  dac_inv_l 0.5  dac_pd_w 0.42  dac_pd_l 0.15
     seg_l {19.08 14.11 24.16 24.16 24.16 24.16}
     seg_n {1 2 2 4 8 16}
-    seg_side {9.2 13.27 13.27 12.1 11.25 10.57}
+    seg_side {9.6 13.27 13.27 12.1 11.25 11.68}
     tap_n_w {44 18 9 4.5 2.5 1.3}  tap_n_l 0.15
     tap_p_w {128 52 26 13 7.2 3.8} tap_p_l 0.35
     ladder_inv_n_w 0.65  ladder_inv_p_w 1  ladder_inv_l 0.5

@@ -18,7 +18,7 @@ T {twin of M6P} 1240 -925 0 0 0.15 0.15 {}
 T {sink 60 units, 1.2 mA} 1240 -705 0 0 0.15 0.15 {}
 T {twin of M7P} 1240 -485 0 0 0.15 0.15 {}
 T {Miller compensation} 1620 -1320 0 0 0.4 0.4 {}
-T {above 1/gm2, LHP zero for phase lead} 1660 -1145 0 0 0.15 0.15 {}
+T {about 2/gm2, LHP zero for phase lead} 1660 -1145 0 0 0.15 0.15 {}
 T {Cc = gm1 / (2 pi GBW)} 1660 -925 0 0 0.15 0.15 {}
 T {twin of RZP} 1660 -705 0 0 0.15 0.15 {}
 T {twin of CCP} 1660 -485 0 0 0.15 0.15 {}
@@ -118,9 +118,9 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_high_po_5p73.sym} 1680 -1200 0 0 {name=RZP L=4 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1680 -1200 0 0 {name=RZP L=2.5 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 -980 0 0 {name=CCP model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
-C {sky130_fd_pr/res_high_po_5p73.sym} 1680 -760 0 0 {name=RZN L=4 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1680 -760 0 0 {name=RZN L=2.5 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 -540 0 0 {name=CCN model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2100 -1200 0 0 {name=RSP1 L=24.16 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2100 -1040 0 0 {name=RSP2 L=24.16 model=res_high_po_0p35 spiceprefix=X mult=1}

@@ -7,22 +7,22 @@ E {}
 T {ports} -400 -500 0 0 0.3 0.3 {}
 T {segment 1, 20k in 1 piece(s)} 0 10 0 0 0.25 0.25 {}
 T {20k less typ gate Ron} -20 155 0 0 0.15 0.15 {}
-T {Cf 20k, sets bw_20k and its overshoot} 180 155 0 0 0.15 0.15 {}
+T {Cf 20k, bw_20k against overshoot on the extraction} 180 155 0 0 0.15 0.15 {}
 T {segment 2, 30k in 2 piece(s)} 0 310 0 0 0.25 0.25 {}
 T {30k, pieces <= 25k} -20 455 0 0 0.15 0.15 {}
-T {Cf 50k, sized for 60 deg at ss_cold_rc_low} 280 455 0 0 0.15 0.15 {}
+T {Cf 50k, refitted on the extracted ladder} 280 455 0 0 0.15 0.15 {}
 T {segment 3, 50k in 2 piece(s)} 0 610 0 0 0.25 0.25 {}
 T {50k, pieces <= 25k} -20 755 0 0 0.15 0.15 {}
-T {Cf 100k, sized for 60 deg at ss_cold_rc_low} 280 755 0 0 0.15 0.15 {}
+T {Cf 100k, refitted on the extracted ladder} 280 755 0 0 0.15 0.15 {}
 T {segment 4, 100k in 4 piece(s)} 0 910 0 0 0.25 0.25 {}
 T {100k, pieces <= 25k} -20 1055 0 0 0.15 0.15 {}
-T {Cf 200k, sized for 60 deg at ss_cold_rc_low} 480 1055 0 0 0.15 0.15 {}
+T {Cf 200k, refitted on the extracted ladder} 480 1055 0 0 0.15 0.15 {}
 T {segment 5, 200k in 8 piece(s)} 0 1210 0 0 0.25 0.25 {}
 T {200k, pieces <= 25k} -20 1355 0 0 0.15 0.15 {}
-T {Cf 400k, sized for 60 deg at ss_cold_rc_low} 880 1355 0 0 0.15 0.15 {}
+T {Cf 400k, refitted on the extracted ladder} 880 1355 0 0 0.15 0.15 {}
 T {segment 6, 400k in 16 piece(s)} 0 1510 0 0 0.25 0.25 {}
 T {400k, pieces <= 25k} -20 1655 0 0 0.15 0.15 {}
-T {Cf 800k, sized for 60 deg at ss_cold_rc_low} 1680 1655 0 0 0.15 0.15 {}
+T {Cf 800k, refitted on the extracted ladder} 1680 1655 0 0 0.15 0.15 {}
 T {tap 20k gate} 2360 10 0 0 0.25 0.25 {}
 T {Ron < 200 ohm ss cold} 2380 155 0 0 0.15 0.15 {}
 T {Wp/Wn 2.9, least width} 2680 155 0 0 0.15 0.15 {}
@@ -76,7 +76,7 @@ C {devices/iopin.sym} -400 -140 0 0 {name=p8 lab=s3}
 C {devices/iopin.sym} -400 -100 0 0 {name=p9 lab=s4}
 C {devices/iopin.sym} -400 -60 0 0 {name=p10 lab=s5}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 100 0 0 {name=R1 L=19.08 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 100 0 0 {name=C1 model=cap_mim_m3_1 W=9.2 L=9.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 100 0 0 {name=C1 model=cap_mim_m3_1 W=9.6 L=9.6 MF=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 400 0 0 {name=R2 L=14.11 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 100 400 0 0 {name=R3 L=14.11 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 400 0 0 {name=C2 model=cap_mim_m3_1 W=13.27 L=13.27 MF=1 spiceprefix=X}
@@ -113,7 +113,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 1200 1600 0 0 {name=R30 L=24.16 model=res_
 C {sky130_fd_pr/res_high_po_0p35.sym} 1300 1600 0 0 {name=R31 L=24.16 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1400 1600 0 0 {name=R32 L=24.16 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1500 1600 0 0 {name=R33 L=24.16 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 1600 0 0 {name=C6 model=cap_mim_m3_1 W=10.57 L=10.57 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 1600 0 0 {name=C6 model=cap_mim_m3_1 W=11.68 L=11.68 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 100 0 0 {name=MN1 L=0.15 W=44 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
