@@ -48,7 +48,7 @@ print ibias_ua cm_error_mv
 * slow ramp
 alterparam tramp=100u
 reset
-tran 20n 103u uic
+tran 100n 103u uic
 let ibias_ua = @m.xdut.xbias.xmp2.msky130_fd_pr__pfet_01v8_lvt[id]*1e6
 let cm_error_mv = abs((v(outp)[length(time)-1]+v(outn)[length(time)-1])/2-v(xdut.vocm)[length(time)-1])*1e3
 print ibias_ua cm_error_mv
