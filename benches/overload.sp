@@ -13,7 +13,7 @@ vphoto_copy photo_copy 0 pwl(0 0 0.5u 0 0.502u 10u {trelease} 10u {trelease+2n} 
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1n 9u
+tran 5n 9u
 wrdata overload.txt v(vod) v(photo_copy)
 .endc
 .end

@@ -12,7 +12,7 @@ iph 0 apd dc 10u
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.5n 3u
+tran 2n 3u
 wrdata wake.txt v(outp) v(outn) v(pd_copy)
 .endc
 .end
