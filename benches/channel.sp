@@ -8,16 +8,18 @@ caetia channel: self-trim on the gate-level controller, then a 10 uA, 200 ns pul
 * offset of 5 LSB at 20k, so the search has work to do
 ioffset 0 apd dc 250n
 
-* test mode, rst_n released at 0.4 us, eight rising clk edges at 2 MHz. The
-* operating point already has the tester's 2 us of settling behind it.
+* test mode, rst_n released at 0.4 us, eight rising clk edges. The operating
+* point already has the tester's 2 us of settling behind it. The clock runs at
+* 4 MHz, twice the rated 2 MHz, to halve the run, so the amplifier and the
+* comparator get half the settling time that a tester gives them.
 vtest test_en_drive 0 dc {dvdd*test_mode}
 vpd pd_drive 0 dc 0
 vrst rst_n_drive 0 pwl(0 0 {rst_release} 0 {rst_release+2n} {dvdd})
-vclk clk_drive 0 pwl(0 0 0.65u 0 0.652u {clk_high} 0.9u {clk_high} 0.902u 0
-+ 1.15u 0 1.152u {clk_high} 1.4u {clk_high} 1.402u 0 1.65u 0 1.652u {clk_high} 1.9u {clk_high} 1.902u 0
-+ 2.15u 0 2.152u {clk_high} 2.4u {clk_high} 2.402u 0 2.65u 0 2.652u {clk_high} 2.9u {clk_high} 2.902u 0
-+ 3.15u 0 3.152u {clk_high} 3.4u {clk_high} 3.402u 0 3.65u 0 3.652u {clk_high} 3.9u {clk_high} 3.902u 0
-+ 4.15u 0 4.152u {clk_high} 4.4u {clk_high} 4.402u 0)
+vclk clk_drive 0 pwl(0 0 0.650u 0 0.652u {clk_high} 0.775u {clk_high} 0.777u 0
++ 0.900u 0 0.902u {clk_high} 1.025u {clk_high} 1.027u 0 1.150u 0 1.152u {clk_high} 1.275u {clk_high} 1.277u 0
++ 1.400u 0 1.402u {clk_high} 1.525u {clk_high} 1.527u 0 1.650u 0 1.652u {clk_high} 1.775u {clk_high} 1.777u 0
++ 1.900u 0 1.902u {clk_high} 2.025u {clk_high} 2.027u 0 2.150u 0 2.152u {clk_high} 2.275u {clk_high} 2.277u 0
++ 2.400u 0 2.402u {clk_high} 2.525u {clk_high} 2.527u 0)
 
 * photocurrent pulse, 10 uA for 200 ns at 1 us
 iph 0 apd pulse(0 {pulse_amp} 1u 2n 2n 200n 10u)
@@ -29,7 +31,7 @@ save v(vod) v(dvdd) v(trim_code0) v(trim_code1) v(trim_code2) v(trim_code3) v(tr
 * can switch inside one step and lose a clock edge, so the search runs with
 * Gear integration and a tight truncation-error factor
 option method=gear trtol=1
-tran 0.5n 4.9u 0 0.5n
+tran 0.5n 2.9u 0 0.5n
 let last = length(time)-1
 let threshold = v(dvdd)[last]/2
 let code = (v(trim_code0)[last] gt threshold) + 2*(v(trim_code1)[last] gt threshold) + 4*(v(trim_code2)[last] gt threshold)
@@ -47,7 +49,7 @@ alterparam rst_release=1
 alterparam clock_on=0
 alterparam pulse_amp=10u
 reset
-tran 0.5n 1.5u
+tran 1n 1.5u
 meas tran vod_base avg v(vod) from=0.7u to=0.98u
 meas tran vod_pulse avg v(vod) from=1.1u to=1.2u
 let vod_trimmed_mv = abs(vod_base)*1e3
