@@ -55,13 +55,20 @@ layout-png: doc/layout_core.png
 doc/layout_core.png: build/layout/caetia_core.gds scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py $< $@
 
-# unit tests, the RTL test, then the whole sign-off
+# unit tests, the RTL test, then the whole sign-off of every configuration in signoff/
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 test: netlist ctrl layout
 	python3 -m pytest -q tests
 	$(MAKE) --no-print-directory test-rtl
-	signoff run signoff/caetia.toml 2>&1 | tee build/signoff.log; status=$${PIPESTATUS[0]}; \
-	echo "--- signoff/pending"; cat signoff/pending; \
-	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || exit 1; exit $$status
+	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config 2>&1 | tee build/signoff_$$name.log; \
+	  [ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
+	  tail -n 1 build/signoff_$$name.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || status=1; \
+	done; \
+	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 # corner crossings: each block's shortest bench once, outside CI, at the corners of crossings/crossings.toml
 CROSSING_RUNS := build/crossings
