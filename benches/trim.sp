@@ -1,7 +1,7 @@
 caetia trim: five-step search on the transistor comparator, then the offset
 * The search runs at 27 C and 1.80 V in the corner's process, as the tester
 * trims a part once. The code is then kept and the offset read at the corner.
-.param dvdd=1.8 code=16 half_on=1 clock_high=0
+.param dvdd=1.8 code=16
 .param bit0={dvdd*(code-2*floor(code/2))}
 .param bit1={dvdd*(floor(code/2)-2*floor(code/4))}
 .param bit2={dvdd*(floor(code/4)-2*floor(code/8))}
@@ -25,7 +25,7 @@ vc1 c1_drive 0 dc {bit1}
 vc2 c2_drive 0 dc {bit2}
 vc3 c3_drive 0 dc {bit3}
 vc4 c4_drive 0 dc {bit4}
-vhalf half_drive 0 dc {dvdd*half_on}
+vhalf half_drive 0 dc 0
 vs0 s0_drive 0 dc {dvdd}
 rc0 c0_drive c0 50
 rc1 c1_drive c1 50
@@ -41,8 +41,9 @@ rs4 s4 0 50
 rs5 s5 0 50
 rpd pd 0 50
 
-* comparator clock: low settles, one rising edge at 20 ns evaluates
-vclk clk_drive 0 pwl(0 0 20n 0 22n {dvdd*clock_high})
+* comparator clock: low settles, one rising edge at 20 ns evaluates. The search
+* always runs at 1.80 V, and an operating point sees the clock low.
+vclk clk_drive 0 pwl(0 0 20n 0 22n 1.8)
 rclk clk_drive cmp_clk 50
 
 xbias avdd 0 pd ib_fda ib_dac vocm caetia_bias
@@ -51,6 +52,10 @@ xcmp dvdd 0 cmp_clk outp outn cmp_q caetia_cmp
 xload cmp_q 0 0 dvdd dvdd cmp_qb sky130_fd_sc_hd__inv_1
 
 .control
+* The settings change by alter, not alterparam, because every reset reloads
+* the whole netlist and made a sample cost nine loads. Each analysis opens a
+* new plot, so results carry over in shell variables.
+
 * the corner's own conditions
 op
 let corner_temp = v(temp_sense)
@@ -61,18 +66,30 @@ set corner_vdd = "$&corner_vdd"
 set corner_dvdd = "$&corner_dvdd"
 
 * search at 27 C and 1.80 V, half-LSB cell on, one compare a bit
-alterparam vdd=1.8
-alterparam dvdd=1.8
-alterparam half_on=1
-alterparam clock_high=1
+alter vavdd dc=1.8
+alter vdvdd dc=1.8
+alter vhalf dc=1.8
+option temp=27
 set result = 0
 set weight = 16
 repeat 5
   let trial = $result + $weight
+  let level = 1.8*(trial-2*floor(trial/2))
+  set level0 = "$&level"
+  let level = 1.8*(floor(trial/2)-2*floor(trial/4))
+  set level1 = "$&level"
+  let level = 1.8*(floor(trial/4)-2*floor(trial/8))
+  set level2 = "$&level"
+  let level = 1.8*(floor(trial/8)-2*floor(trial/16))
+  set level3 = "$&level"
+  let level = 1.8*floor(trial/16)
+  set level4 = "$&level"
   set trial = "$&trial"
-  alterparam code=$trial
-  reset
-  option temp=27
+  alter vc0 dc=$level0
+  alter vc1 dc=$level1
+  alter vc2 dc=$level2
+  alter vc3 dc=$level3
+  alter vc4 dc=$level4
   tran 0.2n 60n
   let decision = v(cmp_q)[length(time)-1]
   if decision gt 0.9
@@ -84,27 +101,44 @@ end
 echo "trim_code = $result"
 
 * offset at the corner, normal mode, clock held low
-alterparam vdd=$corner_vdd
-alterparam dvdd=$corner_dvdd
-alterparam half_on=0
-alterparam clock_high=0
-alterparam code=$result
-reset
+alter vavdd dc=$corner_vdd
+alter vdvdd dc=$corner_dvdd
+alter vhalf dc=0
 option temp=$corner_temp
+let code = $result
+let level = $corner_dvdd*(code-2*floor(code/2))
+set level0 = "$&level"
+let level = $corner_dvdd*(floor(code/2)-2*floor(code/4))
+set level1 = "$&level"
+let level = $corner_dvdd*(floor(code/4)-2*floor(code/8))
+set level2 = "$&level"
+let level = $corner_dvdd*(floor(code/8)-2*floor(code/16))
+set level3 = "$&level"
+let level = $corner_dvdd*floor(code/16)
+set level4 = "$&level"
+alter vc0 dc=$level0
+alter vc1 dc=$level1
+alter vc2 dc=$level2
+alter vc3 dc=$level3
+alter vc4 dc=$level4
 op
 let vos_trimmed = abs(v(outp)-v(outn))*1e3
 set vos_trimmed = "$&vos_trimmed"
 
-alterparam code=15
-reset
-option temp=$corner_temp
+* codes 15 and 16 give the untrimmed offset and the step
+alter vc0 dc=$corner_dvdd
+alter vc1 dc=$corner_dvdd
+alter vc2 dc=$corner_dvdd
+alter vc3 dc=$corner_dvdd
+alter vc4 dc=0
 op
 let vod15 = (v(outp)-v(outn))*1e3
 set vod15 = "$&vod15"
-
-alterparam code=16
-reset
-option temp=$corner_temp
+alter vc0 dc=0
+alter vc1 dc=0
+alter vc2 dc=0
+alter vc3 dc=0
+alter vc4 dc=$corner_dvdd
 op
 let vod16 = (v(outp)-v(outn))*1e3
 let vos_untrimmed = ($vod15 + vod16)/2
