@@ -24,6 +24,8 @@ vclk clk_drive 0 pwl(0 0 0.650u 0 0.652u {clk_high} 0.775u {clk_high} 0.777u 0
 * photocurrent pulse, 10 uA for 200 ns at 1 us
 iph 0 apd pulse(0 {pulse_amp} 1u 2n 2n 200n 10u)
 
+.option klu
+
 .control
 save v(vod) v(dvdd) v(trim_code0) v(trim_code1) v(trim_code2) v(trim_code3) v(trim_code4) v(trim_done)
 

@@ -7,6 +7,7 @@ vpd pd_drive 0 pwl(0 0 1.5u 0 1.502u {dvdd})
 iph 0 apd dc 0
 
 * steps of up to 5 ns, because nothing moves but the pd edge
+.option klu
 .tran 5n 4u
 .meas tran iavdd avg i(vavdd) from=1u to=1.5u
 .meas tran iavdd_ma param='-iavdd*1e3'

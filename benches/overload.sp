@@ -10,6 +10,8 @@ vpd pd_drive 0 dc 0
 iph 0 apd pwl(0 0 0.5u 0 0.502u 10u {trelease} 10u {trelease+2n} 0)
 vphoto_copy photo_copy 0 pwl(0 0 0.5u 0 0.502u 10u {trelease} 10u {trelease+2n} 0)
 
+.option klu
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -35,6 +35,8 @@ cdone trim_done 0 50f
 xdut inp inn outp outn avdd 0 dvdd 0 pd range0 range1 range2 trim0 trim1 trim2 trim3 trim4
 + test_en clk rst_n trim_code0 trim_code1 trim_code2 trim_code3 trim_code4 trim_done caetia
 
+.option klu
+
 .control
 * the bias current is read from the core's diode at the last time point
 save v(outp) v(outn) v(xdut.vocm)

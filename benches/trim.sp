@@ -41,15 +41,21 @@ rs4 s4 0 50
 rs5 s5 0 50
 rpd pd 0 50
 
-* comparator clock: low settles, one rising edge at 20 ns evaluates. The search
-* always runs at 1.80 V, and an operating point sees the clock low.
-vclk clk_drive 0 pwl(0 0 20n 0 22n 1.8)
+* comparator clock: one rising edge at 2 ns evaluates, since the operating point
+* has settled everything before it. The search always runs at 1.80 V, and an
+* operating point sees the clock low.
+vclk clk_drive 0 pwl(0 0 2n 0 4n 1.8)
 rclk clk_drive cmp_clk 50
 
 xbias avdd 0 pd ib_fda ib_dac vocm caetia_bias
 xcore avdd 0 inp inn outp outn ib_fda ib_dac vocm pd s0 s1 s2 s3 s4 s5 c0 c1 c2 c3 c4 half caetia_core
 xcmp dvdd 0 cmp_clk outp outn cmp_q caetia_cmp
 xload cmp_q 0 0 dvdd dvdd cmp_qb sky130_fd_sc_hd__inv_1
+
+* start near the working state, as in the channel decks
+.nodeset v(outp)=0.95 v(outn)=0.95 v(inp)=0.95 v(inn)=0.95
+.nodeset v(xcore.o1p)={vdd-0.65} v(xcore.o1n)={vdd-0.65}
+.option klu
 
 .control
 * The settings change by alter, not alterparam, because every reset reloads
@@ -90,7 +96,7 @@ repeat 5
   alter vc2 dc=$level2
   alter vc3 dc=$level3
   alter vc4 dc=$level4
-  tran 0.2n 60n
+  tran 0.2n 32n
   let decision = v(cmp_q)[length(time)-1]
   if decision gt 0.9
     set result = "$trial"

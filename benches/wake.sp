@@ -9,6 +9,8 @@ vpd pd_drive 0 pwl(0 {dvdd} 0.5u {dvdd} 0.502u 0)
 vpd_copy pd_copy 0 pwl(0 {dvdd} 0.5u {dvdd} 0.502u 0)
 iph 0 apd dc 10u
 
+.option klu
+
 .control
 set wr_singlescale
 set wr_vecnames
