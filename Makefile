@@ -72,6 +72,7 @@ test: netlist ctrl layout
 
 # corner crossings: each block's shortest bench once, outside CI, at the corners of crossings/crossings.toml
 CROSSING_RUNS := build/crossings
+CROSSING_JOBS ?= 2
 
 # scripts/crossings.py lists one signoff sim call a bench and crossing. Its --at values hold each
 # crossing's own temperature and supplies, because some rows move a run (startup to 1.56 V, idd to
@@ -83,7 +84,7 @@ crossings: netlist ctrl
 	python3 scripts/crossings.py calls > $(CROSSING_RUNS)/calls
 	while read -r folder options; do \
 	  TIMEFORMAT='%R %U %S'; \
-	  { time signoff sim crossings/crossings.toml $$options -j 2 --out $(CROSSING_RUNS)/$$folder < /dev/null 2>&1 \
+	  { time signoff sim crossings/crossings.toml $$options -j $(CROSSING_JOBS) --out $(CROSSING_RUNS)/$$folder < /dev/null 2>&1 \
 	    | tee $(CROSSING_RUNS)/$$folder.log; } 2> $(CROSSING_RUNS)/$$folder.time; \
 	done < $(CROSSING_RUNS)/calls
 	python3 scripts/crossings.py record $(CROSSING_RUNS) doc/crossings.rst

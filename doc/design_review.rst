@@ -135,3 +135,80 @@ Second review
      - The trim bench searches at 27 C and 1.80 V in the corner's process, keeps the code, and
        reads the offset at the corner's temperature and supply.
      - trim bench at every corner
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed as built, with runs of its benches on the schematic at the locked
+corners and at six crossings, and the changed plan (fifth corner, core pins, headroom rules,
+CPU budget, model) was reviewed by reading. The figures in the last column come from the runs
+named in the README's results, on the extracted core where the row is judged there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - S1
+     - At ss, -20 C, 1.62 V with R and C low the MIMs shrink and the bias current rises, and
+       pm_diff falls to 51.0 deg at 200k and 400k.
+     - serious
+     - ss_cold_rc_low is a locked corner. The nulling resistors sit near 2/gm2, so their zero
+       adds phase lead, and the segment MIMs were refitted.
+     - loop bench at five corners (pm_diff at least 65.9 deg, at 200k and ss_cold_rc_low)
+   * - S2
+     - Tap capacitance, not the second pole, sets the phase margin at 200k to 800k, and the
+       layout adds more.
+     - serious
+     - Every range kept at least 60 deg on the schematic before drawing. After drawing, the
+       extracted tap capacitance was 65 to 164 fF against the 10 to 18 fF estimated, and the
+       MIMs of segments 4 to 6 were refitted on the extraction (300, 260 and 280 fF).
+     - step bench on the extraction (overshoot at most 3.79 %, at 20k and ss_cold), ac bench on the extraction
+       (ac_peaking at most 0.22 dB)
+   * - S3
+     - The beta multiplier's 8/2 PMOS mirror needs 1.39 V of Vsg at ss_cold, so its NMOS is in
+       triode at ss_hot, and the CMFB tail has 18 to 39 mV of headroom.
+     - serious
+     - lvt mirror of 16/2, CMFB pair of 40 um by 0.25 um, and vocm raised by about 60 mV. Every
+       bias device and both tails keep at least 100 mV above Vdsat at 1.56 V and ss.
+     - startup bench at five corners (startup at least 13.98 uA, at ss_cold), project row startup_low_supply at
+       1.56 V (13.83 uA at ss_cold)
+   * - S4
+     - With avdd 0.36 V above dvdd a minimum PMOS driven by pd leaks 0.75 uA at tt and 85 C.
+     - serious
+     - The bias block's pd inverter PMOS is 0.42 um by 4 um. The other dvdd-driven gates on
+       avdd were already 0.5 um long or more and leak under 10 nA.
+     - project row ipd_cross_supply (0.025 uA)
+   * - S5
+     - The comparator's sigma of 0.84 mV from 30 samples has an upper bound near 1.1 mV.
+     - medium
+     - Input pair of 28 um by 2.5 um (70 um2). Its input capacitance while it evaluates is
+       0.54 pF, which loads the outputs in test mode only. With the clock low it is 0.12 pF.
+     - cmp bench, 30 samples: 0.696 mV at tt, 0.711 mV at ff_cold, 0.701 mV at ss_cold_rc_low
+   * - S6
+     - Feedback joins drawn only in the undrawn macro would leave the hard macro open while
+       LVS passes.
+     - serious
+     - The joins are drawn inside caetia_core. Phase margin is read on the schematic core.
+     - LVS of caetia_core, step and ac benches on the extraction
+   * - S7
+     - A second-order model misses the .ac bandwidth by 6 to 13 %.
+     - medium
+     - Comes with the model.
+     - not built yet (signoff/pending)
+   * - S8
+     - The model's noise can be silently zero.
+     - medium
+     - Comes with the model.
+     - not built yet (signoff/pending)
+   * - S9
+     - Five corners and the extracted core would break the CPU budget.
+     - medium
+     - Each bench was timed on the extracted core. The step bench takes fine steps at 20k
+       only, the wake, overload and idd runs were shortened, and the channel's search starts
+       from the settled operating point.
+     - CI_TIME

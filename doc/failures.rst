@@ -109,3 +109,71 @@ CMFB tail out of headroom
 The CMFB tail (M9 of caetia_fda) was 21 to 30 mV above its saturation voltage at ss_hot,
 ss_cold and ss_cold_rc_low, because the error-amplifier pair (20 um by 0.5 um) needed most of
 vocm as gate-source voltage. The pair is now 40 um by 0.25 um, which adds 22 to 44 mV.
+
+Beta multiplier in triode at 1.62 V
+-----------------------------------
+
+The 8/2 standard PMOS mirror of caetia_bias needed 1.39 V of Vsg at ss_cold, so the
+multiplier's NMOS (MN2) sat 37 mV above its saturation voltage there and in triode at ss_hot.
+The mirror is now pfet_01v8_lvt of 16/2, and MN2 keeps at least 392 mV at 1.56 V and every ss
+corner. The larger drain voltage of MN2 raised the core current by about 10 %, so R1 went from
+4.8 to 5.1 um, which brings the amplifier's bias back to 20.2 uA at tt.
+
+Power-down leakage with avdd above dvdd
+---------------------------------------
+
+With avdd at 1.98 V and pd driven from a 1.62 V dvdd, the minimum-length PMOS of the bias
+block's pd inverter (MI1, 1 um by 0.15 um) saw -0.36 V of gate drive and leaked 0.75 uA at tt
+and 85 C and 3.3 uA at ff and 85 C. MI1 is now 0.42 um by 4 um, and the whole macro draws
+0.025 uA at tt and 0.087 uA at ff (idd bench, 85 C, avdd 1.98 V, dvdd 1.62 V).
+
+False comparator decisions at ff_cold
+-------------------------------------
+
+Three of the 30 mismatch samples at ff_cold read -3.3 to -3.8 mV in the cmp bench, which made
+the sigma 0.96 mV. A 2 ns step across the precharge edge flipped the SR latch while set and
+reset were both low. The same samples gave ordinary values with 0.1 ns steps or with
+trtol = 1, which the cmp bench now sets.
+
+Miller capacitors clipped by the MIM generator
+----------------------------------------------
+
+Magic's cap_mim_m3_1 generator limits each side to 30 um, so the 38 um Miller capacitors came
+out at 30 um without an error. Each is now drawn as two units of 24.1 um by 29.96 um with the
+same area, and LVS matches them against the single 38 um device of the schematic.
+
+Snake resistors against the schematic's pieces
+----------------------------------------------
+
+A two-strip snake of res_high_po extracted as one resistor of L = 24.19 um where the schematic
+had 28.22 um, because the generator's l is the strip height. Every piece is now drawn as a
+single straight resistor and joined to the next by metal, and every length matches.
+
+Tap capacitance of the drawn ladders
+------------------------------------
+
+On the first extraction each ladder tap carried 65 to 164 fF of wiring capacitance, mostly
+coupling to its neighbours and to the twin ladder's taps, against the 10 to 18 fF of the
+schematic's estimates. The step overshoot rose to 6.5 % at 800k (ss_cold_rc_low) and 5.2 % at
+20k (ss_cold), and the closed-loop peaking at 800k to 1.85 dB, although the schematic had no
+overshoot above 4 %. Moving each gate row's output track away from the tap tracks helped the
+upper ranges. The segment MIMs were then refitted on the extraction (segment 6 from 160 to
+280 fF, segment 1 from 175 to 190 fF), and the nulling resistors went from L = 4 to 2.5 um,
+which lowers the closed-loop zero at 20k. The worst overshoot on the extraction is now 3.8 %
+at 20k and ss_cold, with 39.9 MHz at ss_hot.
+
+A nodeset on a node that the extraction renames
+-----------------------------------------------
+
+A nodeset on the CMFB gate (xdut.xcore.xfda.cmfb) voided every run on the extracted core with
+a syntax error, because the flat extraction names that net xfda_cmfb. The nodeset now names
+only nets that are ports of caetia_core or its top-level nets (outp, outn, inp, inn, o1p,
+o1n).
+
+A sweep option that adds to a row's own conditions
+--------------------------------------------------
+
+The first crossings runs passed ``--at rsel=0`` to keep the power-down row at 27 C, but
+signoff sim merges ``--at`` with a row's own ``at`` and only replaces the keys given, so the
+run still moved to 85 C, and the 1.56 V startup row moved its runs off the crossing's supply.
+Every crossing call now gives the crossing's own temperature and both supplies.

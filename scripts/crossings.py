@@ -374,7 +374,7 @@ def render(crossings, tables, stamp, times, folders):
     if times:
         wall = sum(value[0] for value in times.values())
         cpu = sum(value[1] for value in times.values())
-        timing = f" It took {wall / 60:.1f} minutes of wall time and {cpu / 60:.1f} CPU-minutes on two cores."
+        timing = f" It took {wall / 60:.1f} minutes of wall time and {cpu / 60:.1f} CPU-minutes."
     if missing_times := [folder for folder in folders if folder not in times]:
         timing += f" No time was recorded for {len(missing_times)} of {len(folders)} calls."
     lines.append(f"This record comes from the run started on {stamp.get('started', 'an unknown date')} "

@@ -60,6 +60,24 @@ From `signoff run signoff/caetia.toml` on commit 78dd66a, run by `.ci/run` in a 
 | Vod back within 1 mV after 2 us of 10 uA into the 800k range | at most 5 | 2.7817 | us | ss_hot | schematic | met |
 | Settled step response over the nominal feedback resistance, every range | at least 0.75, at most 1.25 | 1.1397 |  | ss_hot rsel=5 | schematic | met |
 
+## Layout
+
+caetia_core (the amplifier, the trim DAC, both ladders, the dummy MIM and the feedback joins)
+is drawn by one Magic script, `layout/caetia_core.tcl`, which places the kit's device cells and
+wires them. The input pair is split A B A with dummy fingers and its own guard ring. Each ladder
+piece lies beside its twin on the other side, the ladder MIMs sit over the ladder resistors,
+and the Miller MIMs sit above the second stage. The core measures 125.7 um by 214.5 um
+(26,964 um2, against the plan's budget of 0.03 mm2), with zero DRC errors in the kit's KLayout
+deck and in Magic, and an LVS match (`signoff run signoff/caetia_core.toml`). Every row of
+`signoff/caetia.toml` is simulated on its capacitance extraction, and the phase-margin rows on
+the schematic core, as the specification asks. The bias block, the comparator and the
+controller stay schematic.
+
+![caetia_core as drawn](doc/layout_core.png)
+
+The picture is the drawn layout, made by `make layout-png` (scripts/layout_png.py) from the GDS
+that `make layout` builds.
+
 ## Ports
 
 | Port | Direction | Domain | Function |
@@ -92,7 +110,7 @@ pd high or test_en low during a search aborts it, and a new search needs a new r
 ## Building and testing
 
 The project needs these tools on the PATH: `signoff` (the sign-off command), ngspice 45, xschem,
-Yosys with read_slang, Icarus Verilog, GNU make, Python 3 with pytest, and the sky130A process
+Magic, netgen, KLayout, Yosys with read_slang, Icarus Verilog, GNU make, Python 3 with pytest, and the sky130A process
 kit under `$PDK_ROOT` (default `/opt/pdk`). `signoff` judges the circuit against the locked
 limits in `signoff/caetia.limits.toml`. Its last line is its verdict, and only `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
@@ -100,7 +118,10 @@ signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/p
 | Command | What it does |
 |---|---|
 | `make` | netlists the xschem leaves, synthesises caetia_ctrl to sky130_fd_sc_hd cells, and runs the channel at tt: it prints the trim code, the offset after trim and the pulse transimpedance |
-| `make test` | unit tests of the bench measures, the Icarus test of the controller, then `signoff run signoff/caetia.toml` whole, and the pending list. CI runs this through `.ci/run` |
+| `make test` | unit tests of the bench measures, the Icarus test of the controller, then `signoff run` whole on every configuration in signoff/ (caetia.toml and the drawn core's caetia_core.toml), and the pending list. CI runs this through `.ci/run` |
+| `make layout` | draws caetia_core in Magic into build/layout/caetia_core.gds |
+| `make layout-png` | the picture of the drawn core, doc/layout_core.png |
+| `make crossings` | each block's shortest bench at the corner crossings (crossings/crossings.toml), then doc/crossings.rst. About 60 CPU-minutes, outside CI |
 | `signoff sim signoff/caetia.toml BENCH --corner tt` | one bench at one corner, while designing |
 
 ## Layout of the repository
@@ -109,9 +130,11 @@ signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/p
 |---|---|
 | xschem/ | leaf cells caetia_bias, caetia_fda, caetia_ladder, caetia_trim_dac and caetia_cmp, the sources of the circuit |
 | spice/ | caetia_core and the caetia macro, written by hand above the leaves |
+| layout/ | the Magic script that draws caetia_core |
+| crossings/ | the configuration of the corner crossings, kept out of signoff/ so that CI does not run it |
 | rtl/ | caetia_ctrl in SystemVerilog |
 | benches/ | ngspice decks, one per bench, and post.py for the figures read from waveforms |
-| scripts/ | controller synthesis and its SPICE writer |
-| signoff/ | the configuration, the locked limits and the pending list |
+| scripts/ | controller synthesis and its SPICE writer, the layout picture, and the crossings record |
+| signoff/ | the configurations of the macro and the drawn core, their locked limits and the pending list |
 | tests/ | unit tests, the controller's Icarus test, cases and planted faults |
 | doc/ | design review and design failures |
