@@ -78,7 +78,7 @@ CROSSING_JOBS ?= 2
 # crossing's own temperature and supplies, because some rows move a run (startup to 1.56 V, idd to
 # 85 C). The pipe ends in tee, so a failing run does not stop the loop and the record lists it.
 .PHONY: crossings
-crossings: netlist ctrl
+crossings: netlist ctrl layout
 	rm -rf $(CROSSING_RUNS) && mkdir -p $(CROSSING_RUNS)
 	python3 scripts/crossings.py stamp $(CROSSING_RUNS)
 	python3 scripts/crossings.py calls > $(CROSSING_RUNS)/calls
