@@ -27,38 +27,61 @@ A photocurrent I into `inp` gives Vod = outp - outn = +I Rf, where Rf is the sel
 
 ## Results
 
-From `signoff run signoff/caetia.toml` on commit 78dd66a, run by `.ci/run` in a clean clone on 2026-12-22 (18 min 52 s on 8 cores). caetia_core is not drawn yet, so every figure comes from the schematic (xschem leaves with junction areas and wire-load estimates, the controller as kit cells at transistor level) and none from an extracted layout. The verdict was SIGNOFF OPEN: every binding row that has a bench is met at the four corners, and the rows of the model, the logic bench and the logic flow are not built yet (signoff/pending). Stretch rows gate nothing.
+From `.ci/run` in a clean clone with an empty HOME on commit 913569c (2026-12-23), which ran
+`signoff run` on both configurations in 20 min 7 s of wall time on 8 cores, which other runs
+shared at the time, and 123 CPU-minutes.
+`signoff/caetia_core.toml` ended SIGNOFF PASS: zero DRC errors, an LVS match, and core_bw_20k
+at 39.8 MHz worst (ss_hot) on the extracted core. `signoff/caetia.toml` ended SIGNOFF OPEN:
+every binding row that has a bench is met at the five corners, and the rows of the model, the
+logic bench and the logic flow are not built yet (signoff/pending). Stretch rows gate nothing.
+
+In the column "From", "extracted core" means that caetia_core was simulated from its
+capacitance extraction, with caetia_bias, caetia_cmp and the gate-level caetia_ctrl from their
+schematics (xschem leaves with junction areas, the controller as kit cells at transistor
+level). The phase-margin and gain-bandwidth rows are read on the schematic core, because the
+loop probe must sit between the output stage and its loads, and the comparator's offset on
+its schematic.
 
 | Row | Limit | Worst | Unit | Where | From | Status |
 |---|---|---|---|---|---|---|
-| Bandwidth at 20 kOhm | at least 35 | 43.041 | MHz | ss_hot rsel=0 | schematic | met |
-| Bandwidth at 20 kOhm, stretch | at least 60 | 54.003 | MHz | tt rsel=0 | schematic | missed (stretch) |
-| Step overshoot, every range | at most 5 | 2.5145 | % | ss_cold rsel=0 | schematic | met |
-| Phase margin of the differential loop, every range | at least 55 | 56.64 | deg | ss_cold rsel=4 | schematic | met |
-| Phase margin of the common-mode loop, every range | at least 50 | 62.508 | deg | ff_cold rsel=0 | schematic | met |
-| Amplifier gain-bandwidth over closed-loop bandwidth, every range | at least 4 | 7.0434 |  | ss_cold rsel=0 | schematic | met |
-| Beta-multiplier current after a supply ramp | at least 10, at most 40 | 13.883 | uA | ss_cold | schematic | met |
-| Output common mode against vocm after a supply ramp from 0 V | at most 50 | 16.75 | mV | ff_cold | schematic | met |
-| Input-referred noise at 20 kOhm, 1 kHz to 50 MHz | at most 25 | 9.2415 | nA | ff_cold rsel=0 | schematic | met |
-| Input-referred noise at 800 kOhm, 1 kHz to 50 MHz, stretch | at most 1 | 1.2198 | nA | tt rsel=5 | schematic | missed (stretch) |
-| Differential output offset at 20 kOhm after trim | at most 5 | 1.8334 | mV | ss_hot sample 1 | schematic | met |
-| Differential output offset at 20 kOhm before trim (reported) | no limit | -2.2915 | mV | tt sample 1 | schematic | measured (stretch) |
-| Output offset step of one trim code (reported) | at least 0.5, at most 1.5 | 1.2777 | mV | ss_hot | schematic | met (stretch) |
-| Comparator input offset, sigma | at most 1 | 0.83864 | mV | tt, sigma of 30 samples | schematic | met |
-| Wake-up from power-down to within 1 mV at 20 kOhm | at most 1 | 0.18905 | us | ss_cold | schematic | met |
-| Analog supply current | at most 6.5 | 4.0904 | mA | tt | schematic | met |
-| Power-down current at typical process and 85 C | at most 5 | 0.023502 | uA | tt temp=85 | schematic | met |
-| Channel transimpedance from a 10 uA pulse after self-trim, typical | at least 19, at most 21 | 20.217 | kOhm | tt sample 3 | schematic | met |
-| Channel transimpedance from a 10 uA pulse after self-trim, every corner | at least 15, at most 25 | 17.228 | kOhm | ff_cold | schematic | met |
+| Bandwidth at 20 kOhm | at least 35 | 39.875 | MHz | ss_hot rsel=0 | extracted core | met |
+| Bandwidth at 20 kOhm, stretch | at least 60 | 50.505 | MHz | tt rsel=0 | extracted core | missed (stretch) |
+| Step overshoot, every range | at most 5 | 3.7917 | % | ss_cold rsel=0 | extracted core | met |
+| Phase margin of the differential loop, every range | at least 55 | 65.921 | deg | ss_cold_rc_low rsel=3 | schematic core | met |
+| Phase margin of the common-mode loop, every range | at least 50 | 69.135 | deg | ff_cold rsel=0 | schematic core | met |
+| Amplifier gain-bandwidth over closed-loop bandwidth, every range | at least 4 | 8.2013 |  | ss_cold rsel=0 | schematic core | met |
+| Beta-multiplier current after a supply ramp | at least 10, at most 40 | 13.975 | uA | ss_cold | extracted core | met |
+| Output common mode against vocm after a supply ramp from 0 V | at most 50 | 18.642 | mV | ff_cold | extracted core | met |
+| Input-referred noise at 20 kOhm, 1 kHz to 50 MHz | at most 25 | 9.5255 | nA | ss_cold_rc_low rsel=0 | extracted core | met |
+| Input-referred noise at 800 kOhm, 1 kHz to 50 MHz, stretch | at most 1 | 1.4199 | nA | tt rsel=5 | extracted core | missed (stretch) |
+| Differential output offset at 20 kOhm after trim | at most 5 | 1.6473 | mV | ss_hot sample 13 | extracted core | met |
+| Differential output offset at 20 kOhm before trim (reported) | no limit | 0.63008 | mV | tt sample 1 | extracted core | measured (stretch) |
+| Output offset step of one trim code (reported) | at least 0.5, at most 1.5 | 1.3373 | mV | ss_hot | extracted core | met (stretch) |
+| Comparator input offset, sigma | at most 1 | 0.69575 | mV | tt, sigma of 30 samples | schematic comparator | met |
+| Wake-up from power-down to within 1 mV at 20 kOhm | at most 1 | 0.22939 | us | ss_cold | extracted core | met |
+| Analog supply current | at most 6.5 | 4.2732 | mA | tt | extracted core | met |
+| Power-down current at typical process and 85 C | at most 5 | 0.027107 | uA | tt temp=85 | extracted core | met |
+| Channel transimpedance from a 10 uA pulse after self-trim, typical | at least 19, at most 21 | 20.132 | kOhm | tt sample 3 | extracted core | met |
+| Channel transimpedance from a 10 uA pulse after self-trim, every corner | at least 15, at most 25 | 16.191 | kOhm | ss_cold_rc_low | extracted core | met |
 | Model 20 kOhm bandwidth against the transistors | at most 10 |  | % |  | - | not built yet |
 | Self-checking logic bench around the model, failures | at most 0 |  |  |  | - | not built yet |
 | Logic outputs unknown after reset | at most 0 |  |  |  | - | not built yet |
 | Routed logic, worst setup slack at slow and fast with 5% derate | at least 0 |  | ns |  | - | not built yet |
 | Routed logic, worst hold slack at slow and fast with 5% derate | at least 0 |  | ns |  | - | not built yet |
 | Routed logic, routing, antenna and electrical violations | at most 0 |  |  |  | - | not built yet |
-| Settled Vod after wake-up with 10 uA of photocurrent at 20k, within the channel's transimpedance band | at least 150, at most 250 | 171.72 | mV | ff_cold | schematic | met |
-| Vod back within 1 mV after 2 us of 10 uA into the 800k range | at most 5 | 2.7817 | us | ss_hot | schematic | met |
-| Settled step response over the nominal feedback resistance, every range | at least 0.75, at most 1.25 | 1.1397 |  | ss_hot rsel=5 | schematic | met |
+| Settled Vod after wake-up with 10 uA of photocurrent at 20k, within the channel's transimpedance band | at least 150, at most 250 | 161.25 | mV | ss_cold_rc_low | extracted core | met |
+| Vod back within 1 mV after 2 us of 10 uA into the 800k range | at most 5 | 3.4382 | us | ss_cold | extracted core | met |
+| Settled step response over the nominal feedback resistance, every range | at least 0.75, at most 1.25 | 0.80852 |  | ss_cold_rc_low rsel=0 | extracted core | met |
+| Beta-multiplier current after a supply ramp to 1.56 V, the lowest supply less 60 mV of drop | at least 10 | 13.826 | uA | ss_cold vdd=1.56 | extracted core | met |
+| Power-down current at typical process and 85 C with avdd 1.98 V and dvdd 1.62 V | at most 5 | 0.024654 | uA | tt dvdd=1.62 temp=85 vdd=1.98 | extracted core | met |
+| Closed-loop peaking of the transimpedance, every range; 0.82 dB is a second-order loop with 55 deg of phase margin | at most 0.82 | 0.2184 | dB | ss_cold rsel=4 | schematic core | met |
+
+The comparator's offset sigma from 30 samples was also run once at ff_cold (0.711 mV) and at
+ss_cold_rc_low (0.701 mV), on its schematic. In the CI run the search of the channel bench is
+clocked at 4 MHz, twice the rated clock, to shorten the run. The corner crossings are in
+doc/crossings.rst, where every figure met its row. Note that the analog supply current, held
+to 6.5 mA at typical only, reaches 7.45 mA at ss, 85 C, 1.62 V with R and C low, because the
+bias current rises as the resistors fall.
 
 ## Layout
 
