@@ -99,7 +99,7 @@ controller stay schematic.
 ![caetia_core as drawn](doc/layout_core.png)
 
 The picture is the drawn layout, made by `make layout-png` (scripts/layout_png.py) from the GDS
-that `make layout` builds.
+that `make layout` builds from layout/caetia_core.tcl as of commit 425ba90.
 
 ## Ports
 
