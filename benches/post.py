@@ -256,8 +256,8 @@ def loop(folder):
         output = [(p - n) / 2 for p, n in zip(table["v(amp_outp)"], table["v(amp_outn)"])]
         inputs = [(p - n) / 2 for p, n in zip(table["v(inp)"], table["v(inn)"])]
         runs.append(list(zip(output, inputs, current, node)))
-    # The nulling resistor sits above 1/gm2, so its zero flattens the gain near 3
-    # above 150 MHz and the unity crossing lies far out. The product is read on the
+    # The nulling resistor sits above 1/gm2, so its zero flattens the gain at a few
+    # hundred MHz and the unity crossing can lie far out. The product is read on the
     # single-pole slope instead.
     closed = read_table(folder / "loop_closed.txt", ["frequency", "v(vod)"])
     figures["gbw_mhz"] = gain_bandwidth(freq, amplifier_gain(*runs)) / 1e6
