@@ -211,7 +211,6 @@ named in the README's results, on the extracted core where the row is judged the
      - Each bench was timed on the extracted core. The step bench takes fine steps at 20k
        only, the wake, overload and idd runs were shortened, and the channel's search starts
        from the settled operating point.
-     - .ci/run in a clean clone: 123 CPU-minutes and 20 min of wall time on 8 cores, while
-       other runs shared the machine. Timed bench by bench with signoff sim on the same
+     - .ci/run in a clean clone: 107 CPU-minutes and 16 min of wall time on 8 cores. Timed bench by bench with signoff sim on the same
        decks, trim (31 CPU-minutes for 105 runs), channel (25 for 8 runs) and step (14 for
        30 runs) are the slowest

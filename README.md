@@ -27,9 +27,9 @@ A photocurrent I into `inp` gives Vod = outp - outn = +I Rf, where Rf is the sel
 
 ## Results
 
-From `.ci/run` in a clean clone with an empty HOME on commit 913569c (2026-12-23), which ran
-`signoff run` on both configurations in 20 min 7 s of wall time on 8 cores, which other runs
-shared at the time, and 123 CPU-minutes.
+From `.ci/run` in a clean clone with an empty HOME on commit bc928f6 (2026-12-23), which ran
+`signoff run` on both configurations in 16 min 19 s of wall time on 8 cores and 107
+CPU-minutes.
 `signoff/caetia_core.toml` ended SIGNOFF PASS: zero DRC errors, an LVS match, and core_bw_20k
 at 39.8 MHz worst (ss_hot) on the extracted core. `signoff/caetia.toml` ended SIGNOFF OPEN:
 every binding row that has a bench is met at the five corners, and the rows of the model, the
