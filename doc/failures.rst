@@ -177,3 +177,56 @@ The first crossings runs passed ``--at rsel=0`` to keep the power-down row at 27
 signoff sim merges ``--at`` with a row's own ``at`` and only replaces the keys given, so the
 run still moved to 85 C, and the 1.56 V startup row moved its runs off the crossing's supply.
 Every crossing call now gives the crossing's own temperature and both supplies.
+
+Model wake-up fitted to the whole approach
+------------------------------------------
+
+The first model bench fitted the wake-up's dead time and time constant to the output common
+mode between 90 % and 5 % of its swing. The transistors do not approach exponentially there:
+after about 60 ns of dead time the outputs slew and ring for 40 ns, and only then settle
+exponentially. The fitted model woke in 0.35 us against 0.17 us on the transistors at tt. The
+fit now takes the settling tail alone, from 5 % down to 0.05 % of the swing and after the last
+overshoot, where the 1 mV of the wake-up row lies. The model then woke in 0.178 us against
+0.173 us.
+
+Model noise at 800k with a rising term in f squared
+---------------------------------------------------
+
+The first noise fit took white, 1/f and a part rising as f squared, all by least squares on
+the input-referred density. At 800k the transistors' input-referred density rises about as the
+square root of f between 1 and 30 MHz, which no f squared term follows, and the model gave
+1.02 nA against 1.42 nA (28 % low). White and 1/f are now fitted below a third of the range's
+bandwidth, and the rising part is scaled so that the output noise integrated through the
+transistors' own gain matches. The model now gives 1.47 nA against 1.42 nA.
+
+Noise integral cut at 39.8 MHz
+------------------------------
+
+The model bench's noise sweep ran ten points a decade from 1 kHz to 50 MHz, and its last point
+fell at 39.8 MHz. The integral missed the top fifth of the band and read 8.4 nA at 20k, where
+the noise bench reads 9.3 nA. The sweep now runs to 63 MHz and the integral interpolates the
+band edges in log-log.
+
+Planted MIM fault that broke the layout
+---------------------------------------
+
+The first version of the planted circuit fault made the 20k segment MIM 13.27 um square in
+the schematic and the layout script. The first MIM row of caetia_core grew by 7.3 um, and the
+extraction shorted outp and outn to the substrate, so the fault tested the layout script and
+not the circuit. The fault now swaps the 20k and 50k segment MIMs, which keeps the row's width.
+
+Icarus crash on a seed in an array
+----------------------------------
+
+The model first passed each 1/f generator's seed to its draw as a word of an integer array.
+vvp crashed with a segmentation fault at the first draw. Each seed now goes through a scalar
+before the draw and back after it.
+
+A test_en pulse between two clock edges
+---------------------------------------
+
+The logic bench found that test_en going low for 100 ns between edges 5 and 6 of a search
+did not abort it. No edge saw test_en low, and when it rose again cmp_clk fired a second
+compare in the same low phase of clk, while the DAC was switching back from the trim pins.
+The search finished with trim_done high and code 11 where 13 was right. test_en low now
+clears the run synchronizer at once, as pd does, so the next edge aborts the search.

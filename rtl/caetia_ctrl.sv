@@ -39,7 +39,7 @@ module caetia_ctrl (
     logic [1:0] pd_sync;
     logic       pd_clear_n;
 
-    assign pd_clear_n = rst_n & ~pd;
+    assign pd_clear_n = rst_n & ~pd & test_en;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) rst_sync <= 2'b00;
@@ -49,8 +49,9 @@ module caetia_ctrl (
         if (!pd_clear_n) pd_sync <= 2'b00;
         else             pd_sync <= {pd_sync[0], 1'b1};
 
-    // Arm on the edge where rst_sync goes from 01 to 11. Any pd pulse clears pd_sync[0]
-    // at once, so the next edge disarms, however short the pulse was.
+    // Arm on the edge where rst_sync goes from 01 to 11. Any pd pulse or test_en low
+    // clears pd_sync at once, so the next edge disarms however short the pulse was, and
+    // cmp_clk cannot fire a second compare in the same low phase of clk.
     logic release_edge;
     logic abort;
 
