@@ -91,3 +91,31 @@ crossings: netlist ctrl layout
 
 clean:
 	rm -rf build spec
+
+# caetia_ctrl through the kit's stock OpenROAD flow into build/flow, then its three figures
+.PHONY: flow
+flow:
+	bash flow/run.sh build/flow
+
+# trim logic bench and reset test, on the RTL and the synthesised controller, into build/logic
+.PHONY: logic
+logic: ctrl
+	bash benches/logic.sh build/logic
+
+# model parameters at tt from the model bench, for the logic bench and the OTDR study
+.PHONY: model-params
+model-params: netlist ctrl layout
+	rm -rf build/model && signoff sim signoff/caetia.toml model --corner tt -j 1 --out build/model
+	cp build/model/spec/model/tt/caetia.params model/caetia_tt.params
+
+# OTDR study: a fibre trace through the model at 20k and 800k, and its first 10 us on the transistors at tt
+.PHONY: otdr
+otdr: netlist ctrl layout
+	python3 scripts/otdr.py build/otdr doc/otdr_trace.png
+
+# datasheet table and curves from a finished signoff run of signoff/caetia.toml
+DATASHEET_RUN ?= build/signoff/caetia
+DATASHEET_LABEL ?= the signoff run in $(DATASHEET_RUN)
+.PHONY: datasheet
+datasheet:
+	python3 scripts/datasheet.py $(DATASHEET_RUN) "$(DATASHEET_LABEL)"

@@ -25,6 +25,10 @@ caetia_bias --> 20 uA, 5 uA, vocm     caetia_cmp <-- outp, outn     caetia_ctrl 
 
 A photocurrent I into `inp` gives Vod = outp - outn = +I Rf, where Rf is the selected range.
 
+The [datasheet](doc/datasheet.rst) is written for the engineer who integrates caetia. It holds
+the pins, the electrical characteristics over the five corners, typical curves, the power-down
+timing, the tester trim procedure, and how to run the real-number model and an OTDR study.
+
 ## Results
 
 From `.ci/run` in a clean clone with an empty HOME on commit bc928f6 (2026-12-23), which ran
@@ -133,8 +137,10 @@ pd high or test_en low during a search aborts it, and a new search needs a new r
 ## Building and testing
 
 The project needs these tools on the PATH: `signoff` (the sign-off command), ngspice 45, xschem,
-Magic, netgen, KLayout, Yosys with read_slang, Icarus Verilog, GNU make, Python 3 with pytest, and the sky130A process
-kit under `$PDK_ROOT` (default `/opt/pdk`). `signoff` judges the circuit against the locked
+Magic, netgen, KLayout, Yosys with read_slang, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts
+under `$FLOW_HOME` (default `/opt/orfs/flow`), GNU make, Python 3 with pytest, NumPy and SciPy
+(matplotlib for the datasheet's curves and the OTDR study), and the sky130A process kit under
+`$PDK_ROOT` (default `/opt/pdk`). `signoff` judges the circuit against the locked
 limits in `signoff/caetia.limits.toml`. Its last line is its verdict, and only `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
 
@@ -145,6 +151,11 @@ signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/p
 | `make layout` | draws caetia_core in Magic into build/layout/caetia_core.gds |
 | `make layout-png` | the picture of the drawn core, doc/layout_core.png |
 | `make crossings` | each block's shortest bench at the corner crossings (crossings/crossings.toml), then doc/crossings.rst. About 60 CPU-minutes, outside CI |
+| `make logic` | the logic bench and the reset test in Icarus, on the RTL and the gate-level controller |
+| `make flow` | caetia_ctrl through the kit's stock OpenROAD flow (sky130hd) into build/flow, with its slack and violations |
+| `make model-params` | the model bench at tt, then copies its parameters to model/caetia_tt.params |
+| `make otdr` | the OTDR study through the model, with the first 10 us on transistors, and doc/otdr_trace.png |
+| `make datasheet` | the datasheet's tables and curves from a finished `signoff run` of signoff/caetia.toml |
 | `signoff sim signoff/caetia.toml BENCH --corner tt` | one bench at one corner, while designing |
 
 ## Layout of the repository
@@ -156,8 +167,11 @@ signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/p
 | layout/ | the Magic script that draws caetia_core |
 | crossings/ | the configuration of the corner crossings, kept out of signoff/ so that CI does not run it |
 | rtl/ | caetia_ctrl in SystemVerilog |
-| benches/ | ngspice decks, one per bench, and post.py for the figures read from waveforms |
-| scripts/ | controller synthesis and its SPICE writer, the layout picture, and the crossings record |
+| model/ | the real-number model caetia_model and its parameters at tt |
+| flow/ | the OpenROAD flow script of caetia_ctrl, its configuration, constraints and figure reader |
+| studies/ | the configuration of the OTDR study's transistor run, kept out of signoff/ |
+| benches/ | ngspice decks, one per bench, post.py for the figures read from waveforms, the model bench (model.py, model_fit.py, model_tb.sv) and the logic bench |
+| scripts/ | controller synthesis and its SPICE writer, the layout picture, the crossings record, the datasheet's tables and curves, and the OTDR study |
 | signoff/ | the configurations of the macro and the drawn core, their locked limits and the pending list |
 | tests/ | unit tests, the controller's Icarus test, cases and planted faults |
-| doc/ | design review and design failures |
+| doc/ | datasheet, design review, design failures and the crossings record |
