@@ -157,7 +157,9 @@ Each curve is drawn by ``scripts/datasheet.py`` from the run named in its captio
 
 .. image:: layout_core.png
 
-The last picture is the drawn caetia_core (125.7 um by 214.5 um), made by ``make layout-png``.
+The last picture is the drawn caetia_core (125.7 um by 214.5 um), made by ``make layout-png``
+from the GDS that ``make layout`` builds as of commit 425ba90. It is the layout, not an
+extraction.
 
 Power-down and wake-up
 ----------------------
@@ -231,7 +233,7 @@ prewarped at that range's -3 dB frequency. Seeded input-referred noise (white, 1
 that rises with frequency) is added at the input, the offset is the untrimmed offset less the
 trim code times the trim step, and after pd falls the outputs leave avdd after a dead time
 and approach their working point exponentially. The model carries the caetia_ctrl RTL, so the
-trim search runs in it exactly as on silicon.
+trim search runs in it as on silicon.
 
 The parameters come from the model bench (``benches/model.py``), which runs steps, .ac,
 .noise, operating points and a wake-up on the transistors with the extracted core at each

@@ -198,13 +198,19 @@ named in the README's results, on the extracted core where the row is judged the
    * - S7
      - A second-order model misses the .ac bandwidth by 6 to 13 %.
      - medium
-     - Comes with the model.
-     - not built yet (signoff/pending)
+     - Each range is a second-order section and a third real pole, fitted to a step in the
+       time domain and stepped by the bilinear transform prewarped at the range's -3 dB
+       frequency with a 0.5 ns step. The model bench prints the model against .ac at every range.
+     - model bench (row model_bw) on the extracted core: the 20k bandwidth within 4.8 % of .ac at
+       every corner (ss_hot worst). Every other range is within 10 %, 800k worst at 9.9 %
+       (ss_cold_rc_low)
    * - S8
      - The model's noise can be silently zero.
      - medium
-     - Comes with the model.
-     - not built yet (signoff/pending)
+     - Each draw is $dist_normal(seed, 0, 1000000) / 1e6 scaled by sqrt(S / 2T), and every
+       generator has its own seed.
+     - tests/test_model.py in make test: the white density read at the 20k output between 1 and
+       5 MHz is within 10 % of the parameter file's, and a flat record fails
    * - S9
      - Five corners and the extracted core would break the CPU budget.
      - medium

@@ -14,6 +14,8 @@ from pathlib import Path
 
 import numpy as np
 
+from crossings import limit_text
+
 ROOT = Path(__file__).resolve().parents[1]
 DOC = ROOT / "doc"
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ss_cold_rc_low"]
@@ -50,15 +52,6 @@ def read_values(run):
     if not values:
         raise DatasheetError(f"{path} holds no values")
     return values
-
-
-def limit_text(row):
-    parts = []
-    if "min" in row:
-        parts.append(f"at least {row['min']:g}")
-    if "max" in row:
-        parts.append(f"at most {row['max']:g}")
-    return ", ".join(parts) or "reported"
 
 
 def conditions(row):
@@ -104,7 +97,7 @@ def table(values, label):
         about = row["about"] + (" (stretch)" if row.get("stretch") else "")
         lines += [f"   * - {about}", f"     - {conditions(row)}", f"     - {number(least)}",
                   f"     - {number(typical)}", f"     - {number(greatest)}", f"     - {row.get('unit', '')}",
-                  f"     - {limit_text(row)}", f"     - {SOURCE.get(bench, 'extracted core') if entries else 'not measured'}"]
+                  f"     - {limit_text(row) or 'reported'}", f"     - {SOURCE.get(bench, 'extracted core') if entries else 'not measured'}"]
     return "\n".join(lines) + "\n"
 
 
@@ -216,14 +209,15 @@ def noise(model_run, label):
 
 def offsets(values, label):
     plt, fig, axis = figure(f"Output offset at 20k over the mismatch samples, extracted core\n{label}")
-    for shift, (row, marker) in enumerate((("offset_untrimmed", "o"), ("offset_trimmed", "x"))):
+    for shift, (row, marker, name) in enumerate((("offset_untrimmed", "o", "before trim"),
+                                                  ("offset_trimmed", "x", "after trim, magnitude"))):
         entries = values.get(row, [])
         if not entries:
             raise DatasheetError(f"the run has no {row} values")
         for position, corner in enumerate(CORNERS):
             points = [value for where, value in entries if where.split()[0] == corner]
             axis.plot([position + 0.15 * (2 * shift - 1)] * len(points), points, marker, markersize=4,
-                      color="C0" if shift == 0 else "C3", label=None if position else row.replace("_", " "))
+                      color="C0" if shift == 0 else "C3", label=None if position else name)
     axis.set_xticks(range(len(CORNERS)), CORNERS, fontsize=8)
     axis.set_ylabel("Vod offset (mV)")
     axis.legend(fontsize=8)
