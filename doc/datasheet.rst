@@ -251,5 +251,33 @@ corner, fits the model to them and writes them to ``caetia.params`` in its run f
 An OTDR study
 -------------
 
-``make otdr`` runs a 100 us OTDR trace through the model: backscatter from 8 km of fibre with
-two Fresnel reflections, with the APD's shot noise, at 20k and at 800k.
+``make otdr`` runs a 100 us OTDR trace through the model: backscatter from 8 km of fibre
+(0.2 dB/km) with Fresnel reflections at a connector at 0.5 km and at the fibre end, 100 ns
+probe pulses, and the APD's shot noise (M = 10, F = 5) drawn with fixed seeds, at 20k and at
+800k. The first 10 us of the 20k trace also run on the transistors at tt with the extracted
+core, in one ngspice thread. The figures below come from one ``make otdr`` run on the sources
+committed in 4689920, with the runs one after another. They are CPU times and move by about 20 % with the
+machine's load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Run
+     - CPU time
+   * - Model, 100 us at 20k
+     - 3.9 s
+   * - Model, 100 us at 800k
+     - 3.8 s
+   * - Transistors, first 10 us at 20k
+     - 1082 s
+   * - Transistors' time per simulated us over the model's
+     - 2786 (20k), 2906 (800k)
+
+Over the first 10 us the model with its noise off differs from the transistors by 0.14 mV rms
+(0.10 mV mean), and the backscatter levels agree within 0.1 mV of about 80 to 98 mV.
+
+.. image:: otdr_trace.png
+
+The picture comes from the same run. Its top and bottom panels overlay the transistors on the
+model.

@@ -217,6 +217,7 @@ named in the README's results, on the extracted core where the row is judged the
      - Each bench was timed on the extracted core. The step bench takes fine steps at 20k
        only, the wake, overload and idd runs were shortened, and the channel's search starts
        from the settled operating point.
-     - .ci/run in a clean clone: 107 CPU-minutes and 16 min of wall time on 8 cores. Timed bench by bench with signoff sim on the same
-       decks, trim (31 CPU-minutes for 105 runs), channel (25 for 8 runs) and step (14 for
-       30 runs) are the slowest
+     - .ci/run in a clean clone on 4689920, with the model, logic and flow benches and four
+       faults: 102 CPU-minutes and 18 min 7 s of wall time on 8 cores. Timed bench by bench
+       with signoff sim on the same decks, trim (31 CPU-minutes for 105 runs), channel (25 for
+       8 runs), model (22 for its five corners) and step (14 for 30 runs) are the slowest

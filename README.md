@@ -31,20 +31,21 @@ timing, the tester trim procedure, and how to run the real-number model and an O
 
 ## Results
 
-From `.ci/run` in a clean clone with an empty HOME on commit bc928f6 (2026-12-23), which ran
-`signoff run` on both configurations in 16 min 19 s of wall time on 8 cores and 107
-CPU-minutes.
-`signoff/caetia_core.toml` ended SIGNOFF PASS: zero DRC errors, an LVS match, and core_bw_20k
-at 39.8 MHz worst (ss_hot) on the extracted core. `signoff/caetia.toml` ended SIGNOFF OPEN:
-every binding row that has a bench is met at the five corners, and the rows of the model, the
-logic bench and the logic flow are not built yet (signoff/pending). Stretch rows gate nothing.
+From `.ci/run` in a clean clone with an empty HOME on commit 4689920 (2026-12-23), which ran
+`signoff run` on both configurations in 18 min 7 s of wall time on 8 cores and 102
+CPU-minutes (user 6036 s, system 95 s). Both ended SIGNOFF PASS.
+`signoff/caetia_core.toml` holds zero DRC errors, an LVS match, and core_bw_20k at 39.8 MHz
+worst (ss_hot) on the extracted core, and its layout fault is caught. In
+`signoff/caetia.toml` every row is met at the five corners and its four planted faults are
+caught. The two stretch rows are printed unmet and gate nothing (signoff/pending).
 
 In the column "From", "extracted core" means that caetia_core was simulated from its
 capacitance extraction, with caetia_bias, caetia_cmp and the gate-level caetia_ctrl from their
 schematics (xschem leaves with junction areas, the controller as kit cells at transistor
 level). The phase-margin and gain-bandwidth rows are read on the schematic core, because the
 loop probe must sit between the output stage and its loads, and the comparator's offset on
-its schematic.
+its schematic. The model row compares the real-number model with the extracted core's .ac
+bandwidth, the logic rows run in Icarus, and the flow rows come from the routed controller.
 
 | Row | Limit | Worst | Unit | Where | From | Status |
 |---|---|---|---|---|---|---|
@@ -55,30 +56,30 @@ its schematic.
 | Phase margin of the common-mode loop, every range | at least 50 | 69.135 | deg | ff_cold rsel=0 | schematic core | met |
 | Amplifier gain-bandwidth over closed-loop bandwidth, every range | at least 4 | 8.2013 |  | ss_cold rsel=0 | schematic core | met |
 | Beta-multiplier current after a supply ramp | at least 10, at most 40 | 13.975 | uA | ss_cold | extracted core | met |
-| Output common mode against vocm after a supply ramp from 0 V | at most 50 | 18.642 | mV | ff_cold | extracted core | met |
+| Output common mode against vocm after a supply ramp from 0 V | at most 50 | 18.64 | mV | ff_cold | extracted core | met |
 | Input-referred noise at 20 kOhm, 1 kHz to 50 MHz | at most 25 | 9.5255 | nA | ss_cold_rc_low rsel=0 | extracted core | met |
 | Input-referred noise at 800 kOhm, 1 kHz to 50 MHz, stretch | at most 1 | 1.4199 | nA | tt rsel=5 | extracted core | missed (stretch) |
 | Differential output offset at 20 kOhm after trim | at most 5 | 1.6473 | mV | ss_hot sample 13 | extracted core | met |
 | Differential output offset at 20 kOhm before trim (reported) | no limit | 0.63008 | mV | tt sample 1 | extracted core | measured (stretch) |
 | Output offset step of one trim code (reported) | at least 0.5, at most 1.5 | 1.3373 | mV | ss_hot | extracted core | met (stretch) |
 | Comparator input offset, sigma | at most 1 | 0.69575 | mV | tt, sigma of 30 samples | schematic comparator | met |
-| Wake-up from power-down to within 1 mV at 20 kOhm | at most 1 | 0.22939 | us | ss_cold | extracted core | met |
+| Wake-up from power-down to within 1 mV at 20 kOhm | at most 1 | 0.22942 | us | ss_cold | extracted core | met |
 | Analog supply current | at most 6.5 | 4.2732 | mA | tt | extracted core | met |
-| Power-down current at typical process and 85 C | at most 5 | 0.027107 | uA | tt temp=85 | extracted core | met |
+| Power-down current at typical process and 85 C | at most 5 | 0.027102 | uA | tt temp=85 | extracted core | met |
 | Channel transimpedance from a 10 uA pulse after self-trim, typical | at least 19, at most 21 | 20.132 | kOhm | tt sample 3 | extracted core | met |
 | Channel transimpedance from a 10 uA pulse after self-trim, every corner | at least 15, at most 25 | 16.191 | kOhm | ss_cold_rc_low | extracted core | met |
-| Model 20 kOhm bandwidth against the transistors | at most 10 |  | % |  | - | not built yet |
-| Self-checking logic bench around the model, failures | at most 0 |  |  |  | - | not built yet |
-| Logic outputs unknown after reset | at most 0 |  |  |  | - | not built yet |
-| Routed logic, worst setup slack at slow and fast with 5% derate | at least 0 |  | ns |  | - | not built yet |
-| Routed logic, worst hold slack at slow and fast with 5% derate | at least 0 |  | ns |  | - | not built yet |
-| Routed logic, routing, antenna and electrical violations | at most 0 |  |  |  | - | not built yet |
+| Model 20 kOhm bandwidth against the transistors | at most 10 | 4.7806 | % | ss_hot | model against extracted core | met |
+| Self-checking logic bench around the model, failures | at most 0 | 0 |  | tt | RTL and gate-level netlist | met |
+| Logic outputs unknown after reset | at most 0 | 0 |  | tt | RTL and gate-level netlist | met |
+| Routed logic, worst setup slack at slow and fast with 5% derate | at least 0 | 16.62 | ns | tt | routed logic | met |
+| Routed logic, worst hold slack at slow and fast with 5% derate | at least 0 | 0.072 | ns | tt | routed logic | met |
+| Routed logic, routing, antenna and electrical violations | at most 0 | 0 |  | tt | routed logic | met |
 | Settled Vod after wake-up with 10 uA of photocurrent at 20k, within the channel's transimpedance band | at least 150, at most 250 | 161.25 | mV | ss_cold_rc_low | extracted core | met |
-| Vod back within 1 mV after 2 us of 10 uA into the 800k range | at most 5 | 3.4382 | us | ss_cold | extracted core | met |
+| Vod back within 1 mV after 2 us of 10 uA into the 800k range | at most 5 | 3.4377 | us | ss_cold | extracted core | met |
 | Settled step response over the nominal feedback resistance, every range | at least 0.75, at most 1.25 | 0.80852 |  | ss_cold_rc_low rsel=0 | extracted core | met |
 | Beta-multiplier current after a supply ramp to 1.56 V, the lowest supply less 60 mV of drop | at least 10 | 13.826 | uA | ss_cold vdd=1.56 | extracted core | met |
-| Power-down current at typical process and 85 C with avdd 1.98 V and dvdd 1.62 V | at most 5 | 0.024654 | uA | tt dvdd=1.62 temp=85 vdd=1.98 | extracted core | met |
-| Closed-loop peaking of the transimpedance, every range; 0.82 dB is a second-order loop with 55 deg of phase margin | at most 0.82 | 0.2184 | dB | ss_cold rsel=4 | schematic core | met |
+| Power-down current at typical process and 85 C with avdd 1.98 V and dvdd 1.62 V | at most 5 | 0.024649 | uA | tt dvdd=1.62 temp=85 vdd=1.98 | extracted core | met |
+| Closed-loop peaking of the transimpedance, every range; 0.82 dB is a second-order loop with 55 deg of phase margin | at most 0.82 | 0.2184 | dB | ss_cold rsel=4 | extracted core | met |
 
 The comparator's offset sigma from 30 samples was also run once at ff_cold (0.711 mV) and at
 ss_cold_rc_low (0.701 mV), on its schematic. In the CI run the search of the channel bench is
