@@ -66,7 +66,10 @@ def conditions(row):
     if "samples" in row:
         text.append(f"{row['samples']} mismatch samples" + (f" ({row['statistic']})" if "statistic" in row else ""))
     corners = row.get("corners", CORNERS)
-    text.append("corner tt" if corners == ["tt"] else ("every corner" if corners == CORNERS else ", ".join(corners)))
+    if corners == ["tt"] and row["figure"].split(".")[0] in ("logic", "flow"):
+        text.append(row["reason"])
+    else:
+        text.append("corner tt" if corners == ["tt"] else ("every corner" if corners == CORNERS else ", ".join(corners)))
     return "; ".join(text)
 
 
