@@ -5,7 +5,8 @@ caetia core ac: closed-loop transimpedance Vod / Iph of the drawn core at 20k
 * supply, bias and core
 vavdd avdd 0 dc {vdd}
 xbias avdd 0 pd ib_fda ib_dac vocm caetia_bias
-xcore avdd 0 inp inn outp outn ib_fda ib_dac vocm pd s0 s1 s2 s3 s4 s5 c0 c1 c2 c3 c4 half caetia_core
+* the feedback joins drvp-outp and drvn-outn, made here as in the macro
+xcore avdd 0 inp inn outp outn outp outn ib_fda ib_dac vocm pd s0 s1 s2 s3 s4 s5 c0 c1 c2 c3 c4 half caetia_core
 
 * detector: 0.35 pF, 20 Ohm series, 1 nA dark current into the anode
 cdet apd 0 0.35p

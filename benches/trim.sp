@@ -48,7 +48,8 @@ vclk clk_drive 0 pwl(0 0 2n 0 4n 1.8)
 rclk clk_drive cmp_clk 50
 
 xbias avdd 0 pd ib_fda ib_dac vocm caetia_bias
-xcore avdd 0 inp inn outp outn ib_fda ib_dac vocm pd s0 s1 s2 s3 s4 s5 c0 c1 c2 c3 c4 half caetia_core
+* the feedback joins drvp-outp and drvn-outn, made here as in the macro
+xcore avdd 0 inp inn outp outn outp outn ib_fda ib_dac vocm pd s0 s1 s2 s3 s4 s5 c0 c1 c2 c3 c4 half caetia_core
 xcmp dvdd 0 cmp_clk outp outn cmp_q caetia_cmp
 xload cmp_q 0 0 dvdd dvdd cmp_qb sky130_fd_sc_hd__inv_1
 

@@ -5,7 +5,9 @@
 
 xbias avdd avss pd ib_fda ib_dac vocm caetia_bias
 
-xcore avdd avss inp inn outp outn ib_fda ib_dac vocm pd s0 s1 s2 s3 s4 s5 c0 c1 c2 c3 c4 half caetia_core
+* The feedback joins: drvp to outp and drvn to outn. They are drawn in the
+* macro's layout once it exists; until then this line makes them.
+xcore avdd avss inp inn outp outn outp outn ib_fda ib_dac vocm pd s0 s1 s2 s3 s4 s5 c0 c1 c2 c3 c4 half caetia_core
 
 * sign of Vod for the search
 xcmp dvdd dvss cmp_clk outp outn cmp_q caetia_cmp
