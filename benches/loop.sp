@@ -1,7 +1,9 @@
 caetia loop: differential and common-mode loop gain by Tian's probe, GBW, closed-loop bandwidth
-* The core is built here from its leaves, so that the probe can sit between the
-* amplifier's output stage and everything it drives: the ladders, the CM sense,
-* the comparator and the next stage. Keep it wired as caetia_core is.
+* Two circuits share the supplies. The first is the macro as the ac bench runs
+* it, with its joins made in spice/caetia.spice. The second is bias, core and
+* comparator wired as in the macro, with Tian's probe in place of the joins:
+* drvp and drvn drive, outp and outn (ladders, CM sense, comparator and next
+* stage) are loaded. Both closed-loop bandwidths come from one sweep.
 .param rsel=0 tcode=16 dvdd=1.8
 .param dm_voltage=0 dm_current=0 cm_voltage=0 cm_current=0 photo=0
 .param s0_level={dvdd*(rsel==0)} s1_level={dvdd*(rsel==1)} s2_level={dvdd*(rsel==2)}
@@ -9,64 +11,65 @@ caetia loop: differential and common-mode loop gain by Tian's probe, GBW, closed
 .param c0_level={dvdd*(tcode-2*floor(tcode/2))} c1_level={dvdd*(floor(tcode/2)-2*floor(tcode/4))}
 .param c2_level={dvdd*(floor(tcode/4)-2*floor(tcode/8))} c3_level={dvdd*(floor(tcode/8)-2*floor(tcode/16))}
 .param c4_level={dvdd*floor(tcode/16)}
-.include ../build/xschem/caetia_fda.spice
-.include ../build/xschem/caetia_trim_dac.spice
-.include ../build/xschem/caetia_ladder.spice
 
-vavdd avdd 0 dc {vdd}
-vdvdd dvdd 0 dc {dvdd}
+* the macro, as in the ac bench
+.include macro.inc
+.include trim_pins.inc
+.include normal_mode.inc
+vpd pd_drive 0 dc 0
+iph 0 apd dc 0 ac 1
 
-* detector, next stage and comparator
-cdet apd 0 0.35p
-rdet apd inp 20
-idark 0 apd dc 1n
-iph 0 apd dc 0 ac {photo}
-cloadp outp 0 0.5p
-cloadn outn 0 0.5p
-rclk cmp_clk 0 50
-xcmp dvdd 0 cmp_clk outp outn cmp_q caetia_cmp
-xload cmp_q 0 0 dvdd dvdd cmp_qb sky130_fd_sc_hd__inv_1
+* opened copy: detector, next stage and comparator
+cdet_l apd_l 0 0.35p
+rdet_l apd_l inp_l 20
+idark_l 0 apd_l dc 1n
+iph_l 0 apd_l dc 0 ac {photo}
+cloadp_l outp_l 0 0.5p
+cloadn_l outn_l 0 0.5p
+rclk_l cmp_clk_l 0 50
+xcmp_l dvdd 0 cmp_clk_l outp_l outn_l cmp_q_l caetia_cmp
+xload_l cmp_q_l 0 0 dvdd dvdd cmp_qb_l sky130_fd_sc_hd__inv_1
 
 * controller outputs through 50 Ohm
-vs0 s0_drive 0 dc {s0_level}
-vs1 s1_drive 0 dc {s1_level}
-vs2 s2_drive 0 dc {s2_level}
-vs3 s3_drive 0 dc {s3_level}
-vs4 s4_drive 0 dc {s4_level}
-vs5 s5_drive 0 dc {s5_level}
-rs0 s0_drive s0 50
-rs1 s1_drive s1 50
-rs2 s2_drive s2 50
-rs3 s3_drive s3 50
-rs4 s4_drive s4 50
-rs5 s5_drive s5 50
-vc0 c0_drive 0 dc {c0_level}
-vc1 c1_drive 0 dc {c1_level}
-vc2 c2_drive 0 dc {c2_level}
-vc3 c3_drive 0 dc {c3_level}
-vc4 c4_drive 0 dc {c4_level}
-rc0 c0_drive c0 50
-rc1 c1_drive c1 50
-rc2 c2_drive c2 50
-rc3 c3_drive c3 50
-rc4 c4_drive c4 50
-rhalf half 0 50
-rpd pd 0 50
+vs0_l s0_drive_l 0 dc {s0_level}
+vs1_l s1_drive_l 0 dc {s1_level}
+vs2_l s2_drive_l 0 dc {s2_level}
+vs3_l s3_drive_l 0 dc {s3_level}
+vs4_l s4_drive_l 0 dc {s4_level}
+vs5_l s5_drive_l 0 dc {s5_level}
+rs0_l s0_drive_l s0_l 50
+rs1_l s1_drive_l s1_l 50
+rs2_l s2_drive_l s2_l 50
+rs3_l s3_drive_l s3_l 50
+rs4_l s4_drive_l s4_l 50
+rs5_l s5_drive_l s5_l 50
+vc0_l c0_drive_l 0 dc {c0_level}
+vc1_l c1_drive_l 0 dc {c1_level}
+vc2_l c2_drive_l 0 dc {c2_level}
+vc3_l c3_drive_l 0 dc {c3_level}
+vc4_l c4_drive_l 0 dc {c4_level}
+rc0_l c0_drive_l c0_l 50
+rc1_l c1_drive_l c1_l 50
+rc2_l c2_drive_l c2_l 50
+rc3_l c3_drive_l c3_l 50
+rc4_l c4_drive_l c4_l 50
+rhalf_l half_l 0 50
+rpd_l pd_l 0 50
 
-* the core, opened at the amplifier outputs
-xbias avdd 0 pd ib_fda ib_dac vocm caetia_bias
-xfda avdd 0 inp inn amp_outp amp_outn o1p o1n vocm ib_fda pd outp outn caetia_fda
-xdac avdd 0 o1p o1n ib_dac c0 c1 c2 c3 c4 half pd caetia_trim_dac
-xladder_p avdd 0 inp outn s0 s1 s2 s3 s4 s5 caetia_ladder
-xladder_n avdd 0 inn outp s0 s1 s2 s3 s4 s5 caetia_ladder
-xdummy inn 0 sky130_fd_pr__cap_mim_m3_1 W=13.07 L=13.07 MF=1
+* opened copy: bias and core, the joins left open for the probe
+xbias_l avdd 0 pd_l ib_fda_l ib_dac_l vocm_l caetia_bias
+xcore_l avdd 0 inp_l inn_l outp_l outn_l drvp_l drvn_l ib_fda_l ib_dac_l vocm_l pd_l
++ s0_l s1_l s2_l s3_l s4_l s5_l c0_l c1_l c2_l c3_l c4_l half_l caetia_core
 
 * Tian's probe on each side: loaded minus driving node, and a current into the loaded node
-vprobe_p outp amp_outp dc 0 ac {dm_voltage+cm_voltage}
-vprobe_n outn amp_outn dc 0 ac {cm_voltage-dm_voltage}
-iprobe_p 0 outp dc 0 ac {dm_current+cm_current}
-iprobe_n 0 outn dc 0 ac {cm_current-dm_current}
-bvod vod 0 v=v(outp)-v(outn)
+vprobe_p outp_l drvp_l dc 0 ac {dm_voltage+cm_voltage}
+vprobe_n outn_l drvn_l dc 0 ac {cm_voltage-dm_voltage}
+iprobe_p 0 outp_l dc 0 ac {dm_current+cm_current}
+iprobe_n 0 outn_l dc 0 ac {cm_current-dm_current}
+bvod_l vod_l 0 v=v(outp_l)-v(outn_l)
+
+.nodeset v(outp_l)=0.95 v(outn_l)=0.95 v(drvp_l)=0.95 v(drvn_l)=0.95 v(inp_l)=0.95 v(inn_l)=0.95
+.nodeset v(xcore_l.o1p)={vdd-0.65} v(xcore_l.o1n)={vdd-0.65}
 
 .control
 set wr_singlescale
@@ -74,26 +77,26 @@ set wr_vecnames
 alterparam dm_voltage=1
 reset
 ac dec 40 10k 5g
-wrdata loop_dm_voltage.txt v(outp) v(outn) i(vprobe_p) i(vprobe_n) v(amp_outp) v(amp_outn) v(inp) v(inn)
+wrdata loop_dm_voltage.txt v(outp_l) v(outn_l) i(vprobe_p) i(vprobe_n) v(drvp_l) v(drvn_l) v(inp_l) v(inn_l)
 alterparam dm_voltage=0
 alterparam dm_current=1
 reset
 ac dec 40 10k 5g
-wrdata loop_dm_current.txt v(outp) v(outn) i(vprobe_p) i(vprobe_n) v(amp_outp) v(amp_outn) v(inp) v(inn)
+wrdata loop_dm_current.txt v(outp_l) v(outn_l) i(vprobe_p) i(vprobe_n) v(drvp_l) v(drvn_l) v(inp_l) v(inn_l)
 alterparam dm_current=0
 alterparam cm_voltage=1
 reset
 ac dec 40 10k 5g
-wrdata loop_cm_voltage.txt v(outp) v(outn) i(vprobe_p) i(vprobe_n)
+wrdata loop_cm_voltage.txt v(outp_l) v(outn_l) i(vprobe_p) i(vprobe_n)
 alterparam cm_voltage=0
 alterparam cm_current=1
 reset
 ac dec 40 10k 5g
-wrdata loop_cm_current.txt v(outp) v(outn) i(vprobe_p) i(vprobe_n)
+wrdata loop_cm_current.txt v(outp_l) v(outn_l) i(vprobe_p) i(vprobe_n)
 alterparam cm_current=0
 alterparam photo=1
 reset
 ac dec 40 10k 5g
-wrdata loop_closed.txt v(vod)
+wrdata loop_closed.txt v(vod_l) v(vod)
 .endc
 .end

@@ -230,10 +230,10 @@ def wake(folder, tail=200e-9):
 
 
 def loop_readings(folder, run, mode):
-    names = ["frequency", "v(outp)", "v(outn)", "i(vprobe_p)", "i(vprobe_n)"]
+    names = ["frequency", "v(outp_l)", "v(outn_l)", "i(vprobe_p)", "i(vprobe_n)"]
     table = read_table(folder / f"loop_{run}.txt", names)
     sign = 1 if mode == "cm" else -1
-    voltage = [(p + sign * n) / 2 for p, n in zip(table["v(outp)"], table["v(outn)"])]
+    voltage = [(p + sign * n) / 2 for p, n in zip(table["v(outp_l)"], table["v(outn_l)"])]
     # i(vprobe) flows from the loaded node to the driving node
     current = [-(p + sign * n) / 2 for p, n in zip(table["i(vprobe_p)"], table["i(vprobe_n)"])]
     return table["frequency"], current, voltage
@@ -252,17 +252,21 @@ def loop(folder):
     runs = []
     for run in ("dm_voltage", "dm_current"):
         freq, current, node = loop_readings(folder, run, "dm")
-        table = read_table(folder / f"loop_{run}.txt", ["v(amp_outp)", "v(amp_outn)", "v(inp)", "v(inn)"])
-        output = [(p - n) / 2 for p, n in zip(table["v(amp_outp)"], table["v(amp_outn)"])]
-        inputs = [(p - n) / 2 for p, n in zip(table["v(inp)"], table["v(inn)"])]
+        table = read_table(folder / f"loop_{run}.txt", ["v(drvp_l)", "v(drvn_l)", "v(inp_l)", "v(inn_l)"])
+        output = [(p - n) / 2 for p, n in zip(table["v(drvp_l)"], table["v(drvn_l)"])]
+        inputs = [(p - n) / 2 for p, n in zip(table["v(inp_l)"], table["v(inn_l)"])]
         runs.append(list(zip(output, inputs, current, node)))
     # The nulling resistor sits above 1/gm2, so its zero flattens the gain at a few
     # hundred MHz and the unity crossing can lie far out. The product is read on the
     # single-pole slope instead.
-    closed = read_table(folder / "loop_closed.txt", ["frequency", "v(vod)"])
+    closed = read_table(folder / "loop_closed.txt", ["frequency", "v(vod_l)", "v(vod)"])
     figures["gbw_mhz"] = gain_bandwidth(freq, amplifier_gain(*runs)) / 1e6
-    figures["bw_mhz"] = bandwidth(closed["frequency"], closed["v(vod)"]) / 1e6
+    figures["bw_mhz"] = bandwidth(closed["frequency"], closed["v(vod_l)"]) / 1e6
     figures["gbw_ratio"] = figures["gbw_mhz"] / figures["bw_mhz"]
+
+    # the macro beside the opened copy, as the ac bench runs it
+    figures["ac_bw_mhz"] = bandwidth(closed["frequency"], closed["v(vod)"]) / 1e6
+    figures["bw_match_pct"] = abs(figures["bw_mhz"] / figures["ac_bw_mhz"] - 1) * 100
     return figures
 
 

@@ -203,8 +203,8 @@ def test_amplifier_gain_of_a_known_loop(tmp_path):
     runs = []
     for run in ("dm_voltage", "dm_current"):
         freq, current, node = post.loop_readings(tmp_path, run, "dm")
-        table = post.read_table(tmp_path / f"loop_{run}.txt", ["v(amp_outp)", "v(amp_outn)"])
-        output = [(p - n) / 2 for p, n in zip(table["v(amp_outp)"], table["v(amp_outn)"])]
+        table = post.read_table(tmp_path / f"loop_{run}.txt", ["v(drvp_l)", "v(drvn_l)"])
+        output = [(p - n) / 2 for p, n in zip(table["v(drvp_l)"], table["v(drvn_l)"])]
         runs.append(list(zip(output, node, current, node)))
     loaded = post.amplifier_gain(*runs)
     for f, value in zip(freq, loaded):
@@ -230,3 +230,31 @@ def test_gain_bandwidth_needs_the_band():
     freq = [10 ** (4 + index / 40) for index in range(80)]
     with pytest.raises(post.MeasureError):
         post.gain_bandwidth(freq, [one_pole_with_zero(f) for f in freq])
+
+
+@pytest.mark.parametrize("opened, joined, match", [(50e6, 52.5e6, 4.762), (52.5e6, 50e6, 5.0)])
+def test_loop_compares_the_opened_copy_with_the_macro(tmp_path, opened, joined, match):
+    """The known loop's readings, and two one-pole closed loops whose bandwidths differ by 5 %."""
+    deck = ROOT / "tests/cases/tian_known.sp"
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+    freq = [10 ** (4 + index / 40) for index in range(241)]
+    rows = []
+    for f in freq:
+        first, second = 20e3 / (1 + 1j * f / opened), 20e3 / (1 + 1j * f / joined)
+        rows.append((f, first.real, first.imag, second.real, second.imag))
+    write_table(tmp_path / "loop_closed.txt", ["frequency", "v(vod_l)", "v(vod_l)", "v(vod)", "v(vod)"], rows)
+    figures = post.loop(tmp_path)
+    assert figures["bw_mhz"] == pytest.approx(opened / 1e6, rel=0.005)
+    assert figures["ac_bw_mhz"] == pytest.approx(joined / 1e6, rel=0.005)
+    assert figures["bw_match_pct"] == pytest.approx(match, abs=0.05)
+
+
+def test_loop_without_the_macro_fails(tmp_path):
+    deck = ROOT / "tests/cases/tian_known.sp"
+    subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    freq = [10 ** (4 + index / 40) for index in range(241)]
+    rows = [(f, (20e3 / (1 + 1j * f / 50e6)).real, (20e3 / (1 + 1j * f / 50e6)).imag) for f in freq]
+    write_table(tmp_path / "loop_closed.txt", ["frequency", "v(vod_l)", "v(vod_l)"], rows)
+    with pytest.raises(post.MeasureError):
+        post.loop(tmp_path)
