@@ -119,3 +119,11 @@ DATASHEET_LABEL ?= the signoff run in $(DATASHEET_RUN)
 .PHONY: datasheet
 datasheet:
 	python3 scripts/datasheet.py $(DATASHEET_RUN) "$(DATASHEET_LABEL)"
+
+# caetia_core extracted with wire resistance: the spread of each supply and output net at the
+# highest-current condition, and the 20k bandwidth at tt, into build/core_rc
+.PHONY: core-rc
+core-rc: netlist layout
+	rm -rf build/core_rc
+	signoff sim studies/core_rc.toml core_rc --corner ss_cold_rc_low --at temp=85 -j 1 --out build/core_rc/drops
+	signoff sim studies/core_rc.toml core_ac --corner tt -j 1 --out build/core_rc/ac

@@ -270,7 +270,47 @@ def loop(folder):
     return figures
 
 
-BENCHES = {"step": step, "overload": overload, "wake": wake, "loop": loop}
+def node_voltages(path):
+    """Node voltages from ngspice's 'print all', one 'name = value' a line."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    voltages = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        words = line.split("=")
+        try:
+            value = float(words[1])
+        except (IndexError, ValueError):
+            raise MeasureError(f"{path}:{number} is not 'name = value'") from None
+        if len(words) != 2 or not math.isfinite(value):
+            raise MeasureError(f"{path}:{number} is not 'name = value'")
+        voltages[words[0].strip().lower()] = value
+    if not voltages:
+        raise MeasureError(f"{path} is empty")
+    return voltages
+
+
+def spreads(voltages, instance, nets):
+    """Largest difference between the pieces of each of the instance's nets that wire resistance split."""
+    found = {}
+    for net in nets:
+        pieces = [value for name, value in voltages.items() if name.startswith(f"{instance}.{net}__")]
+        if not pieces:
+            raise MeasureError(f"{net} has no resistive pieces under {instance}")
+        found[net] = max(pieces) - min(pieces)
+    return found
+
+
+def rc(folder):
+    """Supply and output drops of the core extracted with wire resistance, in mV."""
+    voltages = node_voltages(folder / "node_voltages.txt")
+    nets = ("avdd", "avss", "drvp", "drvn", "outp", "outn")
+    return {f"{net}_spread_mv": 1e3 * value for net, value in spreads(voltages, "xcore", nets).items()}
+
+
+BENCHES = {"step": step, "overload": overload, "wake": wake, "loop": loop, "rc": rc}
 
 
 def main(arguments):

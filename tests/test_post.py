@@ -258,3 +258,30 @@ def test_loop_without_the_macro_fails(tmp_path):
     write_table(tmp_path / "loop_closed.txt", ["frequency", "v(vod_l)", "v(vod_l)"], rows)
     with pytest.raises(post.MeasureError):
         post.loop(tmp_path)
+
+
+def test_spreads_of_resistive_pieces(tmp_path):
+    lines = ["avdd = 1.8", "xcore.avdd__label0xn1 = 1.7990", "xcore.avdd__label0xn2 = 1.7960",
+             "xcore.avss__label1xn1 = 0.0021", "xcore.avss__label1xn7 = 0.0001", "xcore.o1p = 1.1"]
+    (tmp_path / "node_voltages.txt").write_text("\n".join(lines) + "\n")
+    found = post.spreads(post.node_voltages(tmp_path / "node_voltages.txt"), "xcore", ["avdd", "avss"])
+    assert found["avdd"] == pytest.approx(3.0e-3)
+    assert found["avss"] == pytest.approx(2.0e-3)
+
+
+def test_a_net_without_pieces_fails(tmp_path):
+    (tmp_path / "node_voltages.txt").write_text("xcore.avdd__label0xn1 = 1.7990\n")
+    with pytest.raises(post.MeasureError, match="avss"):
+        post.spreads(post.node_voltages(tmp_path / "node_voltages.txt"), "xcore", ["avdd", "avss"])
+
+
+@pytest.mark.parametrize("text", ["", "xcore.avdd__1 1.799\n", "xcore.avdd__1 = nan\n", "xcore.avdd__1 = high\n"])
+def test_garbled_node_voltages_fail(tmp_path, text):
+    (tmp_path / "node_voltages.txt").write_text(text)
+    with pytest.raises(post.MeasureError):
+        post.node_voltages(tmp_path / "node_voltages.txt")
+
+
+def test_missing_node_voltages_fail(tmp_path):
+    with pytest.raises(post.MeasureError):
+        post.rc(tmp_path)
