@@ -1,6 +1,7 @@
 * caetia in its application: detector, next stage, supplies and pin drivers
 
 .include ../spice/caetia.spice
+* caetia.spice makes the feedback joins drvp-outp and drvn-outn until the macro is drawn
 
 * range select from rsel
 .param range0_level={dvdd*(rsel-2*floor(rsel/2))}
