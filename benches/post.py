@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Figures from the waveforms that the step, overload, wake and loop decks write."""
+"""Figures from the waveforms and spectra that the step, overload, wake, loop and noise decks write."""
 
 import cmath
 import math
@@ -197,6 +197,45 @@ def bandwidth(freq, response):
     return crossings[0][0]
 
 
+# Noise
+
+def power_law_segment(f0, f1, p0, p1, low, high):
+    """Integral over [low, high] of the power law through (f0, p0) and (f1, p1)."""
+    start, stop = max(f0, low), min(f1, high)
+    if stop <= start:
+        return 0.0
+    exponent = math.log(p1 / p0) / math.log(f1 / f0)
+    at_start = p0 * (start / f0) ** exponent
+    span = math.log(stop / start)
+    # (exp(x) - 1) / x stays exact near a 1/f density, where x goes to zero
+    x = (exponent + 1) * span
+    factor = math.expm1(x) / x if abs(x) > 1e-12 else 1 + x / 2
+    return at_start * start * span * factor
+
+
+def log_interpolate(freq, values, at):
+    """Value at a frequency inside the sweep, on the power law between its neighbours."""
+    for f0, f1, v0, v1 in zip(freq, freq[1:], values, values[1:]):
+        if f0 <= at <= f1:
+            if at == f0:
+                return v0
+            exponent = math.log(v1 / v0) / math.log(f1 / f0)
+            return v0 * (at / f0) ** exponent
+    raise MeasureError(f"the sweep from {freq[0]:g} to {freq[-1]:g} Hz does not hold {at:g} Hz")
+
+
+def band_power(freq, density, low=1e3, high=50e6):
+    """Integral of density squared from low to high, a power law between points."""
+    if len(freq) < 2 or any(f1 <= f0 for f0, f1 in zip(freq, freq[1:])) or freq[0] <= 0:
+        raise MeasureError("the sweep's frequencies do not rise")
+    if not all(value > 0 and math.isfinite(value) for value in density):
+        raise MeasureError("the density is not finite and positive")
+    if freq[0] > low * (1 + 1e-9) or freq[-1] < high * (1 - 1e-9):
+        raise MeasureError(f"the sweep from {freq[0]:g} to {freq[-1]:g} Hz does not cover {low:g} to {high:g} Hz")
+    return sum(power_law_segment(f0, f1, d0 ** 2, d1 ** 2, low, high)
+               for f0, f1, d0, d1 in zip(freq, freq[1:], density, density[1:]))
+
+
 # Benches
 
 def step(folder):
@@ -266,7 +305,17 @@ def loop(folder):
     return figures
 
 
-BENCHES = {"step": step, "overload": overload, "wake": wake, "loop": loop}
+def noise(folder, midband=100e3):
+    table = read_table(folder / "noise.txt", ["frequency", "onoise_spectrum", "inoise_spectrum"])
+    freq, output, inputs = table["frequency"], table["onoise_spectrum"], table["inoise_spectrum"]
+    if not all(value > 0 for value in inputs):
+        raise MeasureError("the input-referred density is not positive")
+    gain = [out / into for out, into in zip(output, inputs)]
+    zmid = log_interpolate(freq, gain, midband)
+    return {"in_rms_na": math.sqrt(band_power(freq, output)) / zmid * 1e9, "zmid_kohm": zmid / 1e3}
+
+
+BENCHES = {"step": step, "overload": overload, "wake": wake, "loop": loop, "noise": noise}
 
 
 def main(arguments):

@@ -230,3 +230,97 @@ def test_gain_bandwidth_needs_the_band():
     freq = [10 ** (4 + index / 40) for index in range(80)]
     with pytest.raises(post.MeasureError):
         post.gain_bandwidth(freq, [one_pole_with_zero(f) for f in freq])
+
+
+# Noise
+
+def sweep(points_per_decade=40, start=1e3, stop=100e6):
+    """Frequencies of a dec sweep, which ends at its last whole point below stop."""
+    count = int(math.floor(points_per_decade * math.log10(stop / start) + 1e-9))
+    return [start * 10 ** (index / points_per_decade) for index in range(count + 1)]
+
+
+def write_noise(path, freq, output, gain):
+    write_table(path / "noise.txt", ["frequency", "onoise_spectrum", "inoise_spectrum"],
+                [(f, out, out / g) for f, out, g in zip(freq, output, gain)])
+
+
+def test_flat_density_integrates_to_50_mhz():
+    freq = sweep()
+    power = post.band_power(freq, [1e-7] * len(freq))
+    assert power == pytest.approx(1e-14 * (50e6 - 1e3), rel=1e-6)
+
+
+def test_one_pole_density():
+    freq = sweep()
+    pole = 20e6
+    density = [1e-7 / math.sqrt(1 + (f / pole) ** 2) for f in freq]
+    exact = 1e-14 * pole * (math.atan(50e6 / pole) - math.atan(1e3 / pole))
+    # the top 2.7 MHz of the band hold 1.6% of this integral
+    assert post.band_power(freq, density) == pytest.approx(exact, rel=1e-3)
+
+
+def test_flicker_density():
+    freq = sweep()
+    density = [math.sqrt(1e-10 / f) for f in freq]
+    assert post.band_power(freq, density) == pytest.approx(1e-10 * math.log(50e6 / 1e3), rel=1e-9)
+
+
+def test_sweep_short_of_50_mhz_fails():
+    freq = sweep(stop=50e6)
+    assert freq[-1] == pytest.approx(47.315e6, rel=1e-4)
+    with pytest.raises(post.MeasureError):
+        post.band_power(freq, [1e-7] * len(freq))
+
+
+def test_sweep_from_above_1_khz_fails():
+    freq = sweep(start=2e3)
+    with pytest.raises(post.MeasureError):
+        post.band_power(freq, [1e-7] * len(freq))
+
+
+def test_input_referred_noise_over_midband(tmp_path):
+    """A gain that rises as a power law, read at 100 kHz between the sweep's points."""
+    freq = sweep(points_per_decade=37, start=900)
+    assert not any(abs(f - 100e3) < 1 for f in freq)
+    gain = [20e3 * (f / 100e3) ** 0.1 for f in freq]
+    write_noise(tmp_path, freq, [2e-7] * len(freq), gain)
+    figures = post.noise(tmp_path)
+    assert figures["zmid_kohm"] == pytest.approx(20, rel=1e-6)
+    assert figures["in_rms_na"] == pytest.approx(2e-7 * math.sqrt(50e6 - 1e3) / 20e3 * 1e9, rel=1e-6)
+
+
+def test_noise_file_short_of_50_mhz_fails(tmp_path):
+    freq = sweep(stop=50e6)
+    write_noise(tmp_path, freq, [2e-7] * len(freq), [20e3] * len(freq))
+    with pytest.raises(post.MeasureError):
+        post.noise(tmp_path)
+
+
+def test_missing_noise_file_fails(tmp_path):
+    with pytest.raises(post.MeasureError):
+        post.noise(tmp_path)
+
+
+def test_garbled_noise_file_fails(tmp_path):
+    freq = sweep()
+    write_noise(tmp_path, freq, [2e-7] * len(freq), [20e3] * len(freq))
+    lines = (tmp_path / "noise.txt").read_text().split("\n")
+    lines[50] = lines[50].replace("e-", "x-", 1)
+    (tmp_path / "noise.txt").write_text("\n".join(lines))
+    with pytest.raises(post.MeasureError):
+        post.noise(tmp_path)
+
+
+def test_noise_file_without_input_density_fails(tmp_path):
+    freq = sweep()
+    write_table(tmp_path / "noise.txt", ["frequency", "onoise_spectrum"], [(f, 2e-7) for f in freq])
+    with pytest.raises(post.MeasureError):
+        post.noise(tmp_path)
+
+
+def test_zero_density_fails(tmp_path):
+    freq = sweep()
+    write_noise(tmp_path, freq, [0.0] * len(freq), [20e3] * len(freq))
+    with pytest.raises((post.MeasureError, ZeroDivisionError)):
+        post.noise(tmp_path)
