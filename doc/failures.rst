@@ -230,3 +230,39 @@ did not abort it. No edge saw test_en low, and when it rose again cmp_clk fired 
 compare in the same low phase of clk, while the DAC was switching back from the trim pins.
 The search finished with trim_done high and code 11 where 13 was right. test_en low now
 clears the run synchronizer at once, as pd does, so the next edge aborts the search.
+
+Noise integral cut at 47.3 MHz
+------------------------------
+
+The noise bench swept ``dec 40 1k 50meg``, which ends at its last whole point, 47.3 MHz, so
+noise_20k and the 800k stretch row left out the top of the band. At tt the bench read
+9.06 nA at 20k and 1.420 nA at 800k. The deck now sweeps to 100 MHz and writes the output
+density and the gain, and post.py integrates the squared density from 1 kHz to exactly
+50 MHz as a power law between points. The same run gives 9.27 nA and 1.422 nA. Cut at
+47.3 MHz, the integral in post.py reads 9.056 and 1.420 nA, within 0.01 % of ngspice's own
+onoise_total.
+
+Self-trim judged by a missing figure
+------------------------------------
+
+The channel bench withheld the pulse figure when trim_done was low or the trimmed offset
+exceeded 5 mV. With the comparator's inputs swapped (the planted fault swapped_comparator) the
+search ran to code 0 and left 21.95 mV at tt, while the pulse still read 19.89 kOhm, so
+channel_typ failed only for want of a value. The 5 mV limit also let a search end about four
+codes from the right one. The bench now finds the ideal code from operating points at
+neighbouring codes in the same run, prints the code error and the trimmed offset, and always
+prints the pulse figure. Rows of the project's own hold the code error to 1 and the trimmed
+offset to 2.75 mV, and the fault now fails the offset row (code 0 against an ideal code of 20
+at tt).
+
+Ideal-code search walking away from the gap
+-------------------------------------------
+
+The first ideal-code search in the channel bench took the sign of its next move from the wrong
+side, so when the least |Vod| lay at the upper end of the codes already looked at, it moved
+down onto them. Under swapped_comparator it looked at codes 0 and 1 and then ran its rounds
+without a new operating point, and printed no ideal code. The direction is now taken toward
+the missing neighbour, a jump that lands on a code already looked at falls back to that
+neighbour, and the search stops if a round adds no code. tests/test_post.py runs the deck's
+own search on a linear stand-in for the DAC from both sides, at both ends of the range and
+with an uneven step.

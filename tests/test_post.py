@@ -324,3 +324,58 @@ def test_zero_density_fails(tmp_path):
     write_noise(tmp_path, freq, [0.0] * len(freq), [20e3] * len(freq))
     with pytest.raises((post.MeasureError, ZeroDivisionError)):
         post.noise(tmp_path)
+
+
+# Ideal code of the channel bench
+
+def ideal_code_search(tmp_path, offset, step, found, bend=0.0):
+    """Runs the channel deck's own search on a linear DAC and returns what it prints."""
+    deck = (ROOT / "benches/channel.sp").read_text()
+    start, stop = deck.index("* ideal code from operating points"), deck.index("* pulse at the found code")
+    case = (ROOT / "tests/cases/ideal_code.sp").read_text()
+    assert case.count("* search\n") == 1
+    case = case.replace(".param offset=5m step=1m bend=0 found=16",
+                        f".param offset={offset!r} step={step!r} bend={bend!r} found={found}")
+    (tmp_path / "ideal_code.sp").write_text(case.replace("* search\n", deck[start:stop]))
+    done = subprocess.run(["ngspice", "-b", "ideal_code.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+    figures = {}
+    for line in done.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        if name.strip() in ("ideal_code", "code_error", "vod_trimmed_mv", "code_step_mv"):
+            figures[name.strip()] = float(value)
+    return figures, done.stdout.count("No. of Data Rows : 1\n")
+
+
+@pytest.mark.parametrize("found, ideal", [(16, 20), (24, 20), (0, 21), (31, 3), (12, 12)])
+def test_ideal_code_from_either_side(tmp_path, found, ideal):
+    figures, operating_points = ideal_code_search(tmp_path, offset=(ideal + 0.3) * 1e-3, step=1e-3, found=found)
+    assert figures["ideal_code"] == ideal
+    assert figures["code_error"] == abs(found - ideal)
+    assert figures["vod_trimmed_mv"] == pytest.approx(abs(ideal + 0.3 - found), abs=1e-4)
+    assert figures["code_step_mv"] == pytest.approx(1.0, rel=1e-4)
+    assert operating_points <= 10
+
+
+def test_ideal_code_just_below_half_a_step(tmp_path):
+    figures, _ = ideal_code_search(tmp_path, offset=9.6e-3, step=1e-3, found=9)
+    assert figures["ideal_code"] == 10
+    assert figures["code_error"] == 1
+
+
+@pytest.mark.parametrize("found, offset, ideal", [(28, 40e-3, 31), (3, -5e-3, 0), (31, 45e-3, 31), (0, -2e-3, 0)])
+def test_ideal_code_beyond_the_range_stops_at_its_end(tmp_path, found, offset, ideal):
+    figures, _ = ideal_code_search(tmp_path, offset=offset, step=1e-3, found=found)
+    assert figures["ideal_code"] == ideal
+    assert figures["code_error"] == abs(found - ideal)
+
+
+def test_ideal_code_with_an_uneven_step(tmp_path):
+    """The step grows from 0.6 to 1.8 mV across the codes, so the first jump overshoots."""
+    step, bend = 0.6e-3, 0.02e-3
+    offset = step * 25.4 + bend * 25.4 ** 2
+    figures, _ = ideal_code_search(tmp_path, offset=offset, step=step, bend=bend, found=0)
+    vod = [offset - step * code - bend * code ** 2 for code in range(32)]
+    assert figures["ideal_code"] == min(range(32), key=lambda code: abs(vod[code]))
+    assert figures["code_error"] == figures["ideal_code"]
+    assert figures["code_step_mv"] == pytest.approx((vod[0] - vod[1]) * 1e3, rel=1e-4)
