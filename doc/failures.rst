@@ -235,12 +235,12 @@ Noise integral cut at 47.3 MHz
 ------------------------------
 
 The noise bench swept ``dec 40 1k 50meg``, which ends at its last whole point, 47.3 MHz, so
-noise_20k and the 800k stretch row left out the top of the band. At tt the bench read
-9.06 nA at 20k and 1.420 nA at 800k. The deck now sweeps to 100 MHz and writes the output
-density and the gain, and post.py integrates the squared density from 1 kHz to exactly
-50 MHz as a power law between points. The same run gives 9.27 nA and 1.422 nA. Cut at
-47.3 MHz, the integral in post.py reads 9.056 and 1.420 nA, within 0.01 % of ngspice's own
-onoise_total.
+noise_20k and the 800k stretch row left out the top of the band. At tt the bench read 9.06 nA
+at 20k and 1.420 nA at 800k. The deck now sweeps to 100 MHz and writes the output density and
+the gain, and post.py integrates the squared density from 1 kHz to exactly 50 MHz as a power
+law between points. The same run gives 9.27 nA and 1.422 nA, and the worst corner of noise_20k
+(ss_cold_rc_low) moves from 9.53 to 9.79 nA. Cut at 47.3 MHz, the integral in post.py reads
+9.056 and 1.420 nA, within 0.01 % of ngspice's own onoise_total.
 
 Self-trim judged by a missing figure
 ------------------------------------
