@@ -285,3 +285,151 @@ def test_garbled_node_voltages_fail(tmp_path, text):
 def test_missing_node_voltages_fail(tmp_path):
     with pytest.raises(post.MeasureError):
         post.rc(tmp_path)
+
+# Noise
+
+def sweep(points_per_decade=40, start=1e3, stop=100e6):
+    """Frequencies of a dec sweep, which ends at its last whole point below stop."""
+    count = int(math.floor(points_per_decade * math.log10(stop / start) + 1e-9))
+    return [start * 10 ** (index / points_per_decade) for index in range(count + 1)]
+
+
+def write_noise(path, freq, output, gain):
+    write_table(path / "noise.txt", ["frequency", "onoise_spectrum", "inoise_spectrum"],
+                [(f, out, out / g) for f, out, g in zip(freq, output, gain)])
+
+
+def test_flat_density_integrates_to_50_mhz():
+    freq = sweep()
+    power = post.band_power(freq, [1e-7] * len(freq))
+    assert power == pytest.approx(1e-14 * (50e6 - 1e3), rel=1e-6)
+
+
+def test_one_pole_density():
+    freq = sweep()
+    pole = 20e6
+    density = [1e-7 / math.sqrt(1 + (f / pole) ** 2) for f in freq]
+    exact = 1e-14 * pole * (math.atan(50e6 / pole) - math.atan(1e3 / pole))
+    # the top 2.7 MHz of the band hold 1.6% of this integral
+    assert post.band_power(freq, density) == pytest.approx(exact, rel=1e-3)
+
+
+def test_flicker_density():
+    freq = sweep()
+    density = [math.sqrt(1e-10 / f) for f in freq]
+    assert post.band_power(freq, density) == pytest.approx(1e-10 * math.log(50e6 / 1e3), rel=1e-9)
+
+
+def test_sweep_short_of_50_mhz_fails():
+    freq = sweep(stop=50e6)
+    assert freq[-1] == pytest.approx(47.315e6, rel=1e-4)
+    with pytest.raises(post.MeasureError):
+        post.band_power(freq, [1e-7] * len(freq))
+
+
+def test_sweep_from_above_1_khz_fails():
+    freq = sweep(start=2e3)
+    with pytest.raises(post.MeasureError):
+        post.band_power(freq, [1e-7] * len(freq))
+
+
+def test_input_referred_noise_over_midband(tmp_path):
+    """A gain that rises as a power law, read at 100 kHz between the sweep's points."""
+    freq = sweep(points_per_decade=37, start=900)
+    assert not any(abs(f - 100e3) < 1 for f in freq)
+    gain = [20e3 * (f / 100e3) ** 0.1 for f in freq]
+    write_noise(tmp_path, freq, [2e-7] * len(freq), gain)
+    figures = post.noise(tmp_path)
+    assert figures["zmid_kohm"] == pytest.approx(20, rel=1e-6)
+    assert figures["in_rms_na"] == pytest.approx(2e-7 * math.sqrt(50e6 - 1e3) / 20e3 * 1e9, rel=1e-6)
+
+
+def test_noise_file_short_of_50_mhz_fails(tmp_path):
+    freq = sweep(stop=50e6)
+    write_noise(tmp_path, freq, [2e-7] * len(freq), [20e3] * len(freq))
+    with pytest.raises(post.MeasureError):
+        post.noise(tmp_path)
+
+
+def test_missing_noise_file_fails(tmp_path):
+    with pytest.raises(post.MeasureError):
+        post.noise(tmp_path)
+
+
+def test_garbled_noise_file_fails(tmp_path):
+    freq = sweep()
+    write_noise(tmp_path, freq, [2e-7] * len(freq), [20e3] * len(freq))
+    lines = (tmp_path / "noise.txt").read_text().split("\n")
+    lines[50] = lines[50].replace("e-", "x-", 1)
+    (tmp_path / "noise.txt").write_text("\n".join(lines))
+    with pytest.raises(post.MeasureError):
+        post.noise(tmp_path)
+
+
+def test_noise_file_without_input_density_fails(tmp_path):
+    freq = sweep()
+    write_table(tmp_path / "noise.txt", ["frequency", "onoise_spectrum"], [(f, 2e-7) for f in freq])
+    with pytest.raises(post.MeasureError):
+        post.noise(tmp_path)
+
+
+def test_zero_density_fails(tmp_path):
+    freq = sweep()
+    write_noise(tmp_path, freq, [0.0] * len(freq), [20e3] * len(freq))
+    with pytest.raises((post.MeasureError, ZeroDivisionError)):
+        post.noise(tmp_path)
+
+
+# Ideal code of the channel bench
+
+def ideal_code_search(tmp_path, offset, step, found, bend=0.0):
+    """Runs the channel deck's own search on a linear DAC and returns what it prints."""
+    deck = (ROOT / "benches/channel.sp").read_text()
+    start, stop = deck.index("* ideal code from operating points"), deck.index("* pulse at the found code")
+    case = (ROOT / "tests/cases/ideal_code.sp").read_text()
+    assert case.count("* search\n") == 1
+    case = case.replace(".param offset=5m step=1m bend=0 found=16",
+                        f".param offset={offset!r} step={step!r} bend={bend!r} found={found}")
+    (tmp_path / "ideal_code.sp").write_text(case.replace("* search\n", deck[start:stop]))
+    done = subprocess.run(["ngspice", "-b", "ideal_code.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+    figures = {}
+    for line in done.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        if name.strip() in ("ideal_code", "code_error", "vod_trimmed_mv", "code_step_mv"):
+            figures[name.strip()] = float(value)
+    return figures, done.stdout.count("No. of Data Rows : 1\n")
+
+
+@pytest.mark.parametrize("found, ideal", [(16, 20), (24, 20), (0, 21), (31, 3), (12, 12)])
+def test_ideal_code_from_either_side(tmp_path, found, ideal):
+    figures, operating_points = ideal_code_search(tmp_path, offset=(ideal + 0.3) * 1e-3, step=1e-3, found=found)
+    assert figures["ideal_code"] == ideal
+    assert figures["code_error"] == abs(found - ideal)
+    assert figures["vod_trimmed_mv"] == pytest.approx(abs(ideal + 0.3 - found), abs=1e-4)
+    assert figures["code_step_mv"] == pytest.approx(1.0, rel=1e-4)
+    assert operating_points <= 10
+
+
+def test_ideal_code_just_below_half_a_step(tmp_path):
+    figures, _ = ideal_code_search(tmp_path, offset=9.6e-3, step=1e-3, found=9)
+    assert figures["ideal_code"] == 10
+    assert figures["code_error"] == 1
+
+
+@pytest.mark.parametrize("found, offset, ideal", [(28, 40e-3, 31), (3, -5e-3, 0), (31, 45e-3, 31), (0, -2e-3, 0)])
+def test_ideal_code_beyond_the_range_stops_at_its_end(tmp_path, found, offset, ideal):
+    figures, _ = ideal_code_search(tmp_path, offset=offset, step=1e-3, found=found)
+    assert figures["ideal_code"] == ideal
+    assert figures["code_error"] == abs(found - ideal)
+
+
+def test_ideal_code_with_an_uneven_step(tmp_path):
+    """The step grows from 0.6 to 1.8 mV across the codes, so the first jump overshoots."""
+    step, bend = 0.6e-3, 0.02e-3
+    offset = step * 25.4 + bend * 25.4 ** 2
+    figures, _ = ideal_code_search(tmp_path, offset=offset, step=step, bend=bend, found=0)
+    vod = [offset - step * code - bend * code ** 2 for code in range(32)]
+    assert figures["ideal_code"] == min(range(32), key=lambda code: abs(vod[code]))
+    assert figures["code_error"] == figures["ideal_code"]
+    assert figures["code_step_mv"] == pytest.approx((vod[0] - vod[1]) * 1e3, rel=1e-4)
