@@ -156,9 +156,10 @@ def transistor_figures(folder, log):
         offset, slope = model_fit.fit_line(CODES, [points[f"code {code}"] for code in CODES])
         parameters.update({"offset": offset, "step": -slope, "half": points["half"] - points["code 0"],
                            "vocm": points["vcm"]})
-        spice_figures["step"] = points["code 15"] - points["code 16"]
+        spice_figures["carry"] = points["code 15"] - points["code 16"]
     except KeyError as missing:
         raise MeasureError(f"no operating point {missing}") from None
+    spice_figures["step"] = trim_step(points)
 
     table = columns(folder / "wake.txt", 3)
     time, outp, outn = table[:, 0], table[:, 1], table[:, 2]
@@ -169,6 +170,19 @@ def transistor_figures(folder, log):
     parameters.update(model_fit.fit_wake(time, level, release, final, vdd))
     spice_figures["wake"] = wake_time(time, outp, outn, release)
     return parameters, spice_figures
+
+
+def trim_step(vod):
+    """Mean Vod change a code, as the least-squares slope over CODES.
+
+    vod maps 'code N' to Vod. The model and the transistors are both read this way. The
+    model's DAC is linear, while the transistors' step at the major carry (15 to 16) is
+    larger than the mean, so that step is printed apart and never compared with the model."""
+    try:
+        values = [vod[f"code {code}"] for code in CODES]
+    except KeyError as missing:
+        raise MeasureError(f"no Vod at {missing}") from None
+    return -model_fit.fit_line(CODES, values)[1]
 
 
 def wake_time(time, outp, outn, release, tail=200e-9):
@@ -232,7 +246,7 @@ def model_figures(folder, spice_figures):
     for line in model_run(folder, "trim", "+mode=trim", "+caetia_quiet"):
         words = line.split()
         trim[" ".join(words[:-1])] = float(words[-1])
-    figures["step"] = trim["code 15"] - trim["code 16"]
+    figures["step"] = trim_step(trim)
     figures["search_code"] = trim["search"]
     figures["trimmed"] = trim["trimmed"]
     if trim["done"] != 1:
@@ -282,6 +296,7 @@ def main():
     print(f"trim_step_model_mv = {model['step'] * 1e3:.6g}")
     print(f"trim_step_spice_mv = {transistors['step'] * 1e3:.6g}")
     print(f"trim_step_error_pct = {error_pct(model['step'], transistors['step']):.6g}")
+    print(f"trim_carry_spice_mv = {transistors['carry'] * 1e3:.6g}")
     print(f"trim_code_model = {model['search_code']:.0f}")
     print(f"wake_model_us = {model['wake'] * 1e6:.6g}")
     print(f"wake_spice_us = {transistors['wake'] * 1e6:.6g}")

@@ -17,6 +17,9 @@ import numpy as np
 from crossings import limit_text
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+from model import CODES  # noqa: E402
+
 DOC = ROOT / "doc"
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ss_cold_rc_low"]
 RANGES = ["20k", "50k", "100k", "200k", "400k", "800k"]
@@ -122,7 +125,7 @@ def bench_figures(path):
 MODEL_ITEMS = [(f"bw_{name}", f"Bandwidth at {name}", "MHz", "_model_mhz", "_ac_mhz") for name in RANGES] + [
     ("noise_20k", "Input noise at 20k", "nA", "_model_na", "_spice_na"),
     ("noise_800k", "Input noise at 800k", "nA", "_model_na", "_spice_na"),
-    ("trim_step", "Trim step", "mV", "_model_mv", "_spice_mv"),
+    ("trim_step", "Trim step, mean over the codes", "mV", "_model_mv", "_spice_mv"),
     ("wake", "Wake-up to 1 mV", "us", "_model_us", "_spice_us")]
 
 
@@ -141,6 +144,16 @@ def model_table(run, label):
             except KeyError as missing:
                 raise DatasheetError(f"the model bench at {corner} printed no {missing}") from None
             lines.append(f"     - {model:.3g} / {spice:.3g} ({100 * (model - spice) / spice:+.1f} %)")
+
+    try:
+        mean, carry = figures["tt"]["trim_step_spice_mv"], figures["tt"]["trim_carry_spice_mv"]
+    except KeyError as missing:
+        raise DatasheetError(f"the model bench at tt printed no {missing}") from None
+    codes = ", ".join(map(str, CODES[:-1])) + f" and {CODES[-1]}"
+    lines += ["", f"The trim step is the mean change of Vod a code, the least-squares slope over codes {codes},",
+              "read the same way on the model and on the transistors. The model's DAC is linear. The",
+              "transistors' step at the major carry, from code 15 to 16, is the trim bench's trim_step figure.",
+              f"At tt it was {carry:.3g} mV against the mean of {mean:.3g} mV ({100 * (carry - mean) / mean:+.1f} %)."]
     return "\n".join(lines) + "\n"
 
 

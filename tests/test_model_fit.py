@@ -194,3 +194,34 @@ def test_operating_points_read_and_garbled():
     assert model.operating_points(log) == {"code 0": 0.015, "half": -0.002}
     with pytest.raises(MeasureError):
         model.operating_points("op code 0 nan-ish\n")
+
+
+# Trim step and the model's sweep
+
+def dac(step, carry=0.0, offset=0.016):
+    return {f"code {code}": offset - step * code - carry * (code >= 16) for code in range(32)}
+
+
+@pytest.mark.parametrize("step", [1e-3, 2e-3])
+def test_trim_step_of_a_linear_dac(step):
+    assert model.trim_step(dac(step)) == pytest.approx(step)
+    assert model.trim_step(dac(-step)) == pytest.approx(-step)
+
+
+def test_trim_step_is_the_mean_not_the_carry():
+    """A carry 0.2 mV large: the least-squares slope over codes 0, 8, 15, 16, 24 and 31."""
+    codes = np.array(model.CODES, dtype=float)
+    carried = (codes >= 16).astype(float)
+    expected = 1e-3 + 0.2e-3 * np.sum((codes - codes.mean()) * carried) / np.sum((codes - codes.mean()) ** 2)
+    vod = dac(1e-3, carry=0.2e-3)
+    assert model.trim_step(vod) == pytest.approx(expected, rel=1e-9)
+    assert vod["code 15"] - vod["code 16"] == pytest.approx(1.2e-3)
+    assert model.trim_step(vod) < 1.1e-3
+
+
+def test_trim_step_needs_every_code():
+    vod = dac(1e-3)
+    del vod["code 24"]
+    with pytest.raises(MeasureError):
+        model.trim_step(vod)
+
