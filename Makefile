@@ -102,11 +102,24 @@ flow:
 logic: ctrl
 	bash benches/logic.sh build/logic
 
-# model parameters at tt from the model bench, for the logic bench and the OTDR study
+# model parameters at tt from the model bench, for the logic bench and the OTDR study. The header
+# names the commit that the run started from. signoff sim's status is not used, because the row on
+# the committed file misses whenever the file is out of date; the bench's last figure shows that it ran.
+MODEL_RUN := build/model/spec/model/tt
 .PHONY: model-params
 model-params: netlist ctrl layout
-	rm -rf build/model && signoff sim signoff/caetia.toml model --corner tt -j 1 --out build/model
-	cp build/model/spec/model/tt/caetia.params model/caetia_tt.params
+	rm -rf build/model
+	@commit=$$(git rev-parse --verify HEAD) || exit 1; \
+	changes=$$(git status --porcelain) || exit 1; \
+	signoff sim signoff/caetia.toml model --corner tt -j 1 --out build/model; \
+	grep -q '^params_change_pct = ' $(MODEL_RUN)/command.log || { echo "the model bench did not finish; see $(MODEL_RUN)"; exit 1; }; \
+	{ echo "# Written by make model-params from the model bench at tt, run on commit $$commit."; \
+	  if [ -n "$$changes" ]; then \
+	    echo "# The tree had uncommitted changes, so no commit holds the design that this file describes:"; \
+	    echo "$$changes" | sed 's/^/#   /'; \
+	  else echo "# The tree had no uncommitted changes."; fi; \
+	  cat $(MODEL_RUN)/caetia.params; } > build/model/caetia_tt.params
+	mv build/model/caetia_tt.params model/caetia_tt.params
 
 # OTDR study: a fibre trace through the model at 20k and 800k, and its first 10 us on the transistors at tt
 .PHONY: otdr

@@ -25,6 +25,8 @@ NOISE_RANGES = [0, 5]
 NOISE_SAMPLES = 400000
 MODEL_STEP = 0.5e-9
 WAKE_RELEASE = 301e-9
+COMMITTED = ROOT / "model/caetia_tt.params"
+BAND = (1e3, 50e6)
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 
 
@@ -197,10 +199,71 @@ def wake_time(time, outp, outn, release, tail=200e-9):
 def write_parameters(path, parameters):
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
     lines = [f"# caetia model parameters at corner {corner}, written by benches/model.py from the",
-             "# transistor runs of the model bench (caetia_core extracted). make model-params copies",
-             "# the tt file to model/caetia_tt.params. Units: Ohm, Hz, A^2/Hz, V, s."]
+             "# transistor runs of the model bench (caetia_core extracted). Units: Ohm, Hz, A^2/Hz, V, s."]
     lines += [f"{name} {value:.9e}" for name, value in parameters.items()]
     path.write_text("\n".join(lines) + "\n")
+
+
+def read_parameters(path):
+    """Parameters of a file as written above. Blank lines and lines starting with # are skipped."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    found = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        words = line.split()
+        try:
+            value = float(words[1]) if len(words) == 2 else math.nan
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise MeasureError(f"{path}:{number} is not a name and a number")
+        if words[0] in found:
+            raise MeasureError(f"{path}:{number} repeats {words[0]}")
+        found[words[0]] = value
+    if not found:
+        raise MeasureError(f"{path} holds no parameters")
+    return found
+
+
+def change_scale(name, first, second):
+    """What a change of one parameter is divided by. It is the same in either order."""
+    least = min(abs(first[name]), abs(second[name]))
+
+    # The offset parameter is Vod at code 0, about 15 codes whatever the untrimmed offset, and
+    # the half-LSB shift is about half a code, so both are read in codes.
+    if name in ("offset", "half"):
+        return min(abs(first["step"]), abs(second["step"]))
+
+    # The wake fit clamps the dead time at zero, and the time constant sets the wake-up with it
+    if name == "dead":
+        return max(least, min(first["tau"], second["tau"]))
+
+    # The noise fit can give no 1/f part or no rising part. Below these floors a parameter
+    # changes the density by less than its white part anywhere in the band.
+    if name.startswith("corner"):
+        return max(least, BAND[0])
+    if name.startswith("slope"):
+        white = min(first["white" + name[len("slope"):]], second["white" + name[len("slope"):]])
+        return max(least, math.sqrt(white) / (2 * math.pi * BAND[1]))
+    return least
+
+
+def parameter_change(first, second):
+    """Largest change between two parameter sets in percent, and the parameter that has it."""
+    if missing := sorted(set(first) ^ set(second)):
+        raise MeasureError(f"parameters in one set only: {', '.join(missing)}")
+    worst, worst_name = -1.0, None
+    for name in sorted(first):
+        scale = change_scale(name, first, second)
+        if not scale > 0:
+            raise MeasureError(f"{name} has no scale to be read against")
+        change = 100 * abs(first[name] - second[name]) / scale
+        if change > worst:
+            worst, worst_name = change, name
+    return worst, worst_name
 
 
 # The model in Icarus
@@ -275,6 +338,12 @@ def main():
         write_parameters(folder / "caetia.params", parameters)
         compile_model(folder)
         model = model_figures(folder, transistors)
+
+        # the committed file must be this design's own fit at tt
+        change = None
+        if os.environ.get("SIGNOFF_CORNER") == "tt":
+            change, changed = parameter_change(read_parameters(folder / "caetia.params"), read_parameters(COMMITTED))
+            print(f"model.py: {changed} changed most against {COMMITTED.relative_to(ROOT)}", file=sys.stderr)
     except (MeasureError, subprocess.SubprocessError, OSError, ValueError) as error:
         print(f"model.py: {error}", file=sys.stderr)
         return 1
@@ -301,6 +370,8 @@ def main():
     print(f"wake_model_us = {model['wake'] * 1e6:.6g}")
     print(f"wake_spice_us = {transistors['wake'] * 1e6:.6g}")
     print(f"wake_error_pct = {error_pct(model['wake'], transistors['wake']):.6g}")
+    if change is not None:
+        print(f"params_change_pct = {change:.6g}")
     return 0
 
 
