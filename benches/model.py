@@ -54,10 +54,15 @@ def code_lines(code, dvdd):
 
 
 def blocks_deck(header, netlist, dvdd):
-    """Steps and .ac at every range, the trim DAC's operating points, and the wake-up."""
-    lines = [common("caetia model: steps, .ac, trim operating points and wake-up", header, netlist),
+    """Steps and .ac at every range, the trim DAC's operating points, the wake-up, then .noise."""
+    # With vocm left at 0 V, Newton failed from the nodeset of macro.inc at tt, dynamic gmin
+    # stepping failed after it, and true gmin stepping took about 11 s for every operating
+    # point. Started at 1.0 V (0.98 to 1.04 V at the corners), it converges in about 50
+    # iterations. vocm is a port of caetia_bias, so an extraction keeps its name.
+    lines = [common("caetia model: steps, .ac, trim operating points, wake-up and noise", header, netlist),
              "vpd pd_drive 0 pwl(0 0 1 0)",
              "iph 0 apd dc 0 ac 1 pulse(0 1n 20n 2n 2n 10u 20u)",
+             ".nodeset v(xdut.vocm)=1.0",
              ".option klu", ".control", "set wr_singlescale", "set wr_vecnames"]
     for index, rf in enumerate(FEEDBACK):
         lines += range_lines(index, dvdd)
@@ -70,7 +75,8 @@ def blocks_deck(header, netlist, dvdd):
     for code in CODES:
         lines += code_lines(code, dvdd) + ["op", "let vod_now = v(outp)-v(outn)",
                                            f'echo "op code {code} $&vod_now"']
-    lines += code_lines(16, dvdd) + ["op", "let vcm_now = (v(outp)+v(outn))/2", 'echo "op vcm $&vcm_now"']
+        if code == 16:
+            lines += ["let vcm_now = (v(outp)+v(outn))/2", 'echo "op vcm $&vcm_now"']
 
     # test mode holds the search in reset: code 0 with the half-LSB cell on
     lines += [f"alter vtest dc={dvdd:g}", "op", "let vod_now = v(outp)-v(outn)", 'echo "op half $&vod_now"',
@@ -80,17 +86,14 @@ def blocks_deck(header, netlist, dvdd):
     lines += code_lines(16, dvdd)
     lines += ["alter @iph[pulse] = [ 10u 10u 1u 1n 1n 10u 20u ]",
               f"alter @vpd[pwl] = [ 0 {dvdd:g} 300n {dvdd:g} 302n 0 ]",
-              "tran 2n 1u", "wrdata wake.txt v(outp) v(outn)", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+              "tran 2n 1u", "wrdata wake.txt v(outp) v(outn)"]
 
-
-def noise_deck(header, netlist, dvdd):
-    """.noise at every range, on its own because KLU breaks .noise."""
-    lines = [common("caetia model: noise at every range", header, netlist),
-             "vpd pd_drive 0 dc 0", "iph 0 apd dc 0 ac 1", ".control", "set wr_singlescale", "set wr_vecnames"]
+    # KLU breaks .noise, so the noise runs last, on the sparse solver. A deck of its own would
+    # load the netlist again, which takes about 6 s.
+    lines += ["alter @vpd[pwl] = [ 0 0 1 0 ]", "option sparse"]
     for index in range(len(FEEDBACK)):
         lines += range_lines(index, dvdd)
-        lines += ["noise v(outp,outn) iph dec 10 1k 63meg", f"setplot noise{2 * index + 1}",
+        lines += ["noise v(outp,outn) iph dec 10 1k 63meg", "setplot previous",
                   f"wrdata noise_{index}.txt onoise_spectrum inoise_spectrum"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -107,10 +110,18 @@ def spice(folder, name, text):
     (folder / f"{name}.sp").write_text(text)
     run(["ngspice", "-b", f"{name}.sp"], folder, f"{name}.log")
     log = (folder / f"{name}.log").read_text()
+    check_log(f"{name}.log", log)
+    return log
+
+
+def check_log(name, log):
     for line in log.splitlines():
         if line.lower().startswith("error") or "simulation(s) aborted" in line.lower():
-            raise MeasureError(f"{name}.log: {line.strip()}")
-    return log
+            raise MeasureError(f"{name}: {line.strip()}")
+
+        # a transient operating point leaves the latches wherever they fell
+        if "transient op started" in line.lower():
+            raise MeasureError(f"{name}: an operating point fell back to a transient one")
 
 
 def operating_points(log):
@@ -284,11 +295,20 @@ def model_run(folder, name, *plusargs):
     return lines
 
 
+def sweep_frequencies(bandwidth):
+    """Gain reference, then 17 points from 0.6 to 1.8 times the transistors' bandwidth.
+
+    The reference is 100 kHz, or bandwidth / 40 where that is higher, where every range droops
+    by about 0.02 % at most. A model more than 40 % off fails model_bw anyway, and one above 1.8
+    times never falls by 3 dB in the sweep, which stops the bench."""
+    return np.concatenate([[max(100e3, bandwidth / 40)], np.geomspace(0.6 * bandwidth, 1.8 * bandwidth, 17)])
+
+
 def model_figures(folder, spice_figures):
     figures = {}
     for index, name in enumerate(RANGES):
         bandwidth = spice_figures[f"bw_{name}"]
-        freqs = np.concatenate([[100e3], np.geomspace(0.3 * bandwidth, 3 * bandwidth, 25)])
+        freqs = sweep_frequencies(bandwidth)
         (folder / f"freqs_{index}.txt").write_text("\n".join(f"{f:.6e}" for f in freqs) + "\n")
         rows = [list(map(float, line.split())) for line in
                 model_run(folder, f"sweep_{index}", "+mode=sweep", f"+range={index}", f"+freqs=freqs_{index}.txt", "+caetia_quiet")]
@@ -333,7 +353,6 @@ def main():
     try:
         (folder / ".spiceinit").write_text(SPICEINIT + f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
         log = spice(folder, "blocks", blocks_deck(header, netlist, dvdd))
-        spice(folder, "noise", noise_deck(header, netlist, dvdd))
         parameters, transistors = transistor_figures(folder, log)
         write_parameters(folder / "caetia.params", parameters)
         compile_model(folder)

@@ -196,6 +196,24 @@ def test_operating_points_read_and_garbled():
         model.operating_points("op code 0 nan-ish\n")
 
 
+def test_log_check_stops_on_errors_and_transient_operating_points():
+    model.check_log("blocks.log", "Note: Starting dynamic gmin stepping\nNo. of Data Rows : 161\n")
+    with pytest.raises(MeasureError):
+        model.check_log("blocks.log", "Error: no such vector onoise_spectrum\n")
+    with pytest.raises(MeasureError):
+        model.check_log("blocks.log", "Warning: source stepping failed\nNote: Transient op started\n")
+
+
+def test_blocks_deck_runs_noise_last_on_the_sparse_solver():
+    lines = model.blocks_deck("header.spice", "cells.spice", 1.8).splitlines()
+    sparse = lines.index("option sparse")
+    noises = [number for number, line in enumerate(lines) if line.startswith("noise ")]
+    others = [number for number, line in enumerate(lines) if line.split()[:1] in (["tran"], ["ac"], ["op"])]
+    assert len(noises) == 6 and min(noises) > sparse > max(others)
+    assert all(lines[number + 1] == "setplot previous" for number in noises)
+    assert ".nodeset v(xdut.vocm)=1.0" in lines
+
+
 # Trim step and the model's sweep
 
 def dac(step, carry=0.0, offset=0.016):
@@ -225,3 +243,13 @@ def test_trim_step_needs_every_code():
     with pytest.raises(MeasureError):
         model.trim_step(vod)
 
+
+@pytest.mark.parametrize("bandwidth", [4e6, 50e6])
+def test_sweep_brackets_the_bandwidth_above_a_flat_reference(bandwidth):
+    freqs = model.sweep_frequencies(bandwidth)
+    assert freqs[0] == pytest.approx(max(100e3, bandwidth / 40))
+    assert len(freqs) == 18
+    assert freqs[1] == pytest.approx(0.6 * bandwidth) and freqs[-1] == pytest.approx(1.8 * bandwidth)
+    assert np.all(np.diff(freqs) > 0)
+    droop = abs(model_fit.transfer(freqs[0], bandwidth, 1 / math.sqrt(2), 1e13))
+    assert droop == pytest.approx(1, abs=2e-4)
