@@ -230,3 +230,54 @@ did not abort it. No edge saw test_en low, and when it rose again cmp_clk fired 
 compare in the same low phase of clk, while the DAC was switching back from the trim pins.
 The search finished with trim_done high and code 11 where 13 was right. test_en low now
 clears the run synchronizer at once, as pd does, so the next edge aborts the search.
+
+Model parameters from an older design
+-------------------------------------
+
+model/caetia_tt.params had been written at an earlier commit (cc41f84) and carried no record of
+its run. Against a fresh fit at tt its wake-up dead time was 19.3 ns instead of 31.4 ns, and
+the largest change of any parameter, as the model bench now reads it, was 56 % (dead time,
+against its time constant). The logic bench and the OTDR study read that file. ``make
+model-params`` now writes the commit that it ran on into the file's header, and says so when
+the tree had uncommitted changes. The model bench prints the largest change against the
+committed file at tt, which row model_params_current holds to 1 %. The file was regenerated
+on a885701, and the change is now 0.
+
+Model trim step against the transistors' major carry
+----------------------------------------------------
+
+The datasheet showed the model's trim step 7 to 13 % below the transistors' at every corner.
+The model's step is the least-squares slope over codes 0, 8, 15, 16, 24 and 31, while the
+transistors' figure was the single step from code 15 to 16, where the DAC's binary cells
+carry. At ss_cold that step is 1.111 mV against a mean of 0.968 mV. Both figures are now the
+mean step, read by one function on the model and on the transistors, and the carry is
+printed apart (trim_carry_spice_mv).
+
+Slow operating points in the model bench
+----------------------------------------
+
+At tt every operating point of the model bench (one for each .ac, transient and .noise, and
+eight for the trim codes) failed Newton from the nodeset of benches/macro.inc. Dynamic gmin
+stepping failed after it, and true gmin stepping took about 11 s each, so the bench used
+302 CPU-seconds at tt against 132 at ss_cold. A test with only the operating point showed
+that a starting value of 1.0 V on vocm is enough (48 Newton iterations, 0.5 s), and the
+model deck now sets it. Skipping to source stepping (gminsteps=0) was tried first: source
+stepping failed at most ranges, and ngspice fell back to transient operating points, which
+the bench now refuses.
+
+At ss_hot and ff_cold the operating points still need true gmin stepping. There the
+comparator's output latch rests near mid-rail (cmp_q about 0.8 V, with set and reset both
+low), and Newton converged from a nodeset only when it covered both the comparator's and the
+controller's internal nodes, which synthesis renames. The bench takes about 230 and 270 s at
+those corners.
+
+Wake-up transient sensitive to its operating point
+--------------------------------------------------
+
+After the change above, the transistors' wake-up time in the model bench at ss_cold moved
+from 0.2294 to 0.2346 us (2.3 %), with an operating point that agrees to every printed digit.
+During the slew the two records differ by up to 230 mV at 420 to 450 ns and meet again below
+1 mV. The bias restarts from a state with almost no current, so rounding-level differences
+in the starting point move the restart by a few nanoseconds. The other corners moved by at
+most 0.3 %. The wake-up figures of the model bench carry about that spread, which is small
+against the 1 us of the wakeup row.
