@@ -25,6 +25,8 @@ NOISE_RANGES = [0, 5]
 NOISE_SAMPLES = 400000
 MODEL_STEP = 0.5e-9
 WAKE_RELEASE = 301e-9
+COMMITTED = ROOT / "model/caetia_tt.params"
+BAND = (1e3, 50e6)
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 
 
@@ -52,10 +54,15 @@ def code_lines(code, dvdd):
 
 
 def blocks_deck(header, netlist, dvdd):
-    """Steps and .ac at every range, the trim DAC's operating points, and the wake-up."""
-    lines = [common("caetia model: steps, .ac, trim operating points and wake-up", header, netlist),
+    """Steps and .ac at every range, the trim DAC's operating points, the wake-up, then .noise."""
+    # With vocm left at 0 V, Newton failed from the nodeset of macro.inc at tt, dynamic gmin
+    # stepping failed after it, and true gmin stepping took about 11 s for every operating
+    # point. Started at 1.0 V (0.98 to 1.04 V at the corners), it converges in about 50
+    # iterations. vocm is a port of caetia_bias, so an extraction keeps its name.
+    lines = [common("caetia model: steps, .ac, trim operating points, wake-up and noise", header, netlist),
              "vpd pd_drive 0 pwl(0 0 1 0)",
              "iph 0 apd dc 0 ac 1 pulse(0 1n 20n 2n 2n 10u 20u)",
+             ".nodeset v(xdut.vocm)=1.0",
              ".option klu", ".control", "set wr_singlescale", "set wr_vecnames"]
     for index, rf in enumerate(FEEDBACK):
         lines += range_lines(index, dvdd)
@@ -68,7 +75,8 @@ def blocks_deck(header, netlist, dvdd):
     for code in CODES:
         lines += code_lines(code, dvdd) + ["op", "let vod_now = v(outp)-v(outn)",
                                            f'echo "op code {code} $&vod_now"']
-    lines += code_lines(16, dvdd) + ["op", "let vcm_now = (v(outp)+v(outn))/2", 'echo "op vcm $&vcm_now"']
+        if code == 16:
+            lines += ["let vcm_now = (v(outp)+v(outn))/2", 'echo "op vcm $&vcm_now"']
 
     # test mode holds the search in reset: code 0 with the half-LSB cell on
     lines += [f"alter vtest dc={dvdd:g}", "op", "let vod_now = v(outp)-v(outn)", 'echo "op half $&vod_now"',
@@ -78,17 +86,14 @@ def blocks_deck(header, netlist, dvdd):
     lines += code_lines(16, dvdd)
     lines += ["alter @iph[pulse] = [ 10u 10u 1u 1n 1n 10u 20u ]",
               f"alter @vpd[pwl] = [ 0 {dvdd:g} 300n {dvdd:g} 302n 0 ]",
-              "tran 2n 1u", "wrdata wake.txt v(outp) v(outn)", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+              "tran 2n 1u", "wrdata wake.txt v(outp) v(outn)"]
 
-
-def noise_deck(header, netlist, dvdd):
-    """.noise at every range, on its own because KLU breaks .noise."""
-    lines = [common("caetia model: noise at every range", header, netlist),
-             "vpd pd_drive 0 dc 0", "iph 0 apd dc 0 ac 1", ".control", "set wr_singlescale", "set wr_vecnames"]
+    # KLU breaks .noise, so the noise runs last, on the sparse solver. A deck of its own would
+    # load the netlist again, which takes about 6 s.
+    lines += ["alter @vpd[pwl] = [ 0 0 1 0 ]", "option sparse"]
     for index in range(len(FEEDBACK)):
         lines += range_lines(index, dvdd)
-        lines += ["noise v(outp,outn) iph dec 10 1k 63meg", f"setplot noise{2 * index + 1}",
+        lines += ["noise v(outp,outn) iph dec 10 1k 63meg", "setplot previous",
                   f"wrdata noise_{index}.txt onoise_spectrum inoise_spectrum"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -105,10 +110,18 @@ def spice(folder, name, text):
     (folder / f"{name}.sp").write_text(text)
     run(["ngspice", "-b", f"{name}.sp"], folder, f"{name}.log")
     log = (folder / f"{name}.log").read_text()
+    check_log(f"{name}.log", log)
+    return log
+
+
+def check_log(name, log):
     for line in log.splitlines():
         if line.lower().startswith("error") or "simulation(s) aborted" in line.lower():
-            raise MeasureError(f"{name}.log: {line.strip()}")
-    return log
+            raise MeasureError(f"{name}: {line.strip()}")
+
+        # a transient operating point leaves the latches wherever they fell
+        if "transient op started" in line.lower():
+            raise MeasureError(f"{name}: an operating point fell back to a transient one")
 
 
 def operating_points(log):
@@ -156,9 +169,10 @@ def transistor_figures(folder, log):
         offset, slope = model_fit.fit_line(CODES, [points[f"code {code}"] for code in CODES])
         parameters.update({"offset": offset, "step": -slope, "half": points["half"] - points["code 0"],
                            "vocm": points["vcm"]})
-        spice_figures["step"] = points["code 15"] - points["code 16"]
+        spice_figures["carry"] = points["code 15"] - points["code 16"]
     except KeyError as missing:
         raise MeasureError(f"no operating point {missing}") from None
+    spice_figures["step"] = trim_step(points)
 
     table = columns(folder / "wake.txt", 3)
     time, outp, outn = table[:, 0], table[:, 1], table[:, 2]
@@ -169,6 +183,19 @@ def transistor_figures(folder, log):
     parameters.update(model_fit.fit_wake(time, level, release, final, vdd))
     spice_figures["wake"] = wake_time(time, outp, outn, release)
     return parameters, spice_figures
+
+
+def trim_step(vod):
+    """Mean Vod change a code, as the least-squares slope over CODES.
+
+    vod maps 'code N' to Vod. The model and the transistors are both read this way. The
+    model's DAC is linear, while the transistors' step at the major carry (15 to 16) is
+    larger than the mean, so that step is printed apart and never compared with the model."""
+    try:
+        values = [vod[f"code {code}"] for code in CODES]
+    except KeyError as missing:
+        raise MeasureError(f"no Vod at {missing}") from None
+    return -model_fit.fit_line(CODES, values)[1]
 
 
 def wake_time(time, outp, outn, release, tail=200e-9):
@@ -183,10 +210,71 @@ def wake_time(time, outp, outn, release, tail=200e-9):
 def write_parameters(path, parameters):
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
     lines = [f"# caetia model parameters at corner {corner}, written by benches/model.py from the",
-             "# transistor runs of the model bench (caetia_core extracted). make model-params copies",
-             "# the tt file to model/caetia_tt.params. Units: Ohm, Hz, A^2/Hz, V, s."]
+             "# transistor runs of the model bench (caetia_core extracted). Units: Ohm, Hz, A^2/Hz, V, s."]
     lines += [f"{name} {value:.9e}" for name, value in parameters.items()]
     path.write_text("\n".join(lines) + "\n")
+
+
+def read_parameters(path):
+    """Parameters of a file as written above. Blank lines and lines starting with # are skipped."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    found = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        words = line.split()
+        try:
+            value = float(words[1]) if len(words) == 2 else math.nan
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise MeasureError(f"{path}:{number} is not a name and a number")
+        if words[0] in found:
+            raise MeasureError(f"{path}:{number} repeats {words[0]}")
+        found[words[0]] = value
+    if not found:
+        raise MeasureError(f"{path} holds no parameters")
+    return found
+
+
+def change_scale(name, first, second):
+    """What a change of one parameter is divided by. It is the same in either order."""
+    least = min(abs(first[name]), abs(second[name]))
+
+    # The offset parameter is Vod at code 0, about 15 codes whatever the untrimmed offset, and
+    # the half-LSB shift is about half a code, so both are read in codes.
+    if name in ("offset", "half"):
+        return min(abs(first["step"]), abs(second["step"]))
+
+    # The wake fit clamps the dead time at zero, and the time constant sets the wake-up with it
+    if name == "dead":
+        return max(least, min(first["tau"], second["tau"]))
+
+    # The noise fit can give no 1/f part or no rising part. Below these floors a parameter
+    # changes the density by less than its white part anywhere in the band.
+    if name.startswith("corner"):
+        return max(least, BAND[0])
+    if name.startswith("slope"):
+        white = min(first["white" + name[len("slope"):]], second["white" + name[len("slope"):]])
+        return max(least, math.sqrt(white) / (2 * math.pi * BAND[1]))
+    return least
+
+
+def parameter_change(first, second):
+    """Largest change between two parameter sets in percent, and the parameter that has it."""
+    if missing := sorted(set(first) ^ set(second)):
+        raise MeasureError(f"parameters in one set only: {', '.join(missing)}")
+    worst, worst_name = -1.0, None
+    for name in sorted(first):
+        scale = change_scale(name, first, second)
+        if not scale > 0:
+            raise MeasureError(f"{name} has no scale to be read against")
+        change = 100 * abs(first[name] - second[name]) / scale
+        if change > worst:
+            worst, worst_name = change, name
+    return worst, worst_name
 
 
 # The model in Icarus
@@ -207,11 +295,20 @@ def model_run(folder, name, *plusargs):
     return lines
 
 
+def sweep_frequencies(bandwidth):
+    """Gain reference, then 17 points from 0.6 to 1.8 times the transistors' bandwidth.
+
+    The reference is 100 kHz, or bandwidth / 40 where that is higher, where every range droops
+    by about 0.02 % at most. A model more than 40 % off fails model_bw anyway, and one above 1.8
+    times never falls by 3 dB in the sweep, which stops the bench."""
+    return np.concatenate([[max(100e3, bandwidth / 40)], np.geomspace(0.6 * bandwidth, 1.8 * bandwidth, 17)])
+
+
 def model_figures(folder, spice_figures):
     figures = {}
     for index, name in enumerate(RANGES):
         bandwidth = spice_figures[f"bw_{name}"]
-        freqs = np.concatenate([[100e3], np.geomspace(0.3 * bandwidth, 3 * bandwidth, 25)])
+        freqs = sweep_frequencies(bandwidth)
         (folder / f"freqs_{index}.txt").write_text("\n".join(f"{f:.6e}" for f in freqs) + "\n")
         rows = [list(map(float, line.split())) for line in
                 model_run(folder, f"sweep_{index}", "+mode=sweep", f"+range={index}", f"+freqs=freqs_{index}.txt", "+caetia_quiet")]
@@ -232,7 +329,7 @@ def model_figures(folder, spice_figures):
     for line in model_run(folder, "trim", "+mode=trim", "+caetia_quiet"):
         words = line.split()
         trim[" ".join(words[:-1])] = float(words[-1])
-    figures["step"] = trim["code 15"] - trim["code 16"]
+    figures["step"] = trim_step(trim)
     figures["search_code"] = trim["search"]
     figures["trimmed"] = trim["trimmed"]
     if trim["done"] != 1:
@@ -256,11 +353,16 @@ def main():
     try:
         (folder / ".spiceinit").write_text(SPICEINIT + f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
         log = spice(folder, "blocks", blocks_deck(header, netlist, dvdd))
-        spice(folder, "noise", noise_deck(header, netlist, dvdd))
         parameters, transistors = transistor_figures(folder, log)
         write_parameters(folder / "caetia.params", parameters)
         compile_model(folder)
         model = model_figures(folder, transistors)
+
+        # the committed file must be this design's own fit at tt
+        change = None
+        if os.environ.get("SIGNOFF_CORNER") == "tt":
+            change, changed = parameter_change(read_parameters(folder / "caetia.params"), read_parameters(COMMITTED))
+            print(f"model.py: {changed} changed most against {COMMITTED.relative_to(ROOT)}", file=sys.stderr)
     except (MeasureError, subprocess.SubprocessError, OSError, ValueError) as error:
         print(f"model.py: {error}", file=sys.stderr)
         return 1
@@ -282,10 +384,13 @@ def main():
     print(f"trim_step_model_mv = {model['step'] * 1e3:.6g}")
     print(f"trim_step_spice_mv = {transistors['step'] * 1e3:.6g}")
     print(f"trim_step_error_pct = {error_pct(model['step'], transistors['step']):.6g}")
+    print(f"trim_carry_spice_mv = {transistors['carry'] * 1e3:.6g}")
     print(f"trim_code_model = {model['search_code']:.0f}")
     print(f"wake_model_us = {model['wake'] * 1e6:.6g}")
     print(f"wake_spice_us = {transistors['wake'] * 1e6:.6g}")
     print(f"wake_error_pct = {error_pct(model['wake'], transistors['wake']):.6g}")
+    if change is not None:
+        print(f"params_change_pct = {change:.6g}")
     return 0
 
 

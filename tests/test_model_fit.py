@@ -194,3 +194,62 @@ def test_operating_points_read_and_garbled():
     assert model.operating_points(log) == {"code 0": 0.015, "half": -0.002}
     with pytest.raises(MeasureError):
         model.operating_points("op code 0 nan-ish\n")
+
+
+def test_log_check_stops_on_errors_and_transient_operating_points():
+    model.check_log("blocks.log", "Note: Starting dynamic gmin stepping\nNo. of Data Rows : 161\n")
+    with pytest.raises(MeasureError):
+        model.check_log("blocks.log", "Error: no such vector onoise_spectrum\n")
+    with pytest.raises(MeasureError):
+        model.check_log("blocks.log", "Warning: source stepping failed\nNote: Transient op started\n")
+
+
+def test_blocks_deck_runs_noise_last_on_the_sparse_solver():
+    lines = model.blocks_deck("header.spice", "cells.spice", 1.8).splitlines()
+    sparse = lines.index("option sparse")
+    noises = [number for number, line in enumerate(lines) if line.startswith("noise ")]
+    others = [number for number, line in enumerate(lines) if line.split()[:1] in (["tran"], ["ac"], ["op"])]
+    assert len(noises) == 6 and min(noises) > sparse > max(others)
+    assert all(lines[number + 1] == "setplot previous" for number in noises)
+    assert ".nodeset v(xdut.vocm)=1.0" in lines
+
+
+# Trim step and the model's sweep
+
+def dac(step, carry=0.0, offset=0.016):
+    return {f"code {code}": offset - step * code - carry * (code >= 16) for code in range(32)}
+
+
+@pytest.mark.parametrize("step", [1e-3, 2e-3])
+def test_trim_step_of_a_linear_dac(step):
+    assert model.trim_step(dac(step)) == pytest.approx(step)
+    assert model.trim_step(dac(-step)) == pytest.approx(-step)
+
+
+def test_trim_step_is_the_mean_not_the_carry():
+    """A carry 0.2 mV large: the least-squares slope over codes 0, 8, 15, 16, 24 and 31."""
+    codes = np.array(model.CODES, dtype=float)
+    carried = (codes >= 16).astype(float)
+    expected = 1e-3 + 0.2e-3 * np.sum((codes - codes.mean()) * carried) / np.sum((codes - codes.mean()) ** 2)
+    vod = dac(1e-3, carry=0.2e-3)
+    assert model.trim_step(vod) == pytest.approx(expected, rel=1e-9)
+    assert vod["code 15"] - vod["code 16"] == pytest.approx(1.2e-3)
+    assert model.trim_step(vod) < 1.1e-3
+
+
+def test_trim_step_needs_every_code():
+    vod = dac(1e-3)
+    del vod["code 24"]
+    with pytest.raises(MeasureError):
+        model.trim_step(vod)
+
+
+@pytest.mark.parametrize("bandwidth", [4e6, 50e6])
+def test_sweep_brackets_the_bandwidth_above_a_flat_reference(bandwidth):
+    freqs = model.sweep_frequencies(bandwidth)
+    assert freqs[0] == pytest.approx(max(100e3, bandwidth / 40))
+    assert len(freqs) == 18
+    assert freqs[1] == pytest.approx(0.6 * bandwidth) and freqs[-1] == pytest.approx(1.8 * bandwidth)
+    assert np.all(np.diff(freqs) > 0)
+    droop = abs(model_fit.transfer(freqs[0], bandwidth, 1 / math.sqrt(2), 1e13))
+    assert droop == pytest.approx(1, abs=2e-4)
