@@ -69,7 +69,7 @@ iprobe_n 0 outn_l dc 0 ac {cm_current-dm_current}
 bvod_l vod_l 0 v=v(outp_l)-v(outn_l)
 
 .nodeset v(outp_l)=0.95 v(outn_l)=0.95 v(drvp_l)=0.95 v(drvn_l)=0.95 v(inp_l)=0.95 v(inn_l)=0.95
-.nodeset v(xcore_l.o1p)={vdd-0.65} v(xcore_l.o1n)={vdd-0.65}
+.nodeset v(xcore_l.o1p)={vdd-0.65} v(xcore_l.o1n)={vdd-0.65} v(vocm_l)=1.0
 
 .control
 set wr_singlescale

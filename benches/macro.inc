@@ -57,3 +57,8 @@ bvod vod 0 v=v(outp)-v(outn)
 * transient operating point.
 .nodeset v(outp)=0.95 v(outn)=0.95 v(inp)=0.95 v(inn)=0.95
 .nodeset v(xdut.xcore.o1p)={vdd-0.65} v(xdut.xcore.o1n)={vdd-0.65}
+
+* With vocm left at 0 V, Newton failed from the nodesets above at tt, and
+* gmin stepping took about 11 s for every operating point. Started at 1.0 V
+* (0.98 to 1.04 V at the corners) it converges in about 50 iterations.
+.nodeset v(xdut.vocm)=1.0

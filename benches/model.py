@@ -55,14 +55,9 @@ def code_lines(code, dvdd):
 
 def blocks_deck(header, netlist, dvdd):
     """Steps and .ac at every range, the trim DAC's operating points, the wake-up, then .noise."""
-    # With vocm left at 0 V, Newton failed from the nodeset of macro.inc at tt, dynamic gmin
-    # stepping failed after it, and true gmin stepping took about 11 s for every operating
-    # point. Started at 1.0 V (0.98 to 1.04 V at the corners), it converges in about 50
-    # iterations. vocm is a port of caetia_bias, so an extraction keeps its name.
     lines = [common("caetia model: steps, .ac, trim operating points, wake-up and noise", header, netlist),
              "vpd pd_drive 0 pwl(0 0 1 0)",
              "iph 0 apd dc 0 ac 1 pulse(0 1n 20n 2n 2n 10u 20u)",
-             ".nodeset v(xdut.vocm)=1.0",
              ".option klu", ".control", "set wr_singlescale", "set wr_vecnames"]
     for index, rf in enumerate(FEEDBACK):
         lines += range_lines(index, dvdd)

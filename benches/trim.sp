@@ -55,7 +55,7 @@ xload cmp_q 0 0 dvdd dvdd cmp_qb sky130_fd_sc_hd__inv_1
 
 * start near the working state, as in the channel decks
 .nodeset v(outp)=0.95 v(outn)=0.95 v(inp)=0.95 v(inn)=0.95
-.nodeset v(xcore.o1p)={vdd-0.65} v(xcore.o1n)={vdd-0.65}
+.nodeset v(xcore.o1p)={vdd-0.65} v(xcore.o1n)={vdd-0.65} v(vocm)=1.0
 .option klu
 
 .control
