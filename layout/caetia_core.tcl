@@ -1,16 +1,17 @@
-# caetia_core: amplifier, trim DAC, both feedback ladders and the input dummy
+# caetia_core: amplifier, trim DAC, both feedback ladders and the input dummy,
+# drawn as two mirror images about one vertical axis
 
 # Device sizes, as in the schematics
 array set size {
-    pair_w 220  pair_l 0.25  pair_nf 44
-    tail_w 360  tail_l 0.5   tail_nf 60
-    load_w 168  load_l 0.25  load_nf 42
-    out_p_w 360 out_p_l 0.35 out_p_nf 72
-    out_n_w 360 out_n_l 0.5  out_n_nf 60
+    pair_w 220  pair_l 0.25
+    tail_w 360  tail_l 0.5
+    load_w 168  load_l 0.25
+    out_p_w 360 out_p_l 0.35
+    out_n_w 360 out_n_l 0.5
     mirror_w 6  mirror_l 0.5
-    cm_w 40     cm_l 0.25    cm_nf 8
-    cm_tail_w 90 cm_tail_l 0.5 cm_tail_nf 15
-    cm_load_w 32 cm_load_l 0.25 cm_load_nf 8
+    cm_w 40     cm_l 0.25
+    cm_tail_w 90 cm_tail_l 0.5
+    cm_load_w 32 cm_load_l 0.25
     start_sense_w 1  start_sense_l 1  start_pull_w 4  start_pull_l 0.5
     start_load_w 1   start_load_l 4
     pd_inv_n_w 0.5  pd_inv_n_l 0.15  pd_inv_p_w 0.42  pd_inv_p_l 1
@@ -28,50 +29,155 @@ array set size {
     dummy_side 13.07
 }
 
-# Layout choices: fingers per device, MIM units and floorplan pitches
+# Fingers per device as drawn.  Shared devices (tail, CMFB tail, bias
+# mirror, DAC sources) are split into two halves, one on each side.
 array set fingers {
-    pair 20  tail 40  load 28  out_p 48  out_n 40  cm_tail 15  cm_load 8
-    dac_unit 4  tap_n {8 4 2 1 1 1}  tap_p {16 8 4 3 1 1}
+    pair 22  tail 24  load 42  out_p 56  out_n 45  cm 8  cm_tail 6  cm_load 8
+    tap_n {8 4 2 1 1 1}  tap_p {20 8 4 2 1 1}
 }
+
+# Miller capacitors: two units a side in a cross-coupled quad, each unit no
+# more than 30 um on a side (the kit generator's limit)
 set miller_units 2
 set miller_width 24.1
-set spacing 0.65
-set left 2.0
 
-# Drawing primitives
-proc at {value} {
-    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
+# Drawing in the frame of the p half.  x runs from the p half's outer edge
+# to the axis; the n half is the same drawing mirrored about the axis, and a
+# device can also be mirrored about its own centre (flip).
+set side p
+set flip {}
+set paint_net {}
+set cutpos {}
+
+proc grid {value} {
+    return [expr {round($value * 200.0)}]
 }
 
+proc tx {x} {
+    set x [grid $x]
+    if {$::flip ne {}} {set x [expr {$::flip - $x}]}
+    if {$::side eq "n"} {set x [expr {2 * [grid $::axis] - $x}]}
+    return $x
+}
+
+proc mirrored {} {
+    return [expr {($::flip ne {}) != ($::side eq "n")}]
+}
+
+proc um {units} {
+    return [expr {$units / 200.0}]um
+}
+
+# Every rectangle goes through rect; third metal is also kept in ::m3 (in
+# drawn coordinates) so that later runs can find a free place
 proc rect {layer x1 y1 x2 y2} {
-    box [at $x1] [at $y1] [at $x2] [at $y2]
+    set a [tx $x1]
+    set b [tx $x2]
+    set lo [expr {min($a, $b)}]
+    set hi [expr {max($a, $b)}]
+    set bottom [expr {min([grid $y1], [grid $y2])}]
+    set top [expr {max([grid $y1], [grid $y2])}]
+    box [um $lo] [um $bottom] [um $hi] [um $top]
     paint $layer
+    if {$layer eq "m3"} {lappend ::m3 [list $lo $bottom $hi $top $::paint_net]}
 }
 
 proc square {layer x y half} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
+# Is a third-metal run at x, width wide, from y1 to y2 clear of all others?
+proc clear_m3 {x width y1 y2 {net {}} {levels {3 3}}} {
+    set a [tx [expr {$x - $width / 2.0}]]
+    set b [tx [expr {$x + $width / 2.0}]]
+    set lo [expr {min($a, $b)}]
+    set hi [expr {max($a, $b)}]
+    set bottom [grid [expr {min($y1, $y2) - max(0.31, $width / 2.0)}]]
+    set top [grid [expr {max($y1, $y2) + max(0.31, $width / 2.0)}]]
+    set touching 0
+    set near 0
+    foreach r $::m3 {
+        lassign $r x1 ry1 x2 ry2 owner
+        set gapx [expr {max($x1 - $hi, $lo - $x2)}]
+        set gapy [expr {max($ry1 - $top, $bottom - $ry2)}]
+        set gap [expr {max($gapx, $gapy)}]
+        if {$net ne {} && $owner eq $net} {
+            if {$gapx > 0 && $gapx < 60 && $gapy < 60} {return 0}
+        } elseif {$gap < 60 || ($gap < 80 && min($x2 - $x1, $ry2 - $ry1) > 600)} {
+            return 0
+        }
+    }
+    # cuts at both ends must keep their pitch from every other cut
+    set cx [expr {($lo + $hi) / 2}]
+    foreach y [list $y1 $y2] level $levels {
+        set cy [grid $y]
+        foreach c $::cutpos {
+            lassign $c px py cl
+            if {$cl != $level} continue
+            set dx [expr {abs($px - $cx)}]
+            set dy [expr {abs($py - $cy)}]
+            if {($dx > 0 || $dy > 0) && $dx < 80 + ($width - 0.4) * 100 && $dy < 80} {set ::last_cut $c; return 0}
+        }
+    }
+    return 1
+}
+
+# Conductor records for build/layout/caetia_core.wires
+proc record {args} {
+    lappend ::records [join $args " "]
+}
+
+proc wire {layer net x1 y1 x2 y2 width {carrier net} {share 1}} {
+    set ::paint_net $net
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+        [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
+    set ::paint_net {}
+    if {$carrier ne ""} {record wire $net $layer $width $carrier $share}
+}
+
+# Contacts: each cut is its own minimum contact, so the count is exact
+array set pitch {0 0.36 1 0.5 2 0.6 3 0.6}
+set level_name {mcon via via2 via3}
+
 proc via {level x y} {
+    if {$level >= 2} {lappend ::cutpos [list [tx $x] [grid $y] $level]}
     switch $level {
         0 {square mcon $x $y 0.085; rect m1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]}
         1 {square via1 $x $y 0.13; square m1 $x $y 0.16; square m2 $x $y 0.16}
-        2 {square via2 $x $y 0.14; square m2 $x $y 0.185; square m3 $x $y 0.2}
-        3 {square via3 $x $y 0.16; square m3 $x $y 0.2; square m4 $x $y 0.2}
+        2 {square via2 $x $y 0.14; square m2 $x $y 0.185; rect m3 [expr {$x - 0.2}] [expr {$y - 0.31}] [expr {$x + 0.2}] [expr {$y + 0.31}]}
+        3 {square via3 $x $y 0.16; rect m3 [expr {$x - 0.2}] [expr {$y - 0.31}] [expr {$x + 0.2}] [expr {$y + 0.31}]; square m4 $x $y 0.2}
     }
+}
+
+# An array of nx by ny cuts centred on x y, recorded as one conductor
+proc cuts {level net x y nx ny {carrier net} {share 1}} {
+    set ::paint_net $net
+    set p $::pitch($level)
+    set x0 [expr {$x - ($nx - 1) * $p / 2.0}]
+    set y0 [expr {$y - ($ny - 1) * $p / 2.0}]
+    for {set i 0} {$i < $nx} {incr i} {
+        for {set j 0} {$j < $ny} {incr j} {
+            via $level [expr {$x0 + $i * $p}] [expr {$y0 + $j * $p}]
+        }
+    }
+    if {$nx * $ny > 1} {
+        set dx [expr {($nx - 1) * $p / 2.0 + 0.2}]
+        set dy [expr {($ny - 1) * $p / 2.0 + 0.2}]
+        foreach layer [dict get {0 {m1} 1 {m1 m2} 2 {m2 m3} 3 {m3 m4}} $level] {
+            set ey [expr {$layer eq "m3" ? $dy + 0.11 : $dy}]
+            rect $layer [expr {$x - $dx}] [expr {$y - $ey}] [expr {$x + $dx}] [expr {$y + $ey}]
+        }
+    }
+    set ::paint_net {}
+    record cuts $net [lindex $::level_name $level] [expr {$nx * $ny}] $carrier $share
 }
 
 proc stack {x y from to} {
     for {set level $from} {$level < $to} {incr level} {via $level $x $y}
 }
 
-proc wire {layer net x1 y1 x2 y2 width} {
-    set half [expr {$width / 2.0}]
-    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
-    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
-    rect $layer [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$x2 + $half}] [expr {$y2 + $half}]
-}
-
+# Kit cells: made at the origin, then moved so that their box starts at x y
 proc place {name cell args} {
     box 0 0 0 0
     magic::gencell sky130::$cell $name {*}$args
@@ -79,260 +185,555 @@ proc place {name cell args} {
 
 proc moveto {name x y} {
     select cell $name
-    set bounds [box values]
-    move [at [expr {$x - [lindex $bounds 0] / 200.0}]] [at [expr {$y - [lindex $bounds 1] / 200.0}]]
+    if {[mirrored]} {sideways}
+    lassign [box values] x1 y1 x2 y2
+    set width [expr {$x2 - $x1}]
+    set a [tx $x]
+    set b [expr {$a + ([mirrored] ? -$width : $width)}]
+    move to [um [expr {min($a, $b)}]] [um [grid $y]]
     select clear
 }
 
-proc connect {net pin} {
-    lappend ::pins($net) $pin
+proc label_port {name layer x y} {
+    square $layer $x $y 0.1
+    label $name c $layer
 }
 
-# Footprint of one transistor drawn by mos, in um along the row
-proc footprint {w l nf} {
+# Finger pitch and footprint of a transistor drawn by mos
+proc finger_pitch {l nf} {
     set le [expr {($nf > 1 && $l < 0.185) ? 0.185 : $l}]
-    return [expr {$nf * ($le + 0.29) + 0.29 + 3.35}]
+    return [expr {$le + 0.29}]
+}
+
+proc footprint {w l nf} {
+    return [expr {$nf * [finger_pitch $l $nf] + 0.29 + 2.15}]
+}
+
+# mcon cuts that the kit cell puts on one diffusion column of a finger wf wide
+proc column_mcons {wf} {
+    return [expr {int(($wf - 0.29) / 0.36 + 1e-9) + 1}]
 }
 
 # A transistor with its gate strapped on first metal and its two diffusion
-# sides strapped on second metal.  Pins: g at the left, a (even contacts),
-# b (odd contacts, escaping to the right).
-proc mos {name model w l nf xl yc a g b} {
+# sides strapped on second metal: a on the even columns, b on the odd ones
+# and leaving at the right, the gate pin at the left.  Options: wa and wb,
+# the strap widths, and flip, which mirrors the device about its own centre.
+# Each pin keeps the places where a drop may leave it.
+proc mos {name model w l nf xl yc a g b {options {}}} {
+    array set opt {wa 0.32 wb 0.32 flip 0 drops {}}
+    array set opt $options
     set wf [expr {double($w) / $nf}]
-    set le [expr {($nf > 1 && $l < 0.185) ? 0.185 : $l}]
-    set pitch [expr {$le + 0.29}]
+    set pitch [finger_pitch $l $nf]
     set width [expr {$nf * $pitch + 0.29}]
     set pmos [string match p* $model]
     set alternate [expr {$nf > 1 && $l < 0.26}]
     set reach [expr {$pmos ? 0.32 : 0.275}]
     set well [expr {$pmos ? 0.18 : 0.0}]
     set below [expr {$pmos ? ($alternate ? 0.5 : 0.31) : ($alternate ? 0.44 : 0.13)}]
+    set xr [expr {$xl + $width}]
+    set xg [expr {$xl - 0.85}]
+    set xb [expr {$xr + 0.6}]
+    set left [expr {$xg - 0.16}]
+    set right [expr {$xb + 0.16}]
+    set centre [expr {[grid $left] + [grid $right]}]
+    if {$opt(flip)} {set ::flip $centre}
+
     place $name sky130_fd_pr__$model w $wf l $l nf $nf m 1 guard 0 topc 1 botc $alternate \
         viasrc 100 viadrn 100 viagate 100
     moveto $name [expr {$xl - $well}] [expr {$yc - $wf / 2.0 - $below}]
-    set xr [expr {$xl + $width}]
     set ytop [expr {$yc + $wf / 2.0 + $reach}]
     set ybot [expr {$yc - $wf / 2.0 - $reach}]
-    set xg [expr {$xl - 0.85}]
 
     # gate straps
     set last_top $xg
     set last_bot $xg
+    set tops {}
     for {set i 0} {$i < $nf} {incr i} {
         set xc [expr {$xl + 0.145 + ($i + 0.5) * $pitch}]
-        if {!$alternate || $i % 2 == 1} {set last_top $xc}
+        if {!$alternate || $i % 2 == 1} {
+            set last_top $xc
+            lappend tops $xc
+        }
         if {$alternate && $i % 2 == 0} {set last_bot $xc}
     }
-    wire m1 $g $xg $ytop $last_top $ytop 0.23
+    wire m1 $g $xg $ytop $last_top $ytop 0.23 $name
     if {$alternate} {
-        wire m1 $g $xg $ybot $last_bot $ybot 0.23
-        wire m1 $g $xg $ybot $xg $ytop 0.23
+        wire m1 $g $xg $ybot $last_bot $ybot 0.23 $name
+        wire m1 $g $xg $ybot $xg $ytop 0.23 $name
     }
     via 1 $xg $ytop
-    set ::pin($name.g) [list $g $xg $xg $ytop]
-    connect $g $name.g
 
-    # diffusion straps; a single finger takes both below the diffusion
+    # diffusion columns and straps; a single finger takes both below the diffusion
     set x0 [expr {$xl + 0.145}]
     set xa [expr {$x0 - 0.2}]
-    set xb [expr {$xr + 0.6}]
+    set columns_a {}
+    set columns_b {}
     if {$nf == 1} {
         set ya [expr {$yc - $wf / 2.0 - 0.45}]
         set yb [expr {$yc - $wf / 2.0 - 1.0}]
         set x1 [expr {$x0 + $pitch}]
-        wire m1 $a $x0 $ya $x0 $yc 0.23
-        wire m1 $b $x1 $yb $x1 $yc 0.23
+        wire m1 $a $x0 $ya $x0 $yc 0.23 $name
+        wire m1 $b $x1 $yb $x1 $yc 0.23 $name
         via 1 $x0 $ya
         via 1 $x1 $yb
-        set last_a $x0
+        lappend columns_a $x0
+        lappend columns_b $x1
         set first_b $x1
+        set places_a [list $xa $x0]
+        set places_b [list $x1 $xb]
+        set places_g [list $xg]
     } else {
         set ya [expr {$yc + $wf / 4.0}]
         set yb [expr {$yc - $wf / 4.0}]
-        set last_a $x0
-        set first_b $xr
         for {set j 0} {$j <= $nf} {incr j} {
             set xj [expr {$x0 + $j * $pitch}]
             if {$j % 2 == 0} {
                 via 1 $xj $ya
-                set last_a $xj
+                lappend columns_a $xj
             } else {
                 via 1 $xj $yb
-                if {$xj < $first_b} {set first_b $xj}
+                lappend columns_b $xj
             }
         }
+        set first_b [lindex $columns_b 0]
+        set places_a $columns_a
+        set places_b [concat $columns_b [list $xb]]
+        set places_g [concat [list $xg] [lrange $tops 1 end]]
     }
-    wire m2 $a $xa $ya $last_a $ya 0.32
-    wire m2 $b $first_b $yb $xb $yb 0.32
-    set ::pin($name.a) [list $a $xa $last_a $ya]
-    set ::pin($name.b) [list $b $xb $xb $yb]
-    connect $a $name.a
-    connect $b $name.b
-    return [expr {$xb + 0.85 + 0.7}]
+    set last_a [lindex $columns_a end]
+    wire m2 $a $xa $ya $last_a $ya $opt(wa) $name
+    wire m2 $b $first_b $yb $xb $yb $opt(wb) $name
+
+    # the device and each side's columns
+    record device $name $model $l $g $a $b
+    set mcons [column_mcons $wf]
+    foreach net [list $a $b] columns [list $columns_a $columns_b] {
+        set count [llength $columns]
+        record cuts $net mcon $mcons $name $count
+        record wire $net m1 0.23 $name $count
+        record cuts $net via 1 $name $count
+    }
+
+    # pins in the frame of the row
+    set ::flip {}
+    set map [list apply {{centre flip x} {expr {$flip ? $centre / 200.0 - $x : $x}}} $centre $opt(flip)]
+    foreach pin {a b g} y [list $ya $yb $ytop] net [list $a $b $g] places [list $places_a $places_b $places_g] {
+        set ::pin($name.$pin) [list $net $y [lsort -real [lmap x $places {{*}$map $x}]]]
+        lappend ::pins_of($::side) $name.$pin
+    }
+    set ::options($name) [dict merge {a {1 1 1} b {1 1 1}} $opt(drops)]
+    set xs [list [{*}$map $left] [{*}$map $right]]
+    set ::extent($name) [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $ybot $ytop]
+    return [expr {$xb + 0.35}]
 }
 
-# Vertical drop from a pin's second-metal strap to a fourth-metal track
-proc drop {pin y {x {}}} {
-    lassign $::pin($pin) net x1 x2 ystrap
-    if {$x eq {}} {set x $x1}
-    via 2 $x $ystrap
-    set low [expr {min($ystrap, $y)}]
-    set high [expr {max($ystrap, $y)}]
-    if {$high - $low < 0.3} {set high [expr {$low + 0.3}]}
-    wire m3 $net $x $low $x $high 0.4
-    via 3 $x $y
-    return $x
-}
-
-proc trunk {net y x1 x2} {
-    wire m4 $net $x1 $y $x2 $y 0.3
-}
-
-# Tap ring on local interconnect, kind p (substrate) or n (n-well)
+# Guard ring: the kit's tap ring on local interconnect, strapped on first
+# metal with a contact every 0.9 um or less
 proc ring {kind x1 y1 x2 y2} {
-    box [at $x1] [at $y1] [at $x2] [at $y2]
+    set a [tx $x1]
+    set b [tx $x2]
+    box [um [expr {min($a, $b)}]] [um [grid $y1]] [um [expr {max($a, $b)}]] [um [grid $y2]]
     if {$kind eq "p"} {
         sky130::guard_ring_draw psc psd
+        set net avss
     } else {
         sky130::guard_ring_draw nsc nsd
-        rect nwell [expr {$x1 - 0.3}] [expr {$y1 - 1.1}] [expr {$x2 + 0.3}] [expr {$y2 + 1.1}]
+        set right [expr {$x2 + 0.3}]
+        if {$right > $::axis - 1.5 && $right < $::axis + 1.5} {set right $::axis}
+        rect nwell [expr {$x1 - 0.3}] [expr {$y1 - 1.1}] $right [expr {$y2 + 1.1}]
+        set net avdd
     }
-}
-
-# Straight drops from each listed net's pins of the last row to its track,
-# the track running on to the net's spine where it has one.  Nets grouped
-# in one entry share a track, so their pins must not overlap along x.
-proc route {tracks y0} {
-    set y $y0
-    foreach group $tracks {
-        foreach net $group {
-            set xs {}
-            foreach pin $::pins($net) {
-                if {[info exists ::routed($pin)]} continue
-                set ::routed($pin) 1
-                lappend xs [drop $pin $y]
-            }
-            if {[info exists ::spine($net)]} {
-                lappend xs $::spine($net)
-                lappend ::spiny($net) $y
-            }
-            trunk $net $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
-            set ::track($net) $y
+    foreach {u1 v1 u2 v2} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2  $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
+        set length [expr {hypot($u2 - $u1, $v2 - $v1)}]
+        set count [expr {int(ceil(($length - 0.8) / 0.9)) + 1}]
+        for {set i 0} {$i < $count} {incr i} {
+            set f [expr {($count > 1 ? double($i) / ($count - 1) : 0.5) * (1 - 0.8 / $length) + 0.4 / $length}]
+            square mcon [expr {$u1 + ($u2 - $u1) * $f}] [expr {$v1 + ($v2 - $v1) * $f}] 0.085
         }
-        set y [expr {$y + $::spacing}]
+        wire m1 $net $u1 $v1 $u2 $v2 0.3
+    }
+    lappend ::rings [list $::side $kind $x1 $y1 $x2 $y2]
+}
+
+# Ties from a ring's first metal up to the supply track over its long sides,
+# at the corners and at most 15 um apart
+proc ring_ties {index} {
+    lassign [lindex $::rings $index] ::side kind x1 y1 x2 y2
+    set count [expr {int(ceil(($x2 - $x1 - 1.0) / 15.0)) + 1}]
+    foreach y [list $y1 $y2] {
+        for {set k 0} {$k < $count} {incr k} {
+            set want [expr {$x1 + 0.5 + $k * ($x2 - $x1 - 1.0) / max(1, $count - 1)}]
+            set x [free_near $want [expr {$x1 + 0.4}] [expr {$x2 - 0.4}] 0.4 [expr {$y - 0.3}] [expr {$y + 0.3}]]
+            stack $x $y 1 3
+            rect m3 [expr {$x - 0.2}] [expr {$y - 0.3}] [expr {$x + 0.2}] [expr {$y + 0.3}]
+            via 3 $x $y
+            lappend ::ties [list $index $x $y]
+        }
     }
 }
 
-proc tie {x y} {
-    stack $x $y 0 3
-    rect m3 [expr {$x - 0.2}] [expr {$y - 0.35}] [expr {$x + 0.2}] [expr {$y + 0.35}]
-    via 3 $x $y
+# The clear place nearest to want, between low and high
+proc free_near {want low high width y1 y2 {net {}}} {
+    for {set d 0.0} {$d < 40} {set d [expr {$d + 0.05}]} {
+        foreach x [list [expr {$want - $d}] [expr {$want + $d}]] {
+            if {$x < $low || $x > $high} continue
+            if {[clear_m3 $x $width $y1 $y2 $net]} {return $x}
+        }
+    }
+    for {set x $low} {$x <= min($high, $low + 80)} {set x [expr {$x + 1.0}]} {
+        set b [blockers $x $width $y1 $y2]
+        puts "free? $x [llength $b] $b cut [clear_m3 $x $width $y1 $y2 $net] [info exists ::last_cut] [expr {[info exists ::last_cut] ? $::last_cut : {}}]"
+    }
+    error "no clear third metal near $want between $y1 and $y2"
 }
 
-# One row of transistors in its tap ring, with its tracks over it.  A spec
-# {@ X} starts the next device at X or later.  Rows of opposite kinds sit
-# 0.7 um further apart, to clear the n-well past the ring.
-proc row {y kind specs tracks} {
-    if {[info exists ::last_kind] && $::last_kind ne $kind} {
-        set y [expr {$y + 0.7}]
+# Drop from a second-metal pin to a fourth-metal track
+proc drop {net x ystrap ytrack {nx 1} {ny 1} {carrier net} {share 1}} {
+    set width [expr {($nx - 1) * 0.6 + 0.4}]
+    set low [expr {min($ystrap, $ytrack)}]
+    set high [expr {max($ystrap, $ytrack)}]
+    if {$high - $low < 0.4} {set high [expr {$low + 0.4}]}
+    wire m3 $net $x $low $x $high $width $carrier $share
+    cuts 2 $net $x $ystrap $nx $ny $carrier $share
+    cuts 3 $net $x $ytrack $nx $ny $carrier $share
+}
+
+# Fourth-metal tracks: ::tracks(side,net) holds {y width} of each; the
+# places that a track must reach gather in ::reach(side,net,y)
+proc track {net y width} {
+    lappend ::tracks($::side,$net) [list $y $width]
+}
+
+proc reach {net y x} {
+    lappend ::reach($::side,$net,$y) $x
+}
+
+proc nearest_track {net y} {
+    set best {}
+    foreach t $::tracks($::side,$net) {
+        if {$best eq {} || abs([lindex $t 0] - $y) < abs([lindex $best 0] - $y)} {set best $t}
     }
-    set ::last_kind $kind
+    return $best
+}
+
+# One row of transistors in its ring.  Each spec is {name model w l nf a g
+# b options}; {@ X} starts the next device at X or later.  The supply runs
+# over both long sides of the ring on 1.6 um fourth metal; each of tracks,
+# {net width}, gets a track over the devices.  Returns the row's top.
+proc row {x0 y kind specs tracks} {
+    set supply [expr {$kind eq "p" ? "avss" : "avdd"}]
     set tall 0
     foreach spec $specs {
         lassign $spec name model w l nf
         if {$name eq "@"} continue
-        set tall [expr {max($tall, double($w) / $nf + 2.2)}]
+        set tall [expr {max($tall, double($w) / $nf + ($nf == 1 ? 3.2 : 2.4))}]
     }
-    set height [expr {max($tall, [llength $tracks] * $::spacing + 1.2)}]
+    set band 0
+    foreach t $tracks {set band [expr {$band + [lindex $t 1] + 0.3}]}
+    set height [expr {max($tall, $band + 1.9)}]
     set yc [expr {$y + $height / 2.0}]
-    set x $::left
+    set y2 [expr {$y + $height}]
+
+    set x $x0
     foreach spec $specs {
-        lassign $spec name model w l nf a g b
+        lassign $spec name model w l nf a g b options
         if {$name eq "@"} {
             set x [expr {max($x, $model)}]
             continue
         }
-        set x [mos $name $model $w $l $nf [expr {$x + 1.2}] $yc $a $g $b]
+        set x [mos $name $model $w $l $nf [expr {$x + 1.2}] $yc $a $g $b $options]
+        set ::row_of($name) [list $y $y2 $supply]
     }
-    set x2 [expr {$x - 0.6}]
-    ring $kind [expr {$::left - 0.4}] $y $x2 [expr {$y + $height}]
-    set supply [expr {$kind eq "p" ? "avss" : "avdd"}]
-    set start [expr {$yc - ([llength $tracks] - 1) * $::spacing / 2.0}]
-    route $tracks $start
-    tie $x2 $::track($supply)
-    return [expr {$y + $height + 0.8}]
-}
-
-# Channel of fourth-metal tracks, one per net, from y0 upward
-proc channel {nets y0} {
-    unset -nocomplain ::last_kind
-    set y $y0
-    foreach net $nets {
-        set ::track($net) $y
-        set ::reach($net) {}
-        set y [expr {$y + $::spacing}]
+    set x1 [expr {$x0 - 0.4}]
+    set x2 [expr {$x + 0.6}]
+    ring $kind $x1 $y $x2 $y2
+    foreach yt [list $y $y2] {
+        track $supply $yt 1.6
+        reach $supply $yt $x1
+        reach $supply $yt [expr {$x2 > $::axis - 2.5 ? $::axis : $x2}]
     }
-    return [expr {$y - $::spacing}]
+    set yt [expr {$y + 1.1}]
+    foreach t $tracks {
+        lassign $t nets width
+        foreach net $nets {track $net [expr {$yt + $width / 2.0}] $width}
+        set yt [expr {$yt + $width + 0.3}]
+    }
+    set ::row_extent [list $x1 $x2]
+    return $y2
 }
 
-# Third-metal drop from a point already on third metal to its channel track
-proc hook {net x y} {
-    wire m3 $net $x $y $x $::track($net) 0.4
-    via 3 $x $::track($net)
-    lappend ::reach($net) $x
-}
-
-proc close_channel {nets} {
-    foreach net $nets {
-        set xs $::reach($net)
-        if {[info exists ::spine($net)]} {
-            lappend xs $::spine($net)
-            lappend ::spiny($net) $::track($net)
+# Drops from every pin of this side to its net's nearest track: supply pins
+# to their own row's supply, the rest to the track of their net nearest in y
+proc route_pins {} {
+    foreach pin $::pins_of($::side) {
+        lassign [split $pin .] name end
+        lassign $::pin($pin) net ystrap places
+        if {[info exists ::local($::side,$pin)]} continue
+        if {[info exists ::row_of($name)] && $net eq [lindex $::row_of($name) 2]} {
+            lassign $::row_of($name) y1 y2
+            set ytrack [expr {abs($ystrap - $y1) < abs($ystrap - $y2) ? $y1 : $y2}]
+        } elseif {[info exists ::tracks($::side,$net)]} {
+            set ytrack [lindex [nearest_track $net $ystrap] 0]
+        } else {
+            error "no track for $net of $pin"
         }
-        trunk $net $::track($net) [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+        if {$end eq "g"} {
+            lassign {1 1 1} count nx ny
+        } else {
+            lassign [dict get $::options($name) $end] count nx ny
+        }
+        set width [expr {($nx - 1) * 0.6 + 0.4}]
+        set low [lindex $places 0]
+        set high [lindex $places end]
+        set chosen {}
+        for {set k 0} {$k < $count} {incr k} {
+            set want [expr {$low + ($k + 0.5) * ($high - $low) / $count}]
+            set best {}
+            foreach x $places {
+                if {$best ne {} && abs($x - $want) >= abs($best - $want)} continue
+                if {[clear_m3 $x $width $ystrap $ytrack $net {2 3}]} {set best $x}
+            }
+            if {$best eq {}} {
+                foreach x $places {puts "place $x: [blockers $x $width $ystrap $ytrack]"}
+                error "no clear drop for $pin ($::side) to $net at $ytrack from $ystrap"
+            }
+            if {$end eq "g"} {
+                set ystrap [expr {$ystrap + 0.2}]
+                rect m1 [expr {$best - 0.115}] [expr {$ystrap - 0.2}] [expr {$best + 0.115}] $ystrap
+                via 1 $best $ystrap
+            }
+            drop $net $best $ystrap $ytrack $nx $ny $name $count
+            reach $net $ytrack $best
+        }
     }
 }
 
-# MIMs in a row over a channel, each {name side top bottom}, side being
-# the width or {width length}.  The top plate leaves on fourth metal and
-# drops on third metal 1.4 um below the bottom plate, clear of the 1.2 um
-# that the plate needs to unrelated third metal.
-proc caps {entries x y} {
-    foreach entry $entries {
-        lassign $entry name side top bottom
-        lassign [concat $side $side] side length
-        place $name sky130_fd_pr__cap_mim_m3_1 w $side l $length
-        moveto $name $x $y
-        set xt [expr {$x + 1.0}]
-        set yt [expr {$y - 1.6}]
-        wire m4 $top $xt [expr {$y + 1.0}] $xt $yt 0.4
-        via 3 $xt $yt
-        hook $top $xt $yt
-        hook $bottom [expr {$x + $side + 1.6}] [expr {$y + 0.3}]
-        set x [expr {$x + $side + 1.86 + 1.2}]
+# Each track spans the places that it must reach
+proc draw_tracks {} {
+    foreach key [array names ::tracks $::side,*] {
+        set net [lindex [split $key ,] 1]
+        foreach t $::tracks($key) {
+            lassign $t y width
+            if {![info exists ::reach($::side,$net,$y)]} continue
+            set xs $::reach($::side,$net,$y)
+            set lo [tcl::mathfunc::min {*}$xs]
+            set hi [expr {max([tcl::mathfunc::max {*}$xs], $lo + 0.6)}]
+            wire m4 $net $lo $y $hi $y $width
+        }
     }
+}
+
+# Third-metal link between two tracks of one net, near x
+proc link {net y1 y2 want {low 0} {high 1e9} {width 0.4} {ncut 1} {share 1}} {
+    set x [free_near $want $low $high [expr {max($width, ($ncut - 1) * 0.6 + 0.4)}] $y1 $y2 $net]
+    wire m3 $net $x $y1 $x $y2 $width net $share
+    cuts 3 $net $x $y1 $ncut 1 net $share
+    cuts 3 $net $x $y2 $ncut 1 net $share
+    reach $net $y1 $x
+    reach $net $y2 $x
     return $x
 }
 
-# res_high_po pieces joined head to head on second metal.  Piece i sits at
-# xs(i) with its bottom at ybase; joins alternate between the ends, the
-# first at the end named first, at height offset level inside the heads.
-# Returns the piece ends as {x ybottom ytop} per piece.
-proc chain {prefix model lengths xs ybase level first} {
-    set ends {}
-    set count [llength $lengths]
-    for {set i 0} {$i < $count} {incr i} {
-        set length [lindex $lengths $i]
-        set x [lindex $xs $i]
-        place $prefix$i sky130_fd_pr__$model l $length nx 1 guard 0
-        moveto $prefix$i [expr {$x - 0.175}] $ybase
-        lappend ends [list $x [expr {$ybase + $level}] [expr {$ybase + $length + 4.16 - $level}]]
+proc blockers {x width y1 y2} {
+    set a [tx [expr {$x - $width / 2.0 - 0.3}]]
+    set b [tx [expr {$x + $width / 2.0 + 0.3}]]
+    set lo [expr {min($a, $b)}]
+    set hi [expr {max($a, $b)}]
+    set bottom [grid [expr {min($y1, $y2) - 0.5}]]
+    set top [grid [expr {max($y1, $y2) + 0.5}]]
+    set found {}
+    foreach r $::m3 {
+        lassign $r x1 y1 x2 y2 owner
+        if {$x1 < $hi && $x2 > $lo && $y1 < $top && $y2 > $bottom} {lappend found [list {*}[lmap v [lrange $r 0 3] {expr {$v / 200.0}}] $owner]}
     }
-    set parity [expr {$first eq "bottom" ? 0 : 1}]
-    for {set i 0} {$i < $count - 1} {incr i} {
+    return $found
+}
+
+# Net of each role on this side: own input, first-stage output, output
+# stage, own output, the ladder's output (the other side's output), ...
+proc side_nets {} {
+    global N
+    array unset N
+    set p [expr {$::side eq "p"}]
+    array set N [list \
+        in [expr {$p ? "inp" : "inn"}]  other_in [expr {$p ? "inn" : "inp"}] \
+        o1 [expr {$p ? "o1p" : "o1n"}]  other_o1 [expr {$p ? "o1n" : "o1p"}] \
+        drv [expr {$p ? "drvp" : "drvn"}]  other_drv [expr {$p ? "drvn" : "drvp"}] \
+        out [expr {$p ? "outp" : "outn"}] \
+        fb [expr {$p ? "outn" : "outp"}]  z [expr {$p ? "xfda_zp" : "xfda_zn"}] \
+        lad [expr {$p ? "xladder_p" : "xladder_n"}] \
+        cmd [expr {$p ? "xfda_cmfb" : "xfda_earef"}]  cmg [expr {$p ? "xfda_cms" : "vocm"}] \
+        cmfb xfda_cmfb  tail xfda_tail  eatail xfda_eatail  pdb xfda_pdb  st xfda_st \
+    ]
+    foreach k {1 2 3 4 5 6} {
+        set N(t$k) $N(lad)_t$k
+        set N(on$k) $N(lad)_on$k
+        set N(onb$k) $N(lad)_onb$k
+    }
+    foreach k {0 1 2 3 4} {
+        set N(d$k) xdac_d$k
+        set N(di$k) [expr {$p ? "c$k" : "xdac_c${k}b"}]
+        set N(dg$k) [expr {$p ? "xdac_c${k}b" : "xdac_c${k}a"}]
+    }
+}
+
+# Roles of a track list resolved to nets
+proc roles {list} {
+    set out {}
+    foreach t $list {
+        lassign $t names width
+        lappend out [list [lmap r $names {expr {[info exists ::N($r)] ? $::N($r) : $r}}] $width]
+    }
+    return $out
+}
+
+# Transmission-gate columns: inverters s -> onb -> on, then the gate itself
+proc gate_column {k kind} {
+    global N size fingers
+    set i [expr {$k - 1}]
+    set lad [string index $N(lad) end]
+    set name l${lad}
+    set w [expr {$kind eq "p" ? $size(ladder_inv_n_w) : $size(ladder_inv_p_w)}]
+    set model [expr {$kind eq "p" ? "nfet_01v8" : "pfet_01v8"}]
+    set supply [expr {$kind eq "p" ? "avss" : "avdd"}]
+    set s s$i
+    set specs [list \
+        [list ${name}_inv${k}a$kind $model $w $size(ladder_inv_l) 1 $supply $s $N(onb$k)] \
+        [list ${name}_inv${k}b$kind $model $w $size(ladder_inv_l) 1 $supply $N(onb$k) $N(on$k)]]
+    set end [expr {$::colstart($k) + [column_width $k]}]
+    if {$kind eq "p"} {
+        set fp [footprint [lindex $size(tap_n_w) $i] $size(tap_n_l) [lindex $fingers(tap_n) $i]]
+    } else {
+        set fp [footprint [lindex $size(tap_p_w) $i] $size(tap_p_l) [lindex $fingers(tap_p) $i]]
+    }
+    lappend specs [list @ [expr {$end - $fp}]]
+    if {$kind eq "p"} {
+        lappend specs [list ${name}_mn$k nfet_01v8_lvt [lindex $size(tap_n_w) $i] $size(tap_n_l) \
+            [lindex $fingers(tap_n) $i] $N(fb) $N(on$k) $N(t$k)]
+    } else {
+        lappend specs [list ${name}_mp$k pfet_01v8_lvt [lindex $size(tap_p_w) $i] $size(tap_p_l) \
+            [lindex $fingers(tap_p) $i] $N(fb) $N(onb$k) $N(t$k)]
+    }
+    return $specs
+}
+
+proc column_width {k} {
+    global size fingers
+    set i [expr {$k - 1}]
+    set inv [expr {2 * [footprint 1 $size(ladder_inv_l) 1]}]
+    set n [footprint [lindex $size(tap_n_w) $i] $size(tap_n_l) [lindex $fingers(tap_n) $i]]
+    set p [footprint [lindex $size(tap_p_w) $i] $size(tap_p_l) [lindex $fingers(tap_p) $i]]
+    return [expr {$inv + max($n, $p)}]
+}
+
+# The rows of one half, from y up; returns the top
+proc half_rows {y} {
+    global N size fingers xrow xinner xdac
+    set gap 2.0
+    set xs {}
+    set x $xrow
+    foreach k {1 2 3 4 5 6} {
+        if {$k == 3} {set x $xrow}
+        set col($k) $x
+        set ::colstart($k) $x
+        set x [expr {$x + [column_width $k]}]
+    }
+    set sfx $::side
+    set half_tail [expr {$size(tail_w) / 2.0}]
+    set half_cm_tail [expr {$size(cm_tail_w) / 2.0}]
+
+    # A: gates of taps 1 and 2, CMFB pair half, CMFB tail half, tail half
+    set specs {}
+    foreach k {1 2} {lappend specs [list @ $col($k)] {*}[gate_column $k p]}
+    lappend specs [list @ $xinner] \
+        [list cm$sfx nfet_01v8 $size(cm_w) $size(cm_l) $fingers(cm) $N(eatail) $N(cmg) $N(cmd)] \
+        [list cmtail$sfx nfet_01v8 $half_cm_tail $size(cm_tail_l) $fingers(cm_tail) avss ib_fda $N(eatail)] \
+        [list tail$sfx nfet_01v8 $half_tail $size(tail_l) $fingers(tail) avss ib_fda $N(tail) \
+            {wa 1.0 wb 1.0 drops {a {3 2 1} b {3 2 1}}}]
+    set ::yrow(A) [expr {$y + (0)}]
+    set y [row $xrow $y p $specs [roles {{{on1 on2} 0.4} {{t1 t2} 0.4} {fb 0.4} {eatail 0.4} {ib_fda 0.4} {tail 1.0} {cmg 0.4}}]]
+
+    # B: gates of taps 1 and 2, CMFB load half and its clamp, first-stage load
+    set specs {}
+    foreach k {1 2} {lappend specs [list @ $col($k)] {*}[gate_column $k n]}
+    lappend specs [list @ $xinner] \
+        [list cmload$sfx pfet_01v8 $size(cm_load_w) $size(cm_load_l) $fingers(cm_load) avdd $N(cmd) $N(cmd)] \
+        [list cmclamp$sfx pfet_01v8 $size(clamp_w) $size(clamp_l) 1 avdd $N(pdb) $N(cmd)] \
+        [list load$sfx pfet_01v8 $size(load_w) $size(load_l) $fingers(load) avdd $N(cmfb) $N(o1) \
+            {wa 0.6 wb 0.6 drops {a {2 2 1} b {2 2 1}}}]
+    set ::yrow(B) [expr {$y + ($gap)}]
+    set y [row $xrow [expr {$y + $gap}] n $specs \
+        [roles {{{onb1 onb2} 0.4} {{t1 t2} 0.4} {s0 0.4} {s1 0.4} {fb 0.4} {cmd 0.4} {pdb 0.4} {o1 0.6} {cmfb 0.4}}]]
+    set ::ycmfb [lindex $::tracks($::side,xfda_cmfb) end 0]
+
+    # C: gates of taps 3 to 6, DAC inverters, first-stage clamp
+    set specs {}
+    foreach k {3 4 5 6} {lappend specs [list @ $col($k)] {*}[gate_column $k n]}
+    lappend specs [list @ $xdac]
+    foreach k {4 3 2 1 0} {
+        lappend specs [list dacinv${k}$sfx pfet_01v8 $size(dac_inv_p_w) $size(dac_inv_l) 1 avdd $N(di$k) $N(dg$k)]
+    }
+    lappend specs [list o1clamp$sfx pfet_01v8 $size(clamp_w) $size(clamp_l) 1 avdd $N(pdb) $N(o1)]
+    set ::yrow(C) [expr {$y + ($gap)}]
+    set y [row $xrow [expr {$y + $gap}] n $specs \
+        [roles {{{onb3 onb4 onb5 onb6} 0.4} {t3 0.4} {t4 0.4} {t5 0.4} {t6 0.4} {s2 0.4} {s3 0.4} {s4 0.4} {s5 0.4} {fb 0.4}
+                {di4 0.4} {di3 0.4} {di2 0.4} {di1 0.4} {di0 0.4} {pdb 0.4} {o1 0.4}}]]
+
+    # D: gates of taps 3 to 6, DAC inverters, bias mirror half, CM start-up pull-down
+    set specs {}
+    foreach k {3 4 5 6} {lappend specs [list @ $col($k)] {*}[gate_column $k p]}
+    lappend specs [list @ $xdac]
+    foreach k {4 3 2 1 0} {
+        lappend specs [list dacinv${k}n$sfx nfet_01v8 $size(dac_inv_n_w) $size(dac_inv_l) 1 avss $N(di$k) $N(dg$k)]
+    }
+    lappend specs \
+        [list mirror$sfx nfet_01v8 [expr {$size(mirror_w) / 2.0}] $size(mirror_l) 1 avss ib_fda ib_fda] \
+        [list pull$sfx nfet_01v8 $size(start_pull_w) $size(start_pull_l) 1 avss $N(st) $N(o1)]
+    set ::yrow(D) [expr {$y + ($gap)}]
+    set y [row $xrow [expr {$y + $gap}] p $specs \
+        [roles {{{on3 on4 on5 on6} 0.4} {{t3 t4 t5 t6} 0.4} {fb 0.4} {dg4 0.4} {dg3 0.4} {dg2 0.4} {dg1 0.4} {dg0 0.4}
+                {ib_fda 0.4} {st 0.4}}]]
+
+    # E: DAC current sources, then their switches, each switch's gate under
+    # its inverter's output
+    set specs [list [list @ $xrow]]
+    foreach k {4 3 2 1 0} {
+        set w [expr {$size(dac_unit_w) * (1 << $k) / 2.0}]
+        set nf [expr {max(1, (1 << $k) / 2)}]
+        lappend specs [list dacsrc${k}$sfx nfet_01v8 $w $size(dac_l) $nf avss ib_dac $N(d$k)]
+    }
+    set inverter [footprint 1 $size(dac_inv_l) 1]
+    foreach k {4 3 2 1 0} i {0 1 2 3 4} {
+        lappend specs [list @ [expr {$xdac + $i * $inverter + 2.53}]] \
+            [list dacsw${k}$sfx nfet_01v8 [lindex $size(dac_switch_w) $k] $size(dac_switch_l) 1 $N(d$k) $N(dg$k) $N(o1)]
+    }
+    # the half-unit cell's switch sits with the others, on the p side alone
+    if {$::side eq "p"} {
+        lappend specs [list @ [expr {$xdac + 5 * $inverter + 2.53}]] \
+            [list dachalfsw nfet_01v8 [lindex $size(dac_switch_w) 0] $size(dac_switch_l) 1 xdac_dh xdac_halfa o1p]
+    }
+    set ::yrow(E) [expr {$y + ($gap)}]
+    set y [row $xrow [expr {$y + $gap}] p $specs \
+        [roles {{xdac_dh 0.4} {xdac_halfa 0.4} {d4 0.4} {d3 0.4} {d2 0.4} {d1 0.4} {d0 0.4} {ib_dac 0.4} {o1 0.6}}]]
+    return $y
+}
+
+# res_high_po_0p35 pieces with their tops at ytop, joined head to head on
+# second metal, alternately at the top and the bottom, the first join at
+# the top.  Returns {x ybottom ytop} of each piece's contact points.
+proc chain {prefix lengths xs ytop} {
+    set ends {}
+    foreach length $lengths x $xs {
+        set name $prefix[llength $ends]
+        set ybase [expr {$ytop - $length - 4.16}]
+        place $name sky130_fd_pr__res_high_po_0p35 l $length nx 1 guard 0
+        moveto $name [expr {$x - 0.175}] $ybase
+        lappend ends [list $x [expr {$ybase + 0.7}] [expr {$ytop - 0.7}]]
+    }
+    for {set i 0} {$i < [llength $ends] - 1} {incr i} {
         lassign [lindex $ends $i] x1 b1 t1
         lassign [lindex $ends [expr {$i + 1}]] x2 b2 t2
-        set y [expr {$i % 2 == $parity ? $b1 : $t1}]
+        set y [expr {$i % 2 == 0 ? $t1 : $b1}]
         via 1 $x1 $y
         via 1 $x2 $y
         wire m2 $prefix $x1 $y $x2 $y 0.32
@@ -340,370 +741,709 @@ proc chain {prefix model lengths xs ybase level first} {
     return $ends
 }
 
-# Columns of devices from x0, one per width; the gap after each column
-# carries one spine per entry of its spines list (nets in an entry share x)
-proc columns {x0 widths spines} {
-    set x $x0
-    set starts {}
-    foreach width $widths nets $spines {
-        lappend starts $x
-        set x [expr {$x + $width + 0.4}]
-        foreach group $nets {
-            foreach net $group {set ::spine($net) $x}
-            set x [expr {$x + $::spacing}]
-        }
+# A MIM of w by l with the lower left of its bottom plate at x y.  The kit
+# cell brings the top plate up on a fourth-metal pad over the plate and the
+# bottom plate on a fourth-metal strip along its right side; flip puts the
+# strip on the left.  Returns the pad, strip and plate as {x1 y1 x2 y2}.
+proc mim {name w l x y {flip 0}} {
+    set span [expr {$w + 1.86}]
+    if {$flip} {set ::flip [expr {[grid $x] + [grid [expr {$x + $span}]]}]}
+    place $name sky130_fd_pr__cap_mim_m3_1 w $w l $l
+    moveto $name $x $y
+    set ::flip {}
+    set map [list apply {{x0 span flip u} {expr {$flip ? 2 * $x0 + $span - $u : $u}}} $x $span $flip]
+    set result {}
+    foreach {part u1 v1 u2 v2} [list \
+            pad [expr {$x + 0.395}] [expr {$y + 0.395}] [expr {$x + $w + 0.005}] [expr {$y + $l + 0.005}] \
+            strip [expr {$x + $w + 1.36}] [expr {$y + 0.06}] [expr {$x + $w + 1.84}] [expr {$y + $l + 0.34}] \
+            plate $x $y [expr {$x + $span}] [expr {$y + $l + 0.4}]] {
+        set a [{*}$map $u1]
+        set b [{*}$map $u2]
+        dict set result $part [list [expr {min($a, $b)}] $v1 [expr {max($a, $b)}] $v2]
     }
-    return $starts
+    return $result
 }
 
-proc label_port {name layer x y} {
-    box [at [expr {$x - 0.1}]] [at [expr {$y - 0.1}]] [at [expr {$x + 0.1}]] [at [expr {$y + 0.1}]]
-    label $name c $layer
+proc mid {rect axis} {
+    lassign $rect x1 y1 x2 y2
+    return [expr {$axis eq "x" ? ($x1 + $x2) / 2.0 : ($y1 + $y2) / 2.0}]
 }
 
-# Build
+# Third metal keeps 1.2 um from a MIM's plate region (capm grown by 0.14),
+# and 0.3 um from the bottom plate itself
+proc keepout {parts} {
+    dict with parts {
+        lassign $plate u1 v1 u2 v2
+        set a [tx $u1]
+        set b [tx $u2]
+        lappend ::m3 [list [expr {min($a, $b)}] [grid $v1] [expr {max($a, $b)}] [grid $v2]]
+        if {[lindex $strip 0] > [lindex $pad 0]} {
+            set c1 [expr {$u1 + 0.2}]
+            set c2 [expr {$u2 - 1.66}]
+        } else {
+            set c1 [expr {$u1 + 1.66}]
+            set c2 [expr {$u2 - 0.2}]
+        }
+        set a [tx [expr {$c1 - 1.1}]]
+        set b [tx [expr {$c2 + 1.1}]]
+        lappend ::m3 [list [expr {min($a, $b)}] [grid [expr {$v1 + 0.2 - 1.1}]] \
+            [expr {max($a, $b)}] [grid [expr {$v2 - 0.2 + 1.1}]]]
+    }
+}
+
+proc centre {rect} {
+    lassign $rect x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+}
+
+# One side's feedback ladder.  The res_high_po pieces run from the head (the
+# input, beside the pair) outward, with every tap at the top facing the gates.
+# The segment MIMs sit over the pieces in two rows: C1 C2 C3 outward with
+# their bottom-plate strips outward, then C4 C5 C6 back inward with the
+# strips inward, so that each tap's two plates meet on fourth metal.  Each
+# tap rises on third metal to its track in the tap channel (ys).
+proc ladder {xhead ytop pitch ys} {
+    global N size
+    set lad [string index $N(lad) end]
+    set lengths {}
+    set taps {}
+    set count 0
+    foreach length $size(seg_l) pieces $size(seg_n) {
+        lappend lengths {*}[lrepeat $pieces $length]
+        incr count $pieces
+        lappend taps [expr {$count - 1}]
+    }
+    set xs {}
+    for {set i 0} {$i < [llength $lengths]} {incr i} {lappend xs [expr {$xhead - $i * $pitch}]}
+    set ends [chain l${lad}_r $lengths $xs $ytop]
+    set last [expr {[llength $ends] - 1}]
+
+    # head, the input, up to fourth metal
+    lassign [lindex $ends 0] xh yh
+    stack $xh $yh 1 3
+    via 3 $xh $yh
+    set ::ladder_head [list $xh $yh]
+
+    # tap risers from the top joins, and from the last piece's top
+    foreach k {1 2 3 4 5 6} piece $taps {
+        lassign [lindex $ends $piece] x1 yb yt
+        set x [expr {$piece < $last ? $x1 - $pitch / 2.0 : $x1}]
+        if {$piece == $last} {via 1 $x $yt}
+        set y [lindex $ys [expr {$k - 1}]]
+        drop $N(t$k) $x $yt $y
+        reach $N(t$k) $y $x
+    }
+
+    # segment MIMs
+    set sides $size(seg_side)
+    foreach k {1 2 3 4 5 6} {set w($k) [expr {[lindex $sides [expr {$k - 1}]] + 1.86}]}
+    set col1 [expr {max($w(1), $w(6))}]
+    set col2 [expr {max($w(2), $w(5))}]
+    set col3 [expr {max($w(3), $w(4))}]
+    set gap 2.0
+    set r1 [expr {$xhead - 1.4}]
+    set r2 [expr {$r1 - $col1 - $gap}]
+    set r3 [expr {$r2 - $col2 - $gap}]
+    set ylow 3.0
+    set tall 0
+    foreach k {1 2 3} {set tall [expr {max($tall, $w($k) - 1.46)}]}
+    set ygap [expr {$ylow + $tall + 1.5}]
+    set yup [expr {$ylow + $tall + 3.0}]
+    foreach k {1 2 3} right [list $r1 $r2 $r3] {
+        set s [lindex $sides [expr {$k - 1}]]
+        set cap($k) [mim l${lad}_c$k $s $s [expr {$right - $w($k)}] $ylow 1]
+    }
+    foreach k {4 5 6} right [list $r3 $r2 $r1] width [list $col3 $col2 $col1] {
+        set s [lindex $sides [expr {$k - 1}]]
+        set cap($k) [mim l${lad}_c$k $s $s [expr {$right - $width}] $yup]
+    }
+    set top 0
+    foreach k {1 2 3 4 5 6} {
+        keepout $cap($k)
+        set top [expr {max($top, [lindex [dict get $cap($k) plate] 3])}]
+    }
+    set ::ladder_top $top
+    set yabove [expr {$top + 1.45}]
+
+    # the input onto C1's pad
+    lassign [dict get $cap(1) pad] px1 py1 px2 py2
+    set yp [expr {min($yh, $py2 - 0.5)}]
+    wire m4 $N(in) $xh $yh [expr {$px2 - 0.3}] $yh 0.6 {}
+    wire m4 $N(in) [expr {$px2 - 0.3}] $yh [expr {$px2 - 0.3}] $yp 0.6 {}
+
+    # t1 and t2: strip to the next pad, then up into the gap between the rows
+    # and over to the gap of the upper row, where third metal may rise
+    foreach k {1 2} upper {5 4} {
+        lassign [dict get $cap($k) strip] sx1 sy1 sx2 sy2
+        lassign [dict get $cap([expr {$k + 1}]) pad] px1 py1 px2 py2
+        set xs [expr {($sx1 + $sx2) / 2.0}]
+        set y [expr {($sy1 + $sy2) / 2.0}]
+        wire m4 $N(t$k) $px2 $y $xs $y 0.48 {}
+        wire m4 $N(t$k) $xs $y $xs $ygap 0.48 {}
+        set xr [expr {[lindex [dict get $cap($upper) plate] 2] + 0.65}]
+        wire m4 $N(t$k) $xs $ygap $xr $ygap 0.48 {}
+        rise $N(t$k) $xr $ygap [lindex $ys [expr {$k - 1}]]
+    }
+
+    # t3: C3's strip up to C4's pad, rising from the pad
+    lassign [dict get $cap(3) strip] sx1 sy1 sx2 sy2
+    lassign [dict get $cap(4) pad] px1 py1 px2 py2
+    set xs [expr {($sx1 + $sx2) / 2.0}]
+    set xp [expr {max($xs, $px1 + 0.3)}]
+    wire m4 $N(t3) $xs $sy2 $xs $ygap 0.48 {}
+    wire m4 $N(t3) $xs $ygap $xp $ygap 0.48 {}
+    wire m4 $N(t3) $xp $ygap $xp [expr {$py1 + 0.5}] 0.48 {}
+    set xr [expr {$px1 + 1.0}]
+    wire m4 $N(t3) $xr [expr {$py2 - 0.5}] $xr $yabove 0.48 {}
+    rise $N(t3) $xr $yabove [lindex $ys 2]
+
+    # t4 and t5: strip to the next pad; t4 to t6 rise from their strips
+    foreach k {4 5} {
+        lassign [dict get $cap($k) strip] sx1 sy1 sx2 sy2
+        lassign [dict get $cap([expr {$k + 1}]) pad] px1 py1 px2 py2
+        set y [expr {$sy2 - 1.0}]
+        wire m4 $N(t$k) [expr {($sx1 + $sx2) / 2.0}] $y [expr {$px1 + 0.3}] $y 0.48 {}
+    }
+    foreach k {4 5 6} {
+        lassign [dict get $cap($k) strip] sx1 sy1 sx2 sy2
+        set xs [expr {($sx1 + $sx2) / 2.0}]
+        wire m4 $N(t$k) $xs [expr {$sy2 - 0.5}] $xs $yabove 0.48 {}
+        rise $N(t$k) $xs $yabove [lindex $ys [expr {$k - 1}]]
+    }
+}
+
+# Third metal from a fourth-metal point up to a track
+proc rise {net x y ytrack} {
+    wire m3 $net $x $y $x $ytrack 0.4 {}
+    via 3 $x $y
+    via 3 $x $ytrack
+    reach $net $ytrack $x
+}
+
+# Keep third metal off a region without drawing anything there
+proc block {x1 y1 x2 y2} {
+    set a [tx $x1]
+    set b [tx $x2]
+    lappend ::m3 [list [expr {min($a, $b)}] [grid $y1] [expr {max($a, $b)}] [grid $y2]]
+}
+
+# Two nets swap tracks at the axis: a runs from (axis - d, ya) to
+# (axis + d, yb) on third metal, b from (axis + d, ya) to (axis - d, yb) on
+# second metal.  Both ends of each are fourth-metal track ends unless bare.
+proc twist {a b ya yb d {ends track}} {
+    set ::side p
+    set x1 [expr {$::axis - $d}]
+    set x2 [expr {$::axis + $d}]
+    set ym [expr {$ya + 0.85}]
+    set ym2 [expr {$yb - 0.85}]
+    if {$ends eq "track"} {
+        foreach {x y} [list $x1 $ya $x2 $yb $x2 $ya $x1 $yb] {via 3 $x $y}
+    } else {
+        foreach {x y} [list $x1 $ya $x2 $yb $x2 $ya $x1 $yb] {via 1 $x $y}
+        via 2 $x1 $ya
+        via 2 $x2 $yb
+    }
+    wire m3 $a $x1 $ya $x1 $ym 0.4 {}
+    wire m3 $a $x1 $ym $x2 $ym 0.4 {}
+    wire m3 $a $x2 $ym $x2 $yb 0.4 {}
+    if {$ends eq "track"} {
+        via 2 $x2 $ya
+        via 2 $x1 $yb
+    }
+    wire m2 $b $x2 $ya $x2 $ym2 0.4 {}
+    wire m2 $b $x2 $ym2 $x1 $ym2 0.4 {}
+    wire m2 $b $x1 $ym2 $x1 $yb 0.4 {}
+}
+
+# Input pair: a cross-coupled quad on the axis in its own ring.  Each half
+# holds the own input's device in the bottom row and the other input's in
+# the top row, each mirrored so that its gate faces the axis and its drain
+# leaves outward, with a dummy device at the outer end.
+proc pair_half {yq xleft} {
+    global N size fingers axis
+    set w [expr {$size(pair_w) / 2.0}]
+    set nf $fingers(pair)
+    set width [expr {$nf * [finger_pitch $size(pair_l) $nf] + 0.29}]
+    set xl [expr {$axis - 1.8 - $width}]
+    set dummy_w [expr {$w / $nf * 2}]
+    set yb [expr {$yq + 3.7}]
+    set yt [expr {$yb + 8.55}]
+    set y2 [expr {$yt + 3.7}]
+    set s $::side
+    foreach row {b t} yc [list $yb $yt] g [list $N(in) $N(other_in)] d [list $N(o1) $N(other_o1)] {
+        mos pair$row$s nfet_01v8 $w $size(pair_l) $nf $xl $yc $N(tail) $g $d \
+            {wa 0.6 wb 0.6 flip 1 drops {a {2 2 1} b {2 2 1}}}
+        mos dummy$row$s nfet_01v8 $dummy_w $size(pair_l) 2 [expr {$xleft + 1.4}] $yc avss avss avss
+        set ::local($s,pair$row$s.g) 1
+        set ::row_of(dummy$row$s) [list $yq $y2 avss]
+    }
+    set wf [expr {$w / $nf}]
+    set ::pair_gates [list [expr {$yb - $wf / 2.0 - 0.275}] [expr {$yb + $wf / 2.0 + 0.275}] \
+        [expr {$yt - $wf / 2.0 - 0.275}] [expr {$yt + $wf / 2.0 + 0.275}]]
+    foreach y [list $yq $y2] {
+        track avss $y 1.6
+        reach avss $y $xleft
+        reach avss $y $axis
+    }
+    set ytail [expr {($yb + $yt) / 2.0}]
+    track $N(tail) $ytail 1.0
+    reach $N(tail) $ytail $axis
+    return $y2
+}
+
+# Output stage, CM sense and the p side's odd devices, beside the Miller quad.
+# Returns the top.
+proc top_half {y} {
+    global N size fingers xrow axis
+    set s $::side
+    set gap 2.0
+    set xcap [expr {$axis - 1.5 - $::miller_width - 1.86}]
+
+    # CM sense resistor from the own output to cms, both ends at the bottom, and its MIM
+    set lengths [lrepeat $size(sense_n) $size(sense_l)]
+    set xs {}
+    for {set i 0} {$i < $size(sense_n)} {incr i} {lappend xs [expr {$::xsense + $i * 1.55}]}
+    set ytop [expr {$y + 1.0 + $size(sense_l) + 4.16}]
+    set ends [chain rs$s $lengths $xs $ytop]
+    lassign [lindex $ends 0] xa ya
+    lassign [lindex $ends end] xb yb
+    stack $xa $ya 1 2
+    stack $xb $yb 1 2
+    set ::sense_ends [list $xa $ya $xb $yb]
+    set side7 $size(sense_side)
+    set ::sense_cap [mim cs$s $side7 $side7 [expr {$::xsense + 7.5}] [expr {$y + 3.0}]]
+    keepout $::sense_cap
+
+    # odd devices: DAC reference and half cell, CM start-up, power-down inverter and clamps
+    set x0 $xrow
+    set yrow [expr {$y + 0.8}]
+    if {$s eq "p"} {
+        set ::yrow(F1) $yrow
+        set yrow [row $x0 $yrow p [list \
+            [list dacref nfet_01v8 $size(dac_unit_w) $size(dac_l) 1 avss ib_dac ib_dac] \
+            [list dacpd nfet_01v8 $size(dac_pd_w) $size(dac_pd_l) 1 avss pd ib_dac] \
+            [list dachalf nfet_01v8 $size(dac_unit_w) $size(dac_l) 1 avss ib_dac xdac_dh] \
+            [list dachalfinvn nfet_01v8 $size(dac_inv_n_w) $size(dac_inv_l) 1 avss half xdac_halfb] \
+            [list dachalfinv2n nfet_01v8 $size(dac_inv_n_w) $size(dac_inv_l) 1 avss xdac_halfb xdac_halfa] \
+        ] {{ib_dac 0.4} {xdac_dh 0.4} {xdac_halfa 0.4} {xdac_halfb 0.4} {pd 0.4} {half 0.4}}]
+        set ::yrow(F2) [expr {$yrow + $gap}]
+        set yrow [row $x0 [expr {$yrow + $gap}] p [list \
+            [list startsense nfet_01v8 $size(start_sense_w) $size(start_sense_l) 1 avss xfda_cms xfda_st] \
+            [list pdinvn nfet_01v8 $size(pd_inv_n_w) $size(pd_inv_n_l) 1 avss pd xfda_pdb] \
+            [list biasclamp nfet_01v8 $size(clamp_bias_w) $size(clamp_l) 1 avss pd ib_fda] \
+            [list startclamp nfet_01v8 $size(clamp_start_w) $size(clamp_l) 1 avss pd xfda_st] \
+        ] {{xfda_cms 0.4} {xfda_st 0.4} {pd 0.4} {xfda_pdb 0.4} {ib_fda 0.4}}]
+        set ::yrow(F3) [expr {$yrow + $gap}]
+        set yrow [row $x0 [expr {$yrow + $gap}] n [list \
+            [list dachalfinvp pfet_01v8 $size(dac_inv_p_w) $size(dac_inv_l) 1 avdd half xdac_halfb] \
+            [list dachalfinv2p pfet_01v8 $size(dac_inv_p_w) $size(dac_inv_l) 1 avdd xdac_halfb xdac_halfa] \
+            [list pdinvp pfet_01v8 $size(pd_inv_p_w) $size(pd_inv_p_l) 1 avdd pd xfda_pdb] \
+        ] {{half 0.4} {pd 0.4} {xfda_pdb 0.4} {xdac_halfa 0.4} {xdac_halfb 0.4}}]
+    } else {
+        set yrow [row $x0 [expr {$yrow + 14.6}] n [list \
+            [list startload pfet_01v8 $size(start_load_w) $size(start_load_l) 1 avdd xfda_earef xfda_st] \
+        ] {{xfda_earef 0.4} {xfda_st 0.4}}]
+    }
+    set y [expr {max($ytop, $yrow) + $gap}]
+
+    # output stage: sink, then source with its power-down clamp
+    set ::yrow(G) $y
+    set y [row $xrow $y p [list \
+        [list sink$s nfet_01v8 $size(out_n_w) $size(out_n_l) $fingers(out_n) avss ib_fda $N(drv) \
+            {wa 1.0 wb 1.0 drops {a {4 2 1} b {4 2 1}}}] \
+    ] [roles {{ib_fda 0.4} {drv 0.8}}]]
+    set ::yrow(H) [expr {$y + $gap}]
+    set y [row $xrow [expr {$y + $gap}] n [list \
+        [list source$s pfet_01v8_lvt $size(out_p_w) $size(out_p_l) $fingers(out_p) avdd $N(o1) $N(drv) \
+            {wa 1.0 wb 1.0 drops {a {4 2 1} b {4 2 1}}}] \
+        [list outclamp$s pfet_01v8 $size(clamp_out_w) $size(clamp_l) 1 avdd $N(pdb) $N(drv)] \
+    ] [roles {{o1 0.4} {pdb 0.4}}]]
+
+    # nulling resistor from the first-stage output to the Miller top plates
+    place rz$s sky130_fd_pr__res_high_po_5p73 l $size(null_l) nx 1 guard 0
+    set yz [expr {$y + 1.0}]
+    moveto rz$s [expr {$xrow + 1.0}] $yz
+    set ::rz [list [expr {$xrow + 1.0 + 2.865}] [expr {$yz + 1.0}] [expr {$yz + $size(null_l) + 3.16}]]
+    return [expr {$yz + $size(null_l) + 4.16}]
+}
+
+# Floorplan in the p frame
+set axis 78.0
+set xrow 6.0
+set xinner 41.7
+set xdac 52.5
+set xsense 30.5
+set xhead 54.0
+set xquad 58.6
+set ybank 34.5
+set ychannel {35.3 36.0 36.7 37.4 38.1 38.8}
+set yquad 19.25
+set yo1 {36.6 38.4}
+set yrows 40.1
+set twist_d 0.9
+
 file mkdir build/layout
 cd build/layout
 load caetia_core
 snap internal
+set records {}
+set m3 {}
+set rings {}
 
-# Spines.  The band at the right holds nets that cross blocks, and nets
-# local to one block reuse x between blocks.
-set band 112.3
-set x $band
-foreach group {avss avdd outp outn inp inn o1p o1n {pd zp} zn cms {ib_dac lp_t1} ln_t1
-               {tail lp_t2} {ib_fda ln_t2} {vocm lp_t3} {pdb ln_t3} {cmfb lp_t4}
-               {earef ln_t4} {st lp_t5} ln_t5 lp_t6 ln_t6} {
-    foreach net $group {set spine($net) $x}
-    set x [expr {$x + $spacing}]
+# both halves: ladder, half of the pair, rows, channel, output stage
+foreach side {p n} {
+    side_nets
+    foreach k {1 2 3 4 5 6} y $ychannel {track $N(t$k) $y 0.4}
+    ladder $xhead $ybank 1.4 $ychannel
+    set yquad_top [pair_half $yquad $xquad]
+    track $N(o1) [lindex $yo1 0] 0.6
+    track $N(other_o1) [lindex $yo1 1] 0.6
+    reach $N(o1) [lindex $yo1 0] [expr {$axis - $twist_d}]
+    reach $N(other_o1) [lindex $yo1 1] [expr {$axis - $twist_d}]
+    set yband [half_rows $yrows]
+
+    # channel: own output and the ladder's output swap sides at the axis,
+    # so do the output-stage drains that feed the lower Miller units
+    set yout [expr {$yband + 1.4}]
+    set yfb [expr {$yband + 3.2}]
+    set ydrv [expr {$yband + 4.2}]
+    set ydrv2 [expr {$yband + 6.0}]
+    set ycms [expr {$yband + 7.1}]
+    set ypdb [expr {$yband + 2.3}]
+    track $N(out) $yout 0.6
+    track $N(fb) $yfb 0.6
+    track $N(drv) $ydrv 0.8
+    track $N(other_drv) $ydrv2 0.8
+    track xfda_cms $ycms 0.4
+    track xfda_pdb $ypdb 0.4
+    reach xfda_pdb $ypdb $axis
+    reach $N(out) $yout [expr {$axis - $twist_d}]
+    reach $N(fb) $yfb [expr {$axis - $twist_d}]
+    reach $N(drv) $ydrv [expr {$axis - $twist_d}]
+    reach $N(other_drv) $ydrv2 [expr {$axis - $twist_d}]
+    reach xfda_cms $ycms $axis
+
+    set ytop_region [expr {$yband + 8.0}]
+    set ytop [top_half $ytop_region]
+
+    # Miller units: the own one above, the other side's below
+    set xcap [expr {$axis - 1.5 - $miller_width - 1.86}]
+    set unit_l [expr {round(100.0 * $size(miller_side) ** 2 / $miller_units / $miller_width) / 100.0}]
+    set ymiller $ytop_region
+    set miller(lower,$side) [mim ccl$side $miller_width $unit_l $xcap $ymiller]
+    set miller(upper,$side) [mim ccu$side $miller_width $unit_l $xcap [expr {$ymiller + $unit_l + 3.4}]]
+    keepout $miller(lower,$side)
+    keepout $miller(upper,$side)
+    set ytop [expr {max($ytop, $ymiller + 2 * $unit_l + 3.8)}]
+}
+puts "core top $ytop"
+
+# Pair ring across the axis, then the inputs swap sides between its rows
+set side p
+ring p $xquad $yquad [expr {2 * $axis - $xquad}] $yquad_top
+lassign $pair_gates gate_bb gate_bt gate_tb gate_tt
+twist inp inn $gate_bt $gate_tb 1.2 gate
+twist o1p o1n {*}$yo1 $twist_d
+
+# Dummy detector on inn; the p side has a bare plate of the same outline
+set side n
+side_nets
+set xdummy [expr {$axis - 3.0 - $size(dummy_side) - 1.86}]
+set dummy [mim dummy $size(dummy_side) $size(dummy_side) $xdummy 2.6 1]
+keepout $dummy
+lassign [centre [dict get $dummy strip]] xs
+wire m4 avss $xs [lindex [dict get $dummy strip] 1] $xs 1.0 0.48 {}
+set side p
+lassign [dict get $dummy plate] px1 py1 px2 py2
+rect m3 $px1 $py1 $px2 $py2
+lassign [dict get $dummy pad] qx1 qy1 qx2 qy2
+rect m4 $qx1 $qy1 $qx2 $qy2
+rect m3 [expr {$px1 + 1.0}] 1.0 [expr {$px1 + 1.6}] $py1
+via 3 [expr {$px1 + 1.3}] 1.0
+
+# Inputs: from the port up the axis to the pair's lower row, past the
+# ladder's head and the detector's plate, with avss between them
+foreach side {p n} {
+    side_nets
+    set xi [expr {$axis - 1.2}]
+    wire m2 $N(in) $xi 0.3 $xi $gate_bb 0.4 {}
+    via 1 $xi $gate_bb
+    lassign $ladder_head xh yh
+    wire m2 $N(in) $xi $yh $xh $yh 0.4 {}
+    stack $xi 6.0 2 3
+    via 3 $xi 6.0
+    wire m4 $N(in) $xi 6.0 [expr {$axis - 3.695}] 6.0 0.4 {}
+    block [expr {$xi - 0.3}] 0.3 [expr {$xi + 0.3}] $gate_bb
+}
+set side p
+wire m2 avss $axis 0.3 $axis [expr {$yquad - 1.2}] 0.4 {}
+stack $axis 1.0 2 3
+via 3 $axis 1.0
+
+# Outputs and output-stage drains swap sides in the channel
+twist outp outn $yout $yfb $twist_d
+twist drvp drvn $ydrv $ydrv2 $twist_d
+
+# Miller quad: drains onto the plates, top plates crossing at the centre
+foreach side {p n} {
+    side_nets
+    lassign [dict get $miller(lower,$side) plate] lx1 ly1 lx2 ly2
+    set x [expr {$lx1 + 18.0}]
+    wire m3 $N(other_drv) $x $ydrv2 $x [expr {$ly1 + 0.5}] 0.8 {}
+    cuts 3 $N(other_drv) $x $ydrv2 2 1
+    reach $N(other_drv) $ydrv2 $x
+    lassign [dict get $miller(upper,$side) plate] ux1 uy1 ux2 uy2
+    set ydg [lindex [nearest_track $N(drv) [expr {$yrow(G) + 4.0}]] 0]
+    set x [expr {$ux1 - 1.8}]
+    wire m3 $N(drv) $x $ydg [expr {$ux1 + 0.5}] $ydg 0.8 {}
+    cuts 3 $N(drv) $x $ydg 2 1
+    reach $N(drv) $ydg $x
+    set x [expr {$ux1 - 2.1}]
+    if {![clear_m3 $x 0.4 [expr {$ydg - 1.2}] $ydrv $N(drv)]} {error "no room for the output-stage drain run"}
+    wire m3 $N(drv) $x $ydg $x $ydrv 0.4
+    cuts 3 $N(drv) $x $ydrv 1 1
+    reach $N(drv) $ydrv $x
+
+    # nulling resistor: the first-stage output below, the top plate above
+    lassign $rz xz yzo yzz
+    lassign [dict get $miller(upper,$side) pad] px1 py1 px2 py2
+    stack $xz $yzz 1 3
+    via 3 $xz $yzz
+    wire m4 $N(z) $xz $yzz [expr {$px1 + 0.5}] $yzz 0.6 {}
+    via 1 $xz $yzo
+    set yo [lindex [nearest_track $N(o1) $yzo] 0]
+    drop $N(o1) $xz $yzo $yo
+    reach $N(o1) $yo $xz
+
+    # CM sense: the own output and cms down to the channel, and its MIM
+    lassign $sense_ends xa ya xb yb
+    drop $N(out) $xa $ya $yout
+    reach $N(out) $yout $xa
+    drop xfda_cms $xb $yb $ycms
+    reach xfda_cms $ycms $xb
+    lassign [dict get $sense_cap strip] sx1 sy1 sx2 sy2
+    set x [expr {($sx1 + $sx2) / 2.0}]
+    wire m4 $N(out) $x [expr {$sy1 + 0.3}] $x [expr {$sy1 - 1.5}] 0.48 {}
+    rise $N(out) $x [expr {$sy1 - 1.5}] $yout
+    lassign [dict get $sense_cap pad] px1 py1 px2 py2
+    set x [expr {$px1 - 1.9}]
+    wire m4 xfda_cms $x [expr {$py1 + 1.0}] [expr {$px1 + 0.5}] [expr {$py1 + 1.0}] 0.48 {}
+    rise xfda_cms $x [expr {$py1 + 1.0}] $ycms
 }
 
-# trim DAC in two pairs of rows, one column per bit with its switches and
-# inverters, the bit's select lines on spines in the gap after it
-set unit $size(dac_unit_w)
-set switch_l $size(dac_switch_l)
-set inv_l $size(dac_inv_l)
-set inv_n [footprint $size(dac_inv_n_w) $inv_l 1]
-set inv_p [footprint $size(dac_inv_p_w) $inv_l 1]
-set specs(ref,p) [list \
-    [list dac_mref nfet_01v8 $unit $size(dac_l) 1 ib_dac ib_dac avss] \
-    [list dac_mpd nfet_01v8 $size(dac_pd_w) $size(dac_pd_l) 1 ib_dac pd avss]]
-set specs(ref,n) {}
-set widths(ref) [expr {[footprint $unit $size(dac_l) 1] + [footprint $size(dac_pd_w) $size(dac_pd_l) 1]}]
-set gaps(ref) {}
-foreach bit {0 1 2 3 4 h} {
-    if {$bit eq "h"} {
-        set w $unit
-        set switch_w [lindex $size(dac_switch_w) 0]
-        lassign {dh half halfa halfb 10 11} d c ca cb even odd
-        set specs(h,p) [list \
-            [list dac_msh nfet_01v8 $w $size(dac_l) 1 avss ib_dac $d] \
-            [list dac_mswh nfet_01v8 $switch_w $switch_l 1 o1p $ca $d]]
-        set switches 1
+# Top plates: zp on fourth metal, zn under it on third metal in the gap
+set side p
+lassign [dict get $miller(upper,p) pad] px1 py1 px2 py2
+lassign [dict get $miller(lower,p) pad] qx1 qy1 qx2 qy2
+set ygap [expr {([lindex [dict get $miller(lower,p) plate] 3] + [lindex [dict get $miller(upper,p) plate] 1]) / 2.0}]
+set xa [expr {$axis - 3.8}]
+set xb [expr {$axis + 3.8}]
+wire m4 xfda_zp $xa [expr {$py1 + 0.5}] $xa $ygap 0.48 {}
+wire m4 xfda_zp $xa $ygap $xb $ygap 0.48 {}
+wire m4 xfda_zp $xb $ygap $xb [expr {$qy2 - 0.5}] 0.48 {}
+set xa [expr {$axis - 5.5}]
+set xb [expr {$axis + 5.5}]
+wire m4 xfda_zn $xb [expr {$py1 + 0.5}] $xb $ygap 0.48 {}
+via 3 $xb $ygap
+wire m3 xfda_zn $xb $ygap $xa $ygap 0.4 {}
+via 3 $xa $ygap
+wire m4 xfda_zn $xa $ygap $xa [expr {$qy2 - 0.5}] 0.48 {}
+
+# Track of a net nearest to y, and the middle of what it reaches
+proc track_y {net y} {
+    return [lindex [nearest_track $net $y] 0]
+}
+
+proc reach_range {net y} {
+    set xs $::reach($::side,$net,$y)
+    return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+}
+
+# Link the tracks of net nearest to y1 and y2 near want
+proc join_tracks {net y1 y2 want {low 0} {high 1e9} {width 0.4} {ncut 1} {share 1}} {
+    link $net [track_y $net $y1] [track_y $net $y2] $want $low $high $width $ncut $share
+}
+
+# every pin down or up to its track
+foreach side {p n} {
+    side_nets
+    route_pins
+}
+
+# DAC: the p side's first inverters feed the n side's second ones across the axis
+foreach k {0 1 2 3 4} {
+    set side p
+    set y1 [track_y xdac_c${k}b [expr {$yrow(D) + 4.0}]]
+    set side n
+    set y2 [track_y xdac_c${k}b [expr {$yrow(C) + 4.0}]]
+    set side p
+    set x [free_near [expr {$axis - 0.5 - 0.7 * $k}] [expr {$axis - 8.0}] [expr {$axis - 0.4}] 0.4 $y1 $y2]
+    set side n
+    reach xdac_c${k}b $y2 [expr {2 * $axis - $x}]
+    set side p
+    reach xdac_c${k}b $y1 $x
+    wire m3 xdac_c${k}b $x $y1 $x $y2 0.4 {}
+    via 3 $x $y1
+    via 3 $x $y2
+}
+
+foreach side {p n} {
+    side_nets
+    set s $side
+    set limit [expr {$axis - 1.6}]
+
+    # taps, from the channel to their gates
+    foreach k {1 2 3 4 5 6} {
+        if {$k <= 2} {
+            set yr [track_y $N(t$k) [expr {$yrow(A) + 3.0}]]
+            lassign [reach_range $N(t$k) $yr] lo hi
+            link $N(t$k) [lindex $ychannel [expr {$k - 1}]] $yr [expr {($lo + $hi) / 2.0}] \
+                [expr {$::colstart($k) + 0.3}] [expr {$::colstart($k) + [column_width $k] - 0.3}]
+        } else {
+            set yr [track_y $N(t$k) [expr {$yrow(C) + 3.0}]]
+            link $N(t$k) [lindex $ychannel [expr {$k - 1}]] $yr [expr {$::colstart($k) + 3.0}] 6.0 $xhead
+        }
+    }
+
+    # taps and the ladder's output between the two rows of each gate column
+    foreach k {1 2 3 4 5 6} {
+        set rows [expr {$k <= 2 ? {A B} : {D C}}]
+        set y1 [track_y $N(t$k) [expr {$yrow([lindex $rows 0]) + 3.0}]]
+        set y2 [track_y $N(t$k) [expr {$yrow([lindex $rows 1]) + 3.0}]]
+        lassign [reach_range $N(t$k) $y1] lo hi
+        link $N(t$k) $y1 $y2 [expr {($lo + $hi) / 2.0}] [expr {$::colstart($k) + 0.3}] [expr {$::colstart($k) + [column_width $k] - 0.3}]
+    }
+    join_tracks $N(fb) [expr {$yrow(A) + 3.0}] [expr {$yrow(B) + 3.0}] 30.0 6 42
+    join_tracks $N(fb) [expr {$yrow(D) + 3.0}] [expr {$yrow(C) + 3.0}] 30.0 6 47
+
+    # tail from the pair to the tail devices: 2.1 mA, half on each side
+    join_tracks $N(tail) [expr {$yquad + 8.0}] [expr {$yrow(A) + 5.0}] 62.0 $xquad $limit 1.6 3 2
+
+    # first-stage output from the pair up to the output stage
+    join_tracks $N(o1) [lindex $yo1 0] [expr {$yrow(B) + 5.0}] 66.0 $xquad $limit 1.6 3
+    join_tracks $N(o1) [expr {$yrow(B) + 5.0}] [expr {$yrow(C) + 8.0}] 64.0 40 [expr {$axis - 9.0}]
+    join_tracks $N(o1) [expr {$yrow(C) + 8.0}] [expr {$yrow(E) + 3.0}] 64.0 6 [expr {$axis - 9.0}]
+    join_tracks $N(o1) [expr {$yrow(E) + 3.0}] [expr {$yrow(H) + 3.0}] 40.0 6 46
+
+    # ladder output, bias, power-down and start-up lines between rows
+    join_tracks $N(fb) [expr {$yrow(B) + 5.0}] [expr {$yrow(C) + 5.0}] 44.0 6 47
+    join_tracks $N(fb) [expr {$yrow(C) + 5.0}] $yfb 45.0 6 47
+    join_tracks ib_fda [expr {$yrow(A) + 4.0}] [expr {$yrow(D) + 4.0}] 45.0 6 $limit
+    join_tracks ib_fda [expr {$yrow(D) + 4.0}] [expr {$yrow(G) + 2.0}] 20.0 6 46
+    join_tracks $N(pdb) [expr {$yrow(B) + 5.0}] [expr {$yrow(C) + 5.0}] 50.0 40 $limit
+    join_tracks $N(pdb) [expr {$yrow(C) + 5.0}] $ypdb 60.0 6 $limit
+    join_tracks $N(pdb) $ypdb [expr {$yrow(H) + 3.0}] 30.0 6 46
+    if {$s eq "p"} {
+        join_tracks xfda_cmfb [expr {$yrow(B) + 4.0}] [expr {$yrow(B) + 6.0}] 52.0 46 $limit
+        join_tracks xfda_cms $ycms [expr {$yrow(A) + 5.0}] 46.0 6 $limit
+        join_tracks xfda_cms $ycms [expr {$yrow(F2) + 2.0}] 25.0 6 46
+        join_tracks xfda_st [expr {$yrow(D) + 4.0}] [expr {$yrow(F2) + 2.0}] 40.0 6 46
+        join_tracks xfda_pdb $ypdb [expr {$yrow(F2) + 2.0}] 30.0 6 46
+        join_tracks xfda_pdb [expr {$yrow(F2) + 2.0}] [expr {$yrow(F3) + 2.0}] 30.0 6 46
+        join_tracks ib_fda [expr {$yrow(G) + 2.0}] [expr {$yrow(F2) + 2.0}] 40.0 6 46
+        join_tracks ib_dac [expr {$yrow(E) + 3.0}] [expr {$yrow(F1) + 2.0}] 30.0 6 46
+        foreach net {xdac_dh xdac_halfa} {
+            join_tracks $net [expr {$yrow(E) + 3.0}] [expr {$yrow(F1) + 2.0}] 35.0 6 46
+        }
+        join_tracks pd [expr {$yrow(F1) + 2.0}] [expr {$yrow(F2) + 2.0}] 30.0 6 46
+        join_tracks pd [expr {$yrow(F2) + 2.0}] [expr {$yrow(F3) + 2.0}] 30.0 6 46
+        foreach net {half xdac_halfa xdac_halfb} {
+            join_tracks $net [expr {$yrow(F1) + 2.0}] [expr {$yrow(F3) + 2.0}] 30.0 6 46
+        }
     } else {
-        set w [expr {$unit * (1 << $bit)}]
-        set switch_w [lindex $size(dac_switch_w) $bit]
-        lassign [list d$bit c$bit c${bit}a c${bit}b [expr {2 * $bit}] [expr {2 * $bit + 1}]] d c ca cb even odd
-        set specs($bit,p) [list \
-            [list dac_ms$bit nfet_01v8 $w $size(dac_l) [expr {max(1, int($w / $fingers(dac_unit)))}] avss ib_dac $d] \
-            [list dac_mswp$bit nfet_01v8 $switch_w $switch_l 1 o1p $cb $d] \
-            [list dac_mswn$bit nfet_01v8 $switch_w $switch_l 1 o1n $ca $d]]
-        set switches 2
+        join_tracks xfda_earef [expr {$yrow(B) + 5.0}] [expr {$yrow(F3) + 2.0}] 44.0 6 46
+        join_tracks xfda_st [expr {$yrow(D) + 4.0}] [expr {$yrow(F3) + 2.0}] 40.0 6 46
     }
-    set nf [lindex [lindex $specs($bit,p) 0] 4]
-    lappend specs($bit,p) \
-        [list dac_min$even nfet_01v8 $size(dac_inv_n_w) $inv_l 1 $cb $c avss] \
-        [list dac_min$odd nfet_01v8 $size(dac_inv_n_w) $inv_l 1 $ca $cb avss]
-    set specs($bit,n) [list \
-        [list dac_mip$even pfet_01v8 $size(dac_inv_p_w) $inv_l 1 $cb $c avdd] \
-        [list dac_mip$odd pfet_01v8 $size(dac_inv_p_w) $inv_l 1 $ca $cb avdd]]
-    set widths($bit) [expr {max([footprint $w $size(dac_l) $nf] + \
-        $switches * [footprint $switch_w $switch_l 1] + 2 * $inv_n, 2 * $inv_p)}]
-    set gaps($bit) [list $ca $cb $c]
-    set locals($bit) [list $d $ca $cb $c]
-}
 
-# one pair of rows; order p puts the NMOS row first
-proc dac_pair {y group order} {
-    global specs widths gaps locals left
-    set starts [columns $left [lmap bit $group {set widths($bit)}] [lmap bit $group {set gaps($bit)}]]
-    foreach kind $order {
-        set row {}
-        lassign {{} {} {} {}} ds cas cbs cs
-        foreach bit $group start $starts {
-            if {![llength $specs($bit,$kind)]} continue
-            lappend row [list @ $start] {*}$specs($bit,$kind)
-            if {[info exists locals($bit)]} {
-                lassign $locals($bit) d ca cb c
-                if {$kind eq "p"} {lappend ds $d}
-                lappend cas $ca
-                lappend cbs $cb
-                lappend cs $c
-            }
-        }
-        if {$kind eq "p"} {
-            set tracks [list avss ib_dac o1p o1n]
-            if {"ref" in $group} {lappend tracks pd}
-        } else {
-            set tracks [list avdd]
-        }
-        foreach shared [list $ds $cas $cbs $cs] {
-            if {[llength $shared]} {lappend tracks $shared}
-        }
-        set y [row $y $kind $row $tracks]
+    # shared lines meet their twins at the axis
+    reach xfda_cmfb $ycmfb $axis
+    foreach {net y} [list xfda_eatail $yrow(A) $N(tail) $yrow(A) \
+            $N(pdb) $yrow(C) xfda_st $yrow(D) ib_fda $yrow(A) ib_dac $yrow(E) \
+            s0 $yrow(B) s1 $yrow(B) s2 $yrow(C) s3 $yrow(C) s4 $yrow(C) s5 $yrow(C) \
+            xdac_d0 $yrow(E) xdac_d1 $yrow(E) xdac_d2 $yrow(E) xdac_d3 $yrow(E) xdac_d4 $yrow(E)] {
+        reach $net [track_y $net [expr {$y + 4.0}]] $axis
     }
-    return $y
 }
 
-set y 2.0
-set y [dac_pair $y {ref 0 1 2} {p n}]
-set y [dac_pair $y {3 4 h} {n p}]
 
-# second-stage sinks and tail
-set y [row $y p [list \
-    [list fda_m7p nfet_01v8 $size(out_n_w) $size(out_n_l) $fingers(out_n) outp ib_fda avss] \
-    [list fda_m3 nfet_01v8 $size(tail_w) $size(tail_l) $fingers(tail) tail ib_fda avss] \
-    [list fda_m7n nfet_01v8 $size(out_n_w) $size(out_n_l) $fingers(out_n) outn ib_fda avss] \
-] {avss outp ib_fda tail outn}]
-
-# input pair, common centroid A B A with dummies at both ends
-set half_w [expr {$size(pair_w) / 2.0}]
-set y [row $y p [list \
-    [list fda_dummy1 nfet_01v8 [expr {$half_w / $fingers(pair) * 2}] $size(pair_l) 2 avss avss avss] \
-    [list fda_m1a nfet_01v8 $half_w $size(pair_l) $fingers(pair) o1p inp tail] \
-    [list fda_m2 nfet_01v8 $size(pair_w) $size(pair_l) [expr {2 * $fingers(pair)}] o1n inn tail] \
-    [list fda_m1b nfet_01v8 $half_w $size(pair_l) $fingers(pair) o1p inp tail] \
-    [list fda_dummy2 nfet_01v8 [expr {$half_w / $fingers(pair) * 2}] $size(pair_l) 2 avss avss avss] \
-] {avss o1p inp tail inn o1n}]
-
-# CMFB amplifier, bias mirror, CM start-up and power-down clamps
-set y [row $y p [list \
-    [list fda_m9 nfet_01v8 $size(cm_tail_w) $size(cm_tail_l) $fingers(cm_tail) eatail ib_fda avss] \
-    [list fda_m8a nfet_01v8 $size(cm_w) $size(cm_l) $size(cm_nf) cmfb cms eatail] \
-    [list fda_m8b nfet_01v8 $size(cm_w) $size(cm_l) $size(cm_nf) earef vocm eatail] \
-    [list fda_mb0 nfet_01v8 $size(mirror_w) $size(mirror_l) 1 ib_fda ib_fda avss] \
-    [list fda_ms1 nfet_01v8 $size(start_sense_w) $size(start_sense_l) 1 st cms avss] \
-    [list fda_ms3 nfet_01v8 $size(start_pull_w) $size(start_pull_l) 1 o1p st avss] \
-    [list fda_ms4 nfet_01v8 $size(start_pull_w) $size(start_pull_l) 1 o1n st avss] \
-    [list fda_mi2 nfet_01v8 $size(pd_inv_n_w) $size(pd_inv_n_l) 1 pdb pd avss] \
-    [list fda_mc1 nfet_01v8 $size(clamp_bias_w) $size(clamp_l) 1 ib_fda pd avss] \
-    [list fda_mc9 nfet_01v8 $size(clamp_start_w) $size(clamp_l) 1 st pd avss] \
-] {avss eatail ib_fda cmfb cms earef vocm st o1p o1n pdb pd}]
-
-# second-stage sources and first-stage loads
-set y [row $y n [list \
-    [list fda_m6p pfet_01v8_lvt $size(out_p_w) $size(out_p_l) $fingers(out_p) outp o1p avdd] \
-    [list fda_m6n pfet_01v8_lvt $size(out_p_w) $size(out_p_l) $fingers(out_p) outn o1n avdd] \
-    [list fda_m5p pfet_01v8 $size(load_w) $size(load_l) $fingers(load) o1p cmfb avdd] \
-    [list fda_m5n pfet_01v8 $size(load_w) $size(load_l) $fingers(load) o1n cmfb avdd] \
-] {avdd outp o1p outn o1n cmfb}]
-
-# CMFB loads, start-up load and power-down switches
-set y [row $y n [list \
-    [list fda_m10a pfet_01v8 $size(cm_load_w) $size(cm_load_l) $fingers(cm_load) cmfb cmfb avdd] \
-    [list fda_m10b pfet_01v8 $size(cm_load_w) $size(cm_load_l) $fingers(cm_load) earef earef avdd] \
-    [list fda_ms2 pfet_01v8 $size(start_load_w) $size(start_load_l) 1 st earef avdd] \
-    [list fda_mi1 pfet_01v8 $size(pd_inv_p_w) $size(pd_inv_p_l) 1 pdb pd avdd] \
-    [list fda_mc2 pfet_01v8 $size(clamp_w) $size(clamp_l) 1 earef pdb avdd] \
-    [list fda_mc3 pfet_01v8 $size(clamp_w) $size(clamp_l) 1 cmfb pdb avdd] \
-    [list fda_mc5 pfet_01v8 $size(clamp_w) $size(clamp_l) 1 o1p pdb avdd] \
-    [list fda_mc6 pfet_01v8 $size(clamp_w) $size(clamp_l) 1 o1n pdb avdd] \
-    [list fda_mc7 pfet_01v8 $size(clamp_out_w) $size(clamp_l) 1 outp pdb avdd] \
-    [list fda_mc8 pfet_01v8 $size(clamp_out_w) $size(clamp_l) 1 outn pdb avdd] \
-] {avdd cmfb earef st pdb pd o1p o1n outp outn}]
-
-# Miller capacitors above the second stage, in one row p n n p, each split
-# in units of equal area with no side over 30 um (the kit generator's limit)
-set unit_length [expr {round(100.0 * $size(miller_side) ** 2 / $miller_units / $miller_width) / 100.0}]
-set units {}
-for {set i 0} {$i < $miller_units} {incr i} {
-    set unit [list $miller_width $unit_length]
-    set pair [list [list ccp$i $unit zp outp] [list ccn$i $unit zn outn]]
-    if {$i % 2} {set pair [lreverse $pair]}
-    lappend units {*}$pair
-}
-set nets {zp zn outp outn}
-set y [expr {[channel $nets $y] + 2.3}]
-caps $units $left $y
-close_channel $nets
-set y [expr {$y + $unit_length + 1.9}]
-
-# transmission gates in columns below their taps, each column's inverters
-# and select line on third-metal spines in the gap after it
-set gate_widths {}
-set gate_spines {}
-foreach k {0 1 2 3 4 5} {
-    set wide [expr {2 * [footprint $size(ladder_inv_p_w) $size(ladder_inv_l) 1] + \
-        [footprint [lindex $size(tap_p_w) $k] $size(tap_p_l) [lindex $fingers(tap_p) $k]]}]
-    set narrow [expr {2 * [footprint $size(ladder_inv_n_w) $size(ladder_inv_l) 1] + \
-        [footprint [lindex $size(tap_n_w) $k] $size(tap_n_l) [lindex $fingers(tap_n) $k]]}]
-    lappend gate_widths [expr {max($wide, $narrow)}]
-    set tap [expr {$k + 1}]
-    lappend gate_spines [list [list lp_on$tap ln_on$tap] [list lp_onb$tap ln_onb$tap] s$k]
-}
-foreach k {0 1 2 3 4 5} start [columns $left $gate_widths $gate_spines] {set column($k) $start}
-
-proc gates {y side out kind} {
-    global size fingers column
-    set specs {}
-    foreach k {0 1 2 3 4 5} {
-        set tap [expr {$k + 1}]
-        set on l${side}_on$tap
-        set onb l${side}_onb$tap
-        lappend specs [list @ $column($k)]
-        if {$kind eq "p"} {
-            set w $size(ladder_inv_n_w)
-            lappend specs [list ${on}_mina nfet_01v8 $w $size(ladder_inv_l) 1 $onb s$k avss]
-            lappend specs [list ${on}_minb nfet_01v8 $w $size(ladder_inv_l) 1 $on $onb avss]
-            lappend specs [list l${side}_mn$tap nfet_01v8_lvt [lindex $size(tap_n_w) $k] $size(tap_n_l) \
-                [lindex $fingers(tap_n) $k] l${side}_t$tap $on $out]
-        } else {
-            set w $size(ladder_inv_p_w)
-            lappend specs [list ${on}_mipa pfet_01v8 $w $size(ladder_inv_l) 1 $onb s$k avdd]
-            lappend specs [list ${on}_mipb pfet_01v8 $w $size(ladder_inv_l) 1 $on $onb avdd]
-            lappend specs [list l${side}_mp$tap pfet_01v8_lvt [lindex $size(tap_p_w) $k] $size(tap_p_l) \
-                [lindex $fingers(tap_p) $k] l${side}_t$tap $onb $out]
+# Supply spines at each side's outer edge, avss from the bottom strap and
+# avdd from above the ladder MIMs, both up to the avdd strap at the top
+set yspine_top [expr {$ytop + 0.6}]
+foreach side {p n} {
+    foreach net {avss avdd} x {1.3 3.9} {
+        foreach t $tracks($side,$net) {
+            set y [lindex $t 0]
+            if {[lindex [reach_range $net $y] 0] < 8.0} {reach $net $y $x}
         }
     }
-    set supply [expr {$kind eq "p" ? "avss" : "avdd"}]
-    set tracks [list $out $supply]
-    set ons {}
-    set onbs {}
-    set selects {}
-    foreach tap {1 2 3 4 5 6} {
-        lappend tracks l${side}_t$tap
-        lappend ons l${side}_on$tap
-        lappend onbs l${side}_onb$tap
-        lappend selects s[expr {$tap - 1}]
-    }
-    lappend tracks $ons $onbs $selects
-    return [row $y $kind $specs $tracks]
 }
 
-set y [gates $y p outn p]
-set y [gates $y p outn n]
-set y [gates $y n outp n]
-set y [gates $y n outp p]
+# the pair's ring reaches avss through the shield between the inputs
+set side p
+wire m2 avss $axis [expr {$yquad - 1.2}] $axis $yquad 0.4 {}
+stack $axis $yquad 2 3
+via 3 $axis $yquad
 
-# Feedback ladders, xladder_p and xladder_n piece by piece, taps at the
-# bottom ends facing their gates
-set taps {avss outp outn cms zp zn o1p o1n}
-foreach k {1 2 3 4 5 6} {lappend taps lp_t$k ln_t$k}
-set ychannel $y
-set ybank [expr {[channel $taps $y] + 2.1}]
-set lengths {}
-foreach length $size(seg_l) count $size(seg_n) {
-    lappend lengths {*}[lrepeat $count $length]
+# ports at the edges: the own output and the output-stage drains on each
+# side's outer edge, the controls on the p side's
+foreach side {p n} {
+    side_nets
+    reach $N(out) $yout 0.3
+    reach $N(drv) [track_y $N(drv) [expr {$yrow(G) + 3.0}]] 0.3
 }
-set tall [expr {[tcl::mathfunc::max {*}$lengths $size(sense_l)] + 4.16}]
-set pitch 0.83
-set x0 [expr {$left + 1.0}]
-foreach side {p n} offset {0 1} level {0.7 1.5} {
-    set xs {}
-    for {set i 0} {$i < [llength $lengths]} {incr i} {
-        lappend xs [expr {$x0 + (2 * $i + $offset) * $pitch}]
-    }
-    set ends($side) [chain l${side}_r res_high_po_0p35 $lengths $xs $ybank $level bottom]
+set side p
+foreach {net y} [list s0 $yrow(B) s1 $yrow(B) s2 $yrow(C) s3 $yrow(C) s4 $yrow(C) s5 $yrow(C) \
+        c0 $yrow(C) c1 $yrow(C) c2 $yrow(C) c3 $yrow(C) c4 $yrow(C) ib_fda $yrow(A) ib_dac $yrow(E) \
+        pd $yrow(F1) half $yrow(F3)] {
+    set yt [track_y $net [expr {$y + 3.0}]]
+    reach $net $yt 0.3
+    set port($net) [list p $yt]
 }
-set last [expr {[llength $lengths] - 1}]
-set end -1
-foreach k {1 2 3 4 5 6} count $size(seg_n) {
-    incr end $count
-    foreach side {p n} {
-        lassign [lindex $ends($side) $end] xt yt
-        if {$end < $last} {
-            set xt [expr {$xt + $pitch}]
-            via 2 $xt $yt
-        } else {
-            stack $xt $yt 1 3
+set side n
+set yt [track_y vocm [expr {$yrow(A) + 3.0}]]
+reach vocm $yt 0.3
+set port(vocm) [list n $yt]
+
+foreach side {p n} {draw_tracks}
+
+# spines, with the supply tracks landing on them
+foreach side {p n} {
+    foreach net {avss avdd} x {1.3 3.9} ybottom [list 0.2 [expr {$ybank + 0.5}]] {
+        wire m3 $net $x $ybottom $x $yspine_top 2.0
+        foreach t $tracks($side,$net) {
+            set y [lindex $t 0]
+            if {$y < $ybottom || [lindex [reach_range $net $y] 0] > $x + 0.1} continue
+            cuts 3 $net $x $y 3 2
         }
-        hook l${side}_t$k $xt $yt
     }
 }
-
-# CM sense resistors after the ladders, both ends at the bottom
-set sense [lrepeat $size(sense_n) $size(sense_l)]
-set x [expr {$x0 + 2 * [llength $lengths] * $pitch + 0.6}]
-foreach side {p n} out {outp outn} {
-    set xs {}
-    for {set i 0} {$i < $size(sense_n)} {incr i} {lappend xs [expr {$x + $i * $pitch}]}
-    set pieces [chain rs$side res_high_po_0p35 $sense $xs $ybank 0.7 top]
-    lassign [lindex $pieces 0] xa ya
-    lassign [lindex $pieces end] xb yb
-    stack $xa $ya 1 3
-    hook $out $xa $ya
-    stack $xb $yb 1 3
-    hook cms $xb $yb
-    set x [expr {$x + $size(sense_n) * $pitch}]
-}
-set x1 [expr {$x0 - 1.7}]
-set x2 [expr {$x - $pitch + 1.7}]
-ring p $x1 [expr {$ybank - 1.5}] $x2 [expr {$ybank + $tall + 1.5}]
-stack $x2 [expr {$ybank + 1.0}] 0 3
-hook avss $x2 [expr {$ybank + 1.0}]
-
-# nulling resistors under the tap channel
-set x [expr {$x2 + 2.0}]
-foreach {name z o} {rzp zp o1p rzn zn o1n} {
-    place $name sky130_fd_pr__res_high_po_5p73 l $size(null_l) nx 1 guard 0
-    moveto $name [expr {$x + 0.3}] $ychannel
-    stack [expr {$x + 1.3}] [expr {$ychannel + 1.0}] 1 3
-    hook $z [expr {$x + 1.3}] [expr {$ychannel + 1.0}]
-    set yhead [expr {$ychannel + $size(null_l) + 3.16}]
-    stack [expr {$x + 5.0}] $yhead 1 3
-    hook $o [expr {$x + 5.0}] $yhead
-    set x [expr {$x + 5.73 + 1.8}]
-}
-close_channel $taps
-
-# ladder MIMs over the ladders, twins side by side, the ladder inputs
-# dropping past them at the left; the input dummy ends the first row
-set nets {inp inn lp_t1 ln_t1 lp_t2 ln_t2 lp_t3 ln_t3 avss}
-set y [expr {[channel $nets [expr {$ybank + 2.4}]] + 2.3}]
-foreach side {p n} net {inp inn} {
-    lassign [lindex $ends($side) 0] xin yb yin
-    stack $xin $yin 1 3
-    hook $net $xin $yin
-}
-set xcaps [expr {$x0 + 3.0}]
-set entries {}
-set previous {inp inn}
-foreach k {1 2 3} {
-    set side [lindex $size(seg_side) [expr {$k - 1}]]
-    lappend entries [list lp_c$k $side [lindex $previous 0] lp_t$k] [list ln_c$k $side [lindex $previous 1] ln_t$k]
-    set previous [list lp_t$k ln_t$k]
-}
-lappend entries [list dummy $size(dummy_side) inn avss]
-caps $entries $xcaps $y
-close_channel $nets
-set y [expr {$y + [tcl::mathfunc::max {*}[lrange $size(seg_side) 0 2] $size(dummy_side)] + 1.9}]
-
-# second row, then the CM sense capacitors
-set nets {lp_t3 ln_t3 lp_t4 ln_t4 lp_t5 ln_t5 lp_t6 ln_t6 outp outn cms}
-set y [expr {[channel $nets $y] + 2.3}]
-set entries {}
-foreach k {4 5 6} {
-    set side [lindex $size(seg_side) [expr {$k - 1}]]
-    lappend entries [list lp_c$k $side [lindex $previous 0] lp_t$k] [list ln_c$k $side [lindex $previous 1] ln_t$k]
-    set previous [list lp_t$k ln_t$k]
-}
-lappend entries [list csp $size(sense_side) cms outp] [list csn $size(sense_side) cms outn]
-caps $entries $left $y
-close_channel $nets
-
-# spines
-foreach net [array names spiny] {
-    set ys [lsort -real $spiny($net)]
-    if {[llength $ys] > 1} {
-        wire m3 $net $spine($net) [lindex $ys 0] $spine($net) [lindex $ys end] 0.3
-        foreach yy $ys {via 3 $spine($net) $yy}
-    }
+set side p
+wire m4 avss 0.3 1.0 [expr {2 * $axis - 0.3}] 1.0 1.6
+wire m4 avdd 0.3 [expr {$yspine_top + 0.8}] [expr {2 * $axis - 0.3}] [expr {$yspine_top + 0.8}] 1.6
+foreach side {p n} {
+    cuts 3 avss 1.3 1.0 3 2
+    cuts 3 avdd 3.9 [expr {$yspine_top + 0.8}] 3 2
+    wire m3 avdd 3.9 $yspine_top 3.9 [expr {$yspine_top + 0.8}] 2.0
+    wire m3 avss 1.3 $yspine_top 1.3 [expr {$yspine_top + 1.6}] 2.0
 }
 
-# ports, on fourth metal where each leaves on its spine
-foreach port {avdd avss inp inn outp outn ib_fda ib_dac vocm pd s0 s1 s2 s3 s4 s5 c0 c1 c2 c3 c4 half} {
-    label_port $port m4 $spine($port) [lindex [lsort -real $spiny($port)] 0]
+# ties from every ring to its supply
+for {set i 0} {$i < [llength $rings]} {incr i} {ring_ties $i}
+
+# labels
+foreach side {p n} {
+    side_nets
+    label_port $N(out) m4 0.6 $yout
+    label_port $N(drv) m4 0.6 [track_y $N(drv) [expr {$yrow(G) + 3.0}]]
+    label_port $N(in) m2 [expr {$axis - 1.2}] 0.5
 }
+foreach net [array names port] {
+    lassign $port($net) side yt
+    label_port $net m4 0.6 $yt
+}
+set side p
+label_port avss m4 [expr {$axis - 8.0}] 1.0
+label_port avdd m4 [expr {$axis - 8.0}] [expr {$yspine_top + 0.8}]
 
 select top cell
 writeall force
