@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := caetia_bias caetia_fda caetia_trim_dac caetia_ladder caetia_cmp
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlist ctrl test test-rtl channel layout layout-png clean
+.PHONY: all netlist ctrl test test-rtl channel layout layout-png twins clean
 
 all: netlist ctrl layout channel
 
@@ -50,6 +50,11 @@ build/layout/caetia_core.gds: layout/caetia_core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/caetia_core.tcl </dev/null > build/layout/magic.log 2>&1
 	@test -s $@ || { echo "magic wrote no GDS; see build/layout/magic.log"; exit 1; }
 
+# every net of the extracted core against its twin on the other side, within 5%
+twins: netlist layout
+	signoff extract signoff/caetia_core.toml caetia_core
+	python3 scripts/twins.py build/extracted/caetia_core.spice
+
 layout-png: doc/layout_core.png
 
 doc/layout_core.png: build/layout/caetia_core.gds scripts/layout_png.py
@@ -61,6 +66,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 test: netlist ctrl layout
 	python3 -m pytest -q tests
 	$(MAKE) --no-print-directory test-rtl
+	$(MAKE) --no-print-directory twins
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
