@@ -22,7 +22,7 @@ array set size {
     dac_inv_n_w 0.42  dac_inv_p_w 1  dac_inv_l 0.5  dac_pd_w 0.42  dac_pd_l 0.15
     seg_l {19.08 14.11 24.16 24.16 24.16 24.16}
     seg_n {1 2 2 4 8 16}
-    seg_side {9.6 13.27 13.27 12.1 11.25 11.68}
+    seg_side {9.0 10.35 8.7 5.65 3.3 3.0}
     tap_n_w {44 18 9 4.5 2.5 1.3}  tap_n_l 0.15
     tap_p_w {128 52 26 13 7.2 3.8} tap_p_l 0.35
     ladder_inv_n_w 0.65  ladder_inv_p_w 1  ladder_inv_l 0.5
@@ -141,7 +141,7 @@ array set pitch {0 0.36 1 0.5 2 0.6 3 0.6}
 set level_name {mcon via via2 via3}
 
 proc via {level x y} {
-    if {$level >= 2} {lappend ::cutpos [list [tx $x] [grid $y] $level]}
+    if {$level >= 2} {lappend ::cutpos [list [tx $x] [grid $y] $level $::paint_net]}
     switch $level {
         0 {square mcon $x $y 0.085; rect m1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]}
         1 {square via1 $x $y 0.13; square m1 $x $y 0.16; square m2 $x $y 0.16}
@@ -279,8 +279,12 @@ proc mos {name model w l nf xl yc a g b {options {}}} {
         lappend columns_a $x0
         lappend columns_b $x1
         set first_b $x1
-        set places_a [list $xa $x0]
-        set places_b [list $x1 $xb]
+        set places_a {}
+        for {set u $xa} {$u < $x0 - 0.001} {set u [expr {$u + 0.05}]} {lappend places_a $u}
+        lappend places_a $x0
+        set places_b {}
+        for {set u $x1} {$u < $xb - 0.001} {set u [expr {$u + 0.05}]} {lappend places_b $u}
+        lappend places_b $xb
         set places_g [list $xg]
     } else {
         set ya [expr {$yc + $wf / 4.0}]
@@ -359,7 +363,7 @@ proc ring {kind x1 y1 x2 y2} {
 # at the corners and at most 15 um apart
 proc ring_ties {index} {
     lassign [lindex $::rings $index] ::side kind x1 y1 x2 y2
-    set count [expr {int(ceil(($x2 - $x1 - 1.0) / 15.0)) + 1}]
+    set count [expr {int(ceil(($x2 - $x1 - 1.0) / 10.0)) + 1}]
     foreach y [list $y1 $y2] {
         for {set k 0} {$k < $count} {incr k} {
             set want [expr {$x1 + 0.5 + $k * ($x2 - $x1 - 1.0) / max(1, $count - 1)}]
@@ -368,6 +372,17 @@ proc ring_ties {index} {
             rect m3 [expr {$x - 0.2}] [expr {$y - 0.3}] [expr {$x + 0.2}] [expr {$y + 0.3}]
             via 3 $x $y
             lappend ::ties [list $index $x $y]
+        }
+    }
+    # tall rings get a tie at the middle of each short side, up to the top track
+    if {$y2 - $y1 > 12.0} {
+        set ym [expr {($y1 + $y2) / 2.0}]
+        foreach x [list $x1 $x2] {
+            if {![clear_m3 $x 0.4 $ym $y2]} continue
+            stack $x $ym 1 3
+            wire m3 [expr {$kind eq "p" ? "avss" : "avdd"}] $x $ym $x $y2 0.4
+            via 3 $x $y2
+            lappend ::ties [list $index $x $ym]
         }
     }
 }
@@ -485,9 +500,19 @@ proc route_pins {} {
         set width [expr {($nx - 1) * 0.6 + 0.4}]
         set low [lindex $places 0]
         set high [lindex $places end]
+        # a cut that the net already has on the track is a place too
+        if {$nx == 1} {
+            foreach c $::cutpos {
+                lassign $c cx cy level owner
+                if {$owner ne $net || $level != 3 || $cy != [grid $ytrack]} continue
+                set u [expr {$::side eq "n" ? 2 * $::axis - $cx / 200.0 : $cx / 200.0}]
+                if {$u >= $low - 0.001 && $u <= $high + 0.001} {lappend places $u}
+            }
+        }
         set chosen {}
         for {set k 0} {$k < $count} {incr k} {
             set want [expr {$low + ($k + 0.5) * ($high - $low) / $count}]
+            if {$count == 1} {set want [expr {$end eq "b" ? $high : $low}]}
             set best {}
             foreach x $places {
                 if {$best ne {} && abs($x - $want) >= abs($best - $want)} continue
@@ -679,7 +704,7 @@ proc half_rows {y} {
         [roles {{{onb3 onb4 onb5 onb6} 0.4} {t3 0.4} {t4 0.4} {t5 0.4} {t6 0.4} {s2 0.4} {s3 0.4} {s4 0.4} {s5 0.4} {fb 0.4}
                 {di4 0.4} {di3 0.4} {di2 0.4} {di1 0.4} {di0 0.4} {pdb 0.4} {o1 0.4}}]]
 
-    # D: gates of taps 3 to 6, DAC inverters, bias mirror half, CM start-up pull-down
+    # D: gates of taps 3 to 6, DAC inverters, CM start-up pull-down
     set specs {}
     foreach k {3 4 5 6} {lappend specs [list @ $col($k)] {*}[gate_column $k p]}
     lappend specs [list @ $xdac]
@@ -687,7 +712,6 @@ proc half_rows {y} {
         lappend specs [list dacinv${k}n$sfx nfet_01v8 $size(dac_inv_n_w) $size(dac_inv_l) 1 avss $N(di$k) $N(dg$k)]
     }
     lappend specs \
-        [list mirror$sfx nfet_01v8 [expr {$size(mirror_w) / 2.0}] $size(mirror_l) 1 avss ib_fda ib_fda] \
         [list pull$sfx nfet_01v8 $size(start_pull_w) $size(start_pull_l) 1 avss $N(st) $N(o1)]
     set ::yrow(D) [expr {$y + ($gap)}]
     set y [row $xrow [expr {$y + $gap}] p $specs \
@@ -736,7 +760,7 @@ proc chain {prefix lengths xs ytop} {
         set y [expr {$i % 2 == 0 ? $t1 : $b1}]
         via 1 $x1 $y
         via 1 $x2 $y
-        wire m2 $prefix $x1 $y $x2 $y 0.32
+        wire m2 $prefix $x1 $y $x2 $y 0.32 {}
     }
     return $ends
 }
@@ -901,7 +925,7 @@ proc ladder {xhead ytop pitch ys} {
     foreach k {4 5} {
         lassign [dict get $cap($k) strip] sx1 sy1 sx2 sy2
         lassign [dict get $cap([expr {$k + 1}]) pad] px1 py1 px2 py2
-        set y [expr {$sy2 - 1.0}]
+        set y [expr {min($sy2 - 1.0, $py2 - 0.5)}]
         wire m4 $N(t$k) [expr {($sx1 + $sx2) / 2.0}] $y [expr {$px1 + 0.3}] $y 0.48 {}
     }
     foreach k {4 5 6} {
@@ -973,7 +997,7 @@ proc pair_half {yq xleft} {
     foreach row {b t} yc [list $yb $yt] g [list $N(in) $N(other_in)] d [list $N(o1) $N(other_o1)] {
         mos pair$row$s nfet_01v8 $w $size(pair_l) $nf $xl $yc $N(tail) $g $d \
             {wa 0.6 wb 0.6 flip 1 drops {a {2 2 1} b {2 2 1}}}
-        mos dummy$row$s nfet_01v8 $dummy_w $size(pair_l) 2 [expr {$xleft + 1.4}] $yc avss avss avss
+        mos dummy$row$s nfet_01v8 $dummy_w $size(pair_l) 2 [expr {$xleft + 1.9}] $yc avss avss avss
         set ::local($s,pair$row$s.g) 1
         set ::row_of(dummy$row$s) [list $yq $y2 avss]
     }
@@ -1040,6 +1064,7 @@ proc top_half {y} {
             [list pdinvp pfet_01v8 $size(pd_inv_p_w) $size(pd_inv_p_l) 1 avdd pd xfda_pdb] \
         ] {{half 0.4} {pd 0.4} {xfda_pdb 0.4} {xdac_halfa 0.4} {xdac_halfb 0.4}}]
     } else {
+        set ::yrow(F3n) [expr {$yrow + 14.6}]
         set yrow [row $x0 [expr {$yrow + 14.6}] n [list \
             [list startload pfet_01v8 $size(start_load_w) $size(start_load_l) 1 avdd xfda_earef xfda_st] \
         ] {{xfda_earef 0.4} {xfda_st 0.4}}]
@@ -1048,10 +1073,14 @@ proc top_half {y} {
 
     # output stage: sink, then source with its power-down clamp
     set ::yrow(G) $y
-    set y [row $xrow $y p [list \
-        [list sink$s nfet_01v8 $size(out_n_w) $size(out_n_l) $fingers(out_n) avss ib_fda $N(drv) \
-            {wa 1.0 wb 1.0 drops {a {4 2 1} b {4 2 1}}}] \
-    ] [roles {{ib_fda 0.4} {drv 0.8}}]]
+    # the bias mirror's diode is one device, beside the p side's sink, so that
+    # its finger is as wide as the mirrored ones
+    set specs [list [list sink$s nfet_01v8 $size(out_n_w) $size(out_n_l) $fingers(out_n) avss ib_fda $N(drv) \
+        {wa 1.0 wb 1.0 drops {a {4 2 1} b {4 2 1}}}]]
+    if {$s eq "p"} {
+        lappend specs [list mirror nfet_01v8 $size(mirror_w) $size(mirror_l) 1 avss ib_fda ib_fda]
+    }
+    set y [row $xrow $y p $specs [roles {{ib_fda 0.4} {drv 0.8}}]]
     set ::yrow(H) [expr {$y + $gap}]
     set y [row $xrow [expr {$y + $gap}] n [list \
         [list source$s pfet_01v8_lvt $size(out_p_w) $size(out_p_l) $fingers(out_p) avdd $N(o1) $N(drv) \
@@ -1335,7 +1364,7 @@ foreach side {p n} {
     join_tracks $N(pdb) $ypdb [expr {$yrow(H) + 3.0}] 30.0 6 46
     if {$s eq "p"} {
         join_tracks xfda_cmfb [expr {$yrow(B) + 4.0}] [expr {$yrow(B) + 6.0}] 52.0 46 $limit
-        join_tracks xfda_cms $ycms [expr {$yrow(A) + 5.0}] 46.0 6 $limit
+        set xcms [join_tracks xfda_cms $ycms [expr {$yrow(A) + 5.0}] 46.0 6 $limit]
         join_tracks xfda_cms $ycms [expr {$yrow(F2) + 2.0}] 25.0 6 46
         join_tracks xfda_st [expr {$yrow(D) + 4.0}] [expr {$yrow(F2) + 2.0}] 40.0 6 46
         join_tracks xfda_pdb $ypdb [expr {$yrow(F2) + 2.0}] 30.0 6 46
@@ -1351,8 +1380,8 @@ foreach side {p n} {
             join_tracks $net [expr {$yrow(F1) + 2.0}] [expr {$yrow(F3) + 2.0}] 30.0 6 46
         }
     } else {
-        join_tracks xfda_earef [expr {$yrow(B) + 5.0}] [expr {$yrow(F3) + 2.0}] 44.0 6 46
-        join_tracks xfda_st [expr {$yrow(D) + 4.0}] [expr {$yrow(F3) + 2.0}] 40.0 6 46
+        join_tracks xfda_earef [expr {$yrow(B) + 5.0}] [expr {$yrow(F3n) + 2.0}] 44.0 6 46]
+        join_tracks xfda_st [expr {$yrow(D) + 4.0}] [expr {$yrow(F3n) + 2.0}] 40.0 6 46
     }
 
     # shared lines meet their twins at the axis
@@ -1364,6 +1393,18 @@ foreach side {p n} {
         reach $net [track_y $net [expr {$y + 4.0}]] $axis
     }
 }
+
+
+# The p side's cms line runs down past the taps to its CMFB input; the n side
+# gets the same run as a stub of its own CMFB input (vocm), so that the two
+# ladders see the same neighbours
+set side n
+set ya [track_y vocm [expr {$yrow(A) + 5.0}]]
+if {![clear_m3 $xcms 0.4 $ya [expr {$ycms - 0.6}] vocm]} {error "no room for the vocm stub"}
+wire m3 vocm $xcms $ya $xcms $ycms 0.4 {}
+via 3 $xcms $ya
+reach vocm $ya $xcms
+set side p
 
 
 # Supply spines at each side's outer edge, avss from the bottom strap and
@@ -1444,6 +1485,47 @@ foreach net [array names port] {
 set side p
 label_port avss m4 [expr {$axis - 8.0}] 1.0
 label_port avdd m4 [expr {$axis - 8.0}] [expr {$yspine_top + 0.8}]
+
+# Longest first-metal path from a ring point to its nearest tie, with the
+# m1 sheet resistance and the tie's via stack from the tech file
+set worst {0 {}}
+for {set i 0} {$i < [llength $rings]} {incr i} {
+    lassign [lindex $rings $i] ::side kind x1 y1 x2 y2
+    set w [expr {$x2 - $x1}]
+    set h [expr {$y2 - $y1}]
+    set ss {}
+    foreach t $ties {
+        lassign $t index x y
+        if {$index != $i} continue
+        if {$y == $y1} {
+            lappend ss [expr {$x - $x1}]
+        } elseif {$y == $y2} {
+            lappend ss [expr {$w + $h + ($x2 - $x)}]
+        } elseif {$x == $x2} {
+            lappend ss [expr {$w + ($y - $y1)}]
+        } else {
+            lappend ss [expr {2 * $w + $h + ($y2 - $y)}]
+        }
+    }
+    set ss [lsort -real $ss]
+    set perimeter [expr {2 * ($w + $h)}]
+    set gap [expr {[lindex $ss 0] + $perimeter - [lindex $ss end]}]
+    for {set k 1} {$k < [llength $ss]} {incr k} {
+        set gap [expr {max($gap, [lindex $ss $k] - [lindex $ss [expr {$k - 1}]])}]
+    }
+    if {$gap / 2.0 > [lindex $worst 0]} {set worst [list [expr {$gap / 2.0}] [list $kind $x1 $y1 $x2 $y2]]}
+}
+lassign $worst distance where
+set ohms [expr {$distance * 0.125 / 0.3 + 4.5 + 3.41 + 3.41}]
+puts [format "rings: %d, longest path from a ring point to its tie %.1f um, about %.1f Ohm (first metal and the tie's vias)" \
+    [llength $rings] $distance $ohms]
+
+# conductor list for the current-density check
+set out [open caetia_core.wires w]
+puts $out "# caetia_core conductors, written by layout/caetia_core.tcl"
+puts $out "# device NAME MODEL L GATE A B | wire NET LAYER WIDTH CARRIER SHARE | cuts NET LEVEL COUNT CARRIER SHARE"
+foreach line $records {puts $out $line}
+close $out
 
 select top cell
 writeall force
