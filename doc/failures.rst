@@ -230,3 +230,58 @@ did not abort it. No edge saw test_en low, and when it rose again cmp_clk fired 
 compare in the same low phase of clk, while the DAC was switching back from the trim pins.
 The search finished with trim_done high and code 11 where 13 was right. test_en low now
 clears the run synchronizer at once, as pd does, so the next edge aborts the search.
+
+Supply tracks run through the ladder MIMs
+-----------------------------------------
+
+The first build of the mirrored core extended every avss track to the supply spine at the
+outer edge, the pair's ring tracks too. Those ran on fourth metal through the ladder MIMs'
+top plates and the tap channel, and LVS found avss, ib_fda and the taps as one net. Only the
+rows that start at the outer edge now reach the spine. The pair's ring reaches avss through the
+shield between the inputs.
+
+Tail halves across the axis
+---------------------------
+
+With 30 fingers of 6 um each, the two tail halves of row A ran past the axis into each other,
+and the gate straps of one half touched the diffusion of the other. The halves now have 24
+fingers of 7.5 um and the CMFB tail halves 6 fingers, so row A ends 1.6 um short of the axis.
+
+Ladder bank over the avdd spine
+-------------------------------
+
+The ladder has 33 pieces, not 31, so at a pitch of 1.55 um its last piece and the t6 riser
+landed on the avdd spine. Magic reported avdd shorted to both ladders' t6. The pitch is now
+1.4 um, which leaves the bank 4.3 um inside the spine.
+
+Ring over the last device of a row
+----------------------------------
+
+After the devices of a row were packed closer, the ring's right side was still drawn 0.6 um
+left of the point where the next device would start. That put the ring's tap and first metal
+on the last device's outer diffusion column, and the pull-down's drain (st) joined avss and,
+through the n-well, avdd. The ring now ends 0.95 um right of the last strap.
+
+Split bias diode
+----------------
+
+The bias mirror's diode was first split into two halves of 3 um, one on each side. Every
+mirror finger is 7.5 or 8 um wide, and the narrow diode's higher threshold raised every mirrored
+current by 12 % (output stage 2.49 mA against 2.20 mA in the schematic, at ss, 85 C and low R
+and C). The diode is one device of 6 um again, beside the p side's sink.
+
+Dummy MIM pad on inn
+--------------------
+
+In the extraction the dummy detector's top-plate pad adds 17 fF from inn to avss, and inn
+came to 59.4 fF against 42.5 fF on inp. The bare plate on the p side now carries a
+fourth-metal pad of the same outline on inp, and the inputs agree within 0.2 %.
+
+Segment MIMs fitted on the old extraction
+-----------------------------------------
+
+The mirrored core has 30 to 80 fF less on each tap than the first drawing, so the old segment
+MIMs overdamped every range: 0.4 % overshoot and 48.1 MHz at 20k and tt, against 50.5 MHz
+before. The first refit was made on an extraction with the old MIM outlines and a bias that was
+12 % too high. Built, it gave 6.0 % overshoot at 200k and ss, -20 C. The second pass was fitted
+on the built layout and holds about 3 % at every range there.

@@ -22,7 +22,7 @@ array set size {
     dac_inv_n_w 0.42  dac_inv_p_w 1  dac_inv_l 0.5  dac_pd_w 0.42  dac_pd_l 0.15
     seg_l {19.08 14.11 24.16 24.16 24.16 24.16}
     seg_n {1 2 2 4 8 16}
-    seg_side {9.0 10.35 8.7 5.65 3.3 3.0}
+    seg_side {9.4 10.9 9.45 6.75 4.3 3.8}
     tap_n_w {44 18 9 4.5 2.5 1.3}  tap_n_l 0.15
     tap_p_w {128 52 26 13 7.2 3.8} tap_p_l 0.35
     ladder_inv_n_w 0.65  ladder_inv_p_w 1  ladder_inv_l 0.5
@@ -170,7 +170,7 @@ proc cuts {level net x y nx ny {carrier net} {share 1}} {
         }
     }
     set ::paint_net {}
-    record cuts $net [lindex $::level_name $level] [expr {$nx * $ny}] $carrier $share
+    if {$carrier ne ""} {record cuts $net [lindex $::level_name $level] [expr {$nx * $ny}] $carrier $share}
 }
 
 proc stack {x y from to} {
@@ -256,10 +256,10 @@ proc mos {name model w l nf xl yc a g b {options {}}} {
         }
         if {$alternate && $i % 2 == 0} {set last_bot $xc}
     }
-    wire m1 $g $xg $ytop $last_top $ytop 0.23 $name
+    wire m1 $g $xg $ytop $last_top $ytop 0.23 {}
     if {$alternate} {
-        wire m1 $g $xg $ybot $last_bot $ybot 0.23 $name
-        wire m1 $g $xg $ybot $xg $ytop 0.23 $name
+        wire m1 $g $xg $ybot $last_bot $ybot 0.23 {}
+        wire m1 $g $xg $ybot $xg $ytop 0.23 {}
     }
     via 1 $xg $ytop
 
@@ -354,7 +354,7 @@ proc ring {kind x1 y1 x2 y2} {
             set f [expr {($count > 1 ? double($i) / ($count - 1) : 0.5) * (1 - 0.8 / $length) + 0.4 / $length}]
             square mcon [expr {$u1 + ($u2 - $u1) * $f}] [expr {$v1 + ($v2 - $v1) * $f}] 0.085
         }
-        wire m1 $net $u1 $v1 $u2 $v2 0.3
+        wire m1 $net $u1 $v1 $u2 $v2 0.3 {}
     }
     lappend ::rings [list $::side $kind $x1 $y1 $x2 $y2]
 }
@@ -380,7 +380,7 @@ proc ring_ties {index} {
         foreach x [list $x1 $x2] {
             if {![clear_m3 $x 0.4 $ym $y2]} continue
             stack $x $ym 1 3
-            wire m3 [expr {$kind eq "p" ? "avss" : "avdd"}] $x $ym $x $y2 0.4
+            wire m3 [expr {$kind eq "p" ? "avss" : "avdd"}] $x $ym $x $y2 0.4 {}
             via 3 $x $y2
             lappend ::ties [list $index $x $ym]
         }
@@ -527,7 +527,7 @@ proc route_pins {} {
                 rect m1 [expr {$best - 0.115}] [expr {$ystrap - 0.2}] [expr {$best + 0.115}] $ystrap
                 via 1 $best $ystrap
             }
-            drop $net $best $ystrap $ytrack $nx $ny $name $count
+            drop $net $best $ystrap $ytrack $nx $ny [expr {$end eq "g" ? {} : $name}] $count
             reach $net $ytrack $best
         }
     }
@@ -549,11 +549,11 @@ proc draw_tracks {} {
 }
 
 # Third-metal link between two tracks of one net, near x
-proc link {net y1 y2 want {low 0} {high 1e9} {width 0.4} {ncut 1} {share 1}} {
+proc link {net y1 y2 want {low 0} {high 1e9} {width 0.4} {ncut 1} {share 1} {rows 1}} {
     set x [free_near $want $low $high [expr {max($width, ($ncut - 1) * 0.6 + 0.4)}] $y1 $y2 $net]
     wire m3 $net $x $y1 $x $y2 $width net $share
-    cuts 3 $net $x $y1 $ncut 1 net $share
-    cuts 3 $net $x $y2 $ncut 1 net $share
+    cuts 3 $net $x $y1 $ncut $rows net $share
+    cuts 3 $net $x $y2 $ncut $rows net $share
     reach $net $y1 $x
     reach $net $y2 $x
     return $x
@@ -672,7 +672,8 @@ proc half_rows {y} {
     foreach k {1 2} {lappend specs [list @ $col($k)] {*}[gate_column $k p]}
     lappend specs [list @ $xinner] \
         [list cm$sfx nfet_01v8 $size(cm_w) $size(cm_l) $fingers(cm) $N(eatail) $N(cmg) $N(cmd)] \
-        [list cmtail$sfx nfet_01v8 $half_cm_tail $size(cm_tail_l) $fingers(cm_tail) avss ib_fda $N(eatail)] \
+        [list cmtail$sfx nfet_01v8 $half_cm_tail $size(cm_tail_l) $fingers(cm_tail) avss ib_fda $N(eatail) \
+            {drops {a {1 2 1} b {1 2 1}}}] \
         [list tail$sfx nfet_01v8 $half_tail $size(tail_l) $fingers(tail) avss ib_fda $N(tail) \
             {wa 1.0 wb 1.0 drops {a {3 2 1} b {3 2 1}}}]
     set ::yrow(A) [expr {$y + (0)}]
@@ -954,29 +955,26 @@ proc block {x1 y1 x2 y2} {
 # Two nets swap tracks at the axis: a runs from (axis - d, ya) to
 # (axis + d, yb) on third metal, b from (axis + d, ya) to (axis - d, yb) on
 # second metal.  Both ends of each are fourth-metal track ends unless bare.
-proc twist {a b ya yb d {ends track}} {
+proc twist {a b ya yb d {ends track} {ncut 1} {width 0.4} {carrier {}}} {
     set ::side p
     set x1 [expr {$::axis - $d}]
     set x2 [expr {$::axis + $d}]
-    set ym [expr {$ya + 0.85}]
-    set ym2 [expr {$yb - 0.85}]
+    set ym [expr {$ya + 0.9}]
+    set ym2 [expr {$yb - 0.9}]
     if {$ends eq "track"} {
-        foreach {x y} [list $x1 $ya $x2 $yb $x2 $ya $x1 $yb] {via 3 $x $y}
+        foreach {x y net} [list $x1 $ya $a $x2 $yb $a $x2 $ya $b $x1 $yb $b] {cuts 3 $net $x $y $ncut 1 $carrier}
+        foreach {x y} [list $x2 $ya $x1 $yb] {cuts 2 $b $x $y $ncut 1 $carrier}
     } else {
         foreach {x y} [list $x1 $ya $x2 $yb $x2 $ya $x1 $yb] {via 1 $x $y}
         via 2 $x1 $ya
         via 2 $x2 $yb
     }
-    wire m3 $a $x1 $ya $x1 $ym 0.4 {}
-    wire m3 $a $x1 $ym $x2 $ym 0.4 {}
-    wire m3 $a $x2 $ym $x2 $yb 0.4 {}
-    if {$ends eq "track"} {
-        via 2 $x2 $ya
-        via 2 $x1 $yb
-    }
-    wire m2 $b $x2 $ya $x2 $ym2 0.4 {}
-    wire m2 $b $x2 $ym2 $x1 $ym2 0.4 {}
-    wire m2 $b $x1 $ym2 $x1 $yb 0.4 {}
+    wire m3 $a $x1 $ya $x1 $ym $width $carrier
+    wire m3 $a $x1 $ym $x2 $ym $width $carrier
+    wire m3 $a $x2 $ym $x2 $yb $width $carrier
+    wire m2 $b $x2 $ya $x2 $ym2 $width $carrier
+    wire m2 $b $x2 $ym2 $x1 $ym2 $width $carrier
+    wire m2 $b $x1 $ym2 $x1 $yb $width $carrier
 }
 
 # Input pair: a cross-coupled quad on the axis in its own ring.  Each half
@@ -1097,13 +1095,13 @@ proc top_half {y} {
 }
 
 # Floorplan in the p frame
-set axis 78.0
-set xrow 6.0
-set xinner 41.7
-set xdac 52.5
-set xsense 30.5
-set xhead 54.0
-set xquad 58.6
+set axis 81.0
+set xrow 9.0
+set xinner 44.7
+set xdac 55.5
+set xsense 33.5
+set xhead 57.0
+set xquad 61.6
 set ybank 34.5
 set ychannel {35.3 36.0 36.7 37.4 38.1 38.8}
 set yquad 19.25
@@ -1127,8 +1125,8 @@ foreach side {p n} {
     set yquad_top [pair_half $yquad $xquad]
     track $N(o1) [lindex $yo1 0] 0.6
     track $N(other_o1) [lindex $yo1 1] 0.6
-    reach $N(o1) [lindex $yo1 0] [expr {$axis - $twist_d}]
-    reach $N(other_o1) [lindex $yo1 1] [expr {$axis - $twist_d}]
+    reach $N(o1) [lindex $yo1 0] [expr {$axis - 1.8}]
+    reach $N(other_o1) [lindex $yo1 1] [expr {$axis - 1.8}]
     set yband [half_rows $yrows]
 
     # channel: own output and the ladder's output swap sides at the axis,
@@ -1172,7 +1170,7 @@ set side p
 ring p $xquad $yquad [expr {2 * $axis - $xquad}] $yquad_top
 lassign $pair_gates gate_bb gate_bt gate_tb gate_tt
 twist inp inn $gate_bt $gate_tb 1.2 gate
-twist o1p o1n {*}$yo1 $twist_d
+twist o1p o1n {*}$yo1 1.8 track 3 0.5 net
 
 # Dummy detector on inn; the p side has a bare plate of the same outline
 set side n
@@ -1219,18 +1217,18 @@ foreach side {p n} {
     lassign [dict get $miller(lower,$side) plate] lx1 ly1 lx2 ly2
     set x [expr {$lx1 + 18.0}]
     wire m3 $N(other_drv) $x $ydrv2 $x [expr {$ly1 + 0.5}] 0.8 {}
-    cuts 3 $N(other_drv) $x $ydrv2 2 1
+    cuts 3 $N(other_drv) $x $ydrv2 2 1 {}
     reach $N(other_drv) $ydrv2 $x
     lassign [dict get $miller(upper,$side) plate] ux1 uy1 ux2 uy2
     set ydg [lindex [nearest_track $N(drv) [expr {$yrow(G) + 4.0}]] 0]
     set x [expr {$ux1 - 1.8}]
     wire m3 $N(drv) $x $ydg [expr {$ux1 + 0.5}] $ydg 0.8 {}
-    cuts 3 $N(drv) $x $ydg 2 1
+    cuts 3 $N(drv) $x $ydg 2 1 {}
     reach $N(drv) $ydg $x
     set x [expr {$ux1 - 2.1}]
     if {![clear_m3 $x 0.4 [expr {$ydg - 1.2}] $ydrv $N(drv)]} {error "no room for the output-stage drain run"}
-    wire m3 $N(drv) $x $ydg $x $ydrv 0.4
-    cuts 3 $N(drv) $x $ydrv 1 1
+    wire m3 $N(drv) $x $ydg $x $ydrv 0.4 {}
+    cuts 3 $N(drv) $x $ydrv 1 1 {}
     reach $N(drv) $ydrv $x
 
     # nulling resistor: the first-stage output below, the top plate above
@@ -1241,7 +1239,7 @@ foreach side {p n} {
     wire m4 $N(z) $xz $yzz [expr {$px1 + 0.5}] $yzz 0.6 {}
     via 1 $xz $yzo
     set yo [lindex [nearest_track $N(o1) $yzo] 0]
-    drop $N(o1) $xz $yzo $yo
+    drop $N(o1) $xz $yzo $yo 1 1 {}
     reach $N(o1) $yo $xz
 
     # CM sense: the own output and cms down to the channel, and its MIM
@@ -1289,8 +1287,8 @@ proc reach_range {net y} {
 }
 
 # Link the tracks of net nearest to y1 and y2 near want
-proc join_tracks {net y1 y2 want {low 0} {high 1e9} {width 0.4} {ncut 1} {share 1}} {
-    link $net [track_y $net $y1] [track_y $net $y2] $want $low $high $width $ncut $share
+proc join_tracks {net y1 y2 want {low 0} {high 1e9} {width 0.4} {ncut 1} {share 1} {rows 1}} {
+    link $net [track_y $net $y1] [track_y $net $y2] $want $low $high $width $ncut $share $rows
 }
 
 # every pin down or up to its track
@@ -1330,7 +1328,7 @@ foreach side {p n} {
                 [expr {$::colstart($k) + 0.3}] [expr {$::colstart($k) + [column_width $k] - 0.3}]
         } else {
             set yr [track_y $N(t$k) [expr {$yrow(C) + 3.0}]]
-            link $N(t$k) [lindex $ychannel [expr {$k - 1}]] $yr [expr {$::colstart($k) + 3.0}] 6.0 $xhead
+            link $N(t$k) [lindex $ychannel [expr {$k - 1}]] $yr [expr {$::colstart($k) + 3.0}] 9.0 $xhead
         }
     }
 
@@ -1342,46 +1340,46 @@ foreach side {p n} {
         lassign [reach_range $N(t$k) $y1] lo hi
         link $N(t$k) $y1 $y2 [expr {($lo + $hi) / 2.0}] [expr {$::colstart($k) + 0.3}] [expr {$::colstart($k) + [column_width $k] - 0.3}]
     }
-    join_tracks $N(fb) [expr {$yrow(A) + 3.0}] [expr {$yrow(B) + 3.0}] 30.0 6 42
-    join_tracks $N(fb) [expr {$yrow(D) + 3.0}] [expr {$yrow(C) + 3.0}] 30.0 6 47
+    join_tracks $N(fb) [expr {$yrow(A) + 3.0}] [expr {$yrow(B) + 3.0}] 33.0 9.0 45.0
+    join_tracks $N(fb) [expr {$yrow(D) + 3.0}] [expr {$yrow(C) + 3.0}] 33.0 9.0 50.0
 
     # tail from the pair to the tail devices: 2.1 mA, half on each side
-    join_tracks $N(tail) [expr {$yquad + 8.0}] [expr {$yrow(A) + 5.0}] 62.0 $xquad $limit 1.6 3 2
+    join_tracks $N(o1) [lindex $yo1 0] [expr {$yrow(B) + 5.0}] 69.0 $xquad $limit 1.6 3
 
     # first-stage output from the pair up to the output stage
-    join_tracks $N(o1) [lindex $yo1 0] [expr {$yrow(B) + 5.0}] 66.0 $xquad $limit 1.6 3
-    join_tracks $N(o1) [expr {$yrow(B) + 5.0}] [expr {$yrow(C) + 8.0}] 64.0 40 [expr {$axis - 9.0}]
-    join_tracks $N(o1) [expr {$yrow(C) + 8.0}] [expr {$yrow(E) + 3.0}] 64.0 6 [expr {$axis - 9.0}]
-    join_tracks $N(o1) [expr {$yrow(E) + 3.0}] [expr {$yrow(H) + 3.0}] 40.0 6 46
+    join_tracks $N(tail) [expr {$yquad + 8.0}] [expr {$yrow(A) + 5.0}] 65.0 57.6 $limit 1.0 2 2 2
+    join_tracks $N(o1) [expr {$yrow(B) + 5.0}] [expr {$yrow(C) + 8.0}] 67.0 43.0 [expr {$axis - 9.0}] 0.4 3
+    join_tracks $N(o1) [expr {$yrow(C) + 8.0}] [expr {$yrow(E) + 3.0}] 67.0 9.0 [expr {$axis - 9.0}] 0.4 3
+    join_tracks $N(o1) [expr {$yrow(E) + 3.0}] [expr {$yrow(H) + 3.0}] 43.0 9.0 49.0 0.4 3
 
     # ladder output, bias, power-down and start-up lines between rows
-    join_tracks $N(fb) [expr {$yrow(B) + 5.0}] [expr {$yrow(C) + 5.0}] 44.0 6 47
-    join_tracks $N(fb) [expr {$yrow(C) + 5.0}] $yfb 45.0 6 47
-    join_tracks ib_fda [expr {$yrow(A) + 4.0}] [expr {$yrow(D) + 4.0}] 45.0 6 $limit
-    join_tracks ib_fda [expr {$yrow(D) + 4.0}] [expr {$yrow(G) + 2.0}] 20.0 6 46
-    join_tracks $N(pdb) [expr {$yrow(B) + 5.0}] [expr {$yrow(C) + 5.0}] 50.0 40 $limit
-    join_tracks $N(pdb) [expr {$yrow(C) + 5.0}] $ypdb 60.0 6 $limit
-    join_tracks $N(pdb) $ypdb [expr {$yrow(H) + 3.0}] 30.0 6 46
+    join_tracks $N(fb) [expr {$yrow(B) + 5.0}] [expr {$yrow(C) + 5.0}] 47.0 9.0 50.0
+    join_tracks $N(fb) [expr {$yrow(C) + 5.0}] $yfb 48.0 9.0 50.0
+    join_tracks ib_fda [expr {$yrow(A) + 4.0}] [expr {$yrow(D) + 4.0}] 48.0 9.0 $limit
+    join_tracks ib_fda [expr {$yrow(D) + 4.0}] [expr {$yrow(G) + 2.0}] 23.0 9.0 49.0
+    join_tracks $N(pdb) [expr {$yrow(B) + 5.0}] [expr {$yrow(C) + 5.0}] 53.0 43.0 $limit
+    join_tracks $N(pdb) [expr {$yrow(C) + 5.0}] $ypdb 63.0 9.0 $limit
+    join_tracks $N(pdb) $ypdb [expr {$yrow(H) + 3.0}] 33.0 9.0 49.0
     if {$s eq "p"} {
-        join_tracks xfda_cmfb [expr {$yrow(B) + 4.0}] [expr {$yrow(B) + 6.0}] 52.0 46 $limit
-        set xcms [join_tracks xfda_cms $ycms [expr {$yrow(A) + 5.0}] 46.0 6 $limit]
-        join_tracks xfda_cms $ycms [expr {$yrow(F2) + 2.0}] 25.0 6 46
-        join_tracks xfda_st [expr {$yrow(D) + 4.0}] [expr {$yrow(F2) + 2.0}] 40.0 6 46
-        join_tracks xfda_pdb $ypdb [expr {$yrow(F2) + 2.0}] 30.0 6 46
-        join_tracks xfda_pdb [expr {$yrow(F2) + 2.0}] [expr {$yrow(F3) + 2.0}] 30.0 6 46
-        join_tracks ib_fda [expr {$yrow(G) + 2.0}] [expr {$yrow(F2) + 2.0}] 40.0 6 46
-        join_tracks ib_dac [expr {$yrow(E) + 3.0}] [expr {$yrow(F1) + 2.0}] 30.0 6 46
+        join_tracks xfda_cmfb [expr {$yrow(B) + 4.0}] [expr {$yrow(B) + 6.0}] 55.0 49.0 $limit
+        set xcms [join_tracks xfda_cms $ycms [expr {$yrow(A) + 5.0}] 49.0 9.0 $limit]
+        join_tracks xfda_cms $ycms [expr {$yrow(F2) + 2.0}] 28.0 9.0 49.0
+        join_tracks xfda_st [expr {$yrow(D) + 4.0}] [expr {$yrow(F2) + 2.0}] 43.0 9.0 49.0
+        join_tracks xfda_pdb $ypdb [expr {$yrow(F2) + 2.0}] 33.0 9.0 49.0
+        join_tracks xfda_pdb [expr {$yrow(F2) + 2.0}] [expr {$yrow(F3) + 2.0}] 33.0 9.0 49.0
+        join_tracks ib_fda [expr {$yrow(G) + 2.0}] [expr {$yrow(F2) + 2.0}] 43.0 9.0 49.0
+        join_tracks ib_dac [expr {$yrow(E) + 3.0}] [expr {$yrow(F1) + 2.0}] 33.0 9.0 49.0
         foreach net {xdac_dh xdac_halfa} {
-            join_tracks $net [expr {$yrow(E) + 3.0}] [expr {$yrow(F1) + 2.0}] 35.0 6 46
+            join_tracks $net [expr {$yrow(E) + 3.0}] [expr {$yrow(F1) + 2.0}] 38.0 9.0 49.0
         }
-        join_tracks pd [expr {$yrow(F1) + 2.0}] [expr {$yrow(F2) + 2.0}] 30.0 6 46
-        join_tracks pd [expr {$yrow(F2) + 2.0}] [expr {$yrow(F3) + 2.0}] 30.0 6 46
+        join_tracks pd [expr {$yrow(F1) + 2.0}] [expr {$yrow(F2) + 2.0}] 33.0 9.0 49.0
+        join_tracks pd [expr {$yrow(F2) + 2.0}] [expr {$yrow(F3) + 2.0}] 33.0 9.0 49.0
         foreach net {half xdac_halfa xdac_halfb} {
-            join_tracks $net [expr {$yrow(F1) + 2.0}] [expr {$yrow(F3) + 2.0}] 30.0 6 46
+            join_tracks $net [expr {$yrow(F1) + 2.0}] [expr {$yrow(F3) + 2.0}] 33.0 9.0 49.0
         }
     } else {
-        join_tracks xfda_earef [expr {$yrow(B) + 5.0}] [expr {$yrow(F3n) + 2.0}] 44.0 6 46]
-        join_tracks xfda_st [expr {$yrow(D) + 4.0}] [expr {$yrow(F3n) + 2.0}] 40.0 6 46
+        join_tracks xfda_earef [expr {$yrow(B) + 5.0}] [expr {$yrow(F3n) + 2.0}] 47.0 9.0 49.0
+        join_tracks xfda_st [expr {$yrow(D) + 4.0}] [expr {$yrow(F3n) + 2.0}] 43.0 9.0 49.0
     }
 
     # shared lines meet their twins at the axis
@@ -1411,10 +1409,10 @@ set side p
 # avdd from above the ladder MIMs, both up to the avdd strap at the top
 set yspine_top [expr {$ytop + 0.6}]
 foreach side {p n} {
-    foreach net {avss avdd} x {1.3 3.9} {
+    foreach net {avss avdd} x {2.1 6.3} {
         foreach t $tracks($side,$net) {
             set y [lindex $t 0]
-            if {[lindex [reach_range $net $y] 0] < 8.0} {reach $net $y $x}
+            if {[lindex [reach_range $net $y] 0] < $xrow} {reach $net $y $x}
         }
     }
 }
@@ -1449,23 +1447,23 @@ foreach side {p n} {draw_tracks}
 
 # spines, with the supply tracks landing on them
 foreach side {p n} {
-    foreach net {avss avdd} x {1.3 3.9} ybottom [list 0.2 [expr {$ybank + 0.5}]] {
-        wire m3 $net $x $ybottom $x $yspine_top 2.0
+    foreach net {avss avdd} x {2.1 6.3} ybottom [list 0.2 [expr {$ybank + 0.5}]] {
+        rect m3 [expr {$x - 1.8}] $ybottom [expr {$x + 1.8}] [expr {$yspine_top + ($net eq "avdd" ? 1.6 : 0.0)}]
+        record wire $net m3 3.6 net 1
         foreach t $tracks($side,$net) {
             set y [lindex $t 0]
             if {$y < $ybottom || [lindex [reach_range $net $y] 0] > $x + 0.1} continue
-            cuts 3 $net $x $y 3 2
+            cuts 3 $net $x $y 6 3
         }
     }
 }
 set side p
-wire m4 avss 0.3 1.0 [expr {2 * $axis - 0.3}] 1.0 1.6
-wire m4 avdd 0.3 [expr {$yspine_top + 0.8}] [expr {2 * $axis - 0.3}] [expr {$yspine_top + 0.8}] 1.6
+wire m4 avss 1.1 1.0 [expr {2 * $axis - 1.1}] 1.0 1.6
+wire m4 avdd 1.1 [expr {$yspine_top + 0.8}] [expr {2 * $axis - 1.1}] [expr {$yspine_top + 0.8}] 1.6
 foreach side {p n} {
-    cuts 3 avss 1.3 1.0 3 2
-    cuts 3 avdd 3.9 [expr {$yspine_top + 0.8}] 3 2
-    wire m3 avdd 3.9 $yspine_top 3.9 [expr {$yspine_top + 0.8}] 2.0
-    wire m3 avss 1.3 $yspine_top 1.3 [expr {$yspine_top + 1.6}] 2.0
+    cuts 3 avss 2.1 1.0 6 3
+    cuts 3 avdd 6.3 [expr {$yspine_top + 0.8}] 6 3
+
 }
 
 # ties from every ring to its supply
@@ -1524,7 +1522,9 @@ puts [format "rings: %d, longest path from a ring point to its tie %.1f um, abou
 set out [open caetia_core.wires w]
 puts $out "# caetia_core conductors, written by layout/caetia_core.tcl"
 puts $out "# device NAME MODEL L GATE A B | wire NET LAYER WIDTH CARRIER SHARE | cuts NET LEVEL COUNT CARRIER SHARE"
-foreach line $records {puts $out $line}
+foreach line [lsort -command {apply {{a b} {expr {[string match device* $b] - [string match device* $a]}}}} $records] {
+    puts $out $line
+}
 close $out
 
 select top cell

@@ -76,18 +76,18 @@ C {devices/iopin.sym} -400 -140 0 0 {name=p8 lab=s3}
 C {devices/iopin.sym} -400 -100 0 0 {name=p9 lab=s4}
 C {devices/iopin.sym} -400 -60 0 0 {name=p10 lab=s5}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 100 0 0 {name=R1 L=19.08 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 100 0 0 {name=C1 model=cap_mim_m3_1 W=9.0 L=9.0 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 100 0 0 {name=C1 model=cap_mim_m3_1 W=9.4 L=9.4 MF=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 400 0 0 {name=R2 L=14.11 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 100 400 0 0 {name=R3 L=14.11 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 400 0 0 {name=C2 model=cap_mim_m3_1 W=10.35 L=10.35 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 400 0 0 {name=C2 model=cap_mim_m3_1 W=10.9 L=10.9 MF=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 700 0 0 {name=R4 L=24.16 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 100 700 0 0 {name=R5 L=24.16 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 700 0 0 {name=C3 model=cap_mim_m3_1 W=8.7 L=8.7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 700 0 0 {name=C3 model=cap_mim_m3_1 W=9.45 L=9.45 MF=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 1000 0 0 {name=R6 L=24.16 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 100 1000 0 0 {name=R7 L=24.16 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 200 1000 0 0 {name=R8 L=24.16 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 300 1000 0 0 {name=R9 L=24.16 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 1000 0 0 {name=C4 model=cap_mim_m3_1 W=5.65 L=5.65 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 1000 0 0 {name=C4 model=cap_mim_m3_1 W=6.75 L=6.75 MF=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 1300 0 0 {name=R10 L=24.16 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 100 1300 0 0 {name=R11 L=24.16 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 200 1300 0 0 {name=R12 L=24.16 model=res_high_po_0p35 spiceprefix=X mult=1}
@@ -96,7 +96,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 400 1300 0 0 {name=R14 L=24.16 model=res_h
 C {sky130_fd_pr/res_high_po_0p35.sym} 500 1300 0 0 {name=R15 L=24.16 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 600 1300 0 0 {name=R16 L=24.16 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 700 1300 0 0 {name=R17 L=24.16 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1300 0 0 {name=C5 model=cap_mim_m3_1 W=3.3 L=3.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1300 0 0 {name=C5 model=cap_mim_m3_1 W=4.3 L=4.3 MF=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 1600 0 0 {name=R18 L=24.16 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 100 1600 0 0 {name=R19 L=24.16 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 200 1600 0 0 {name=R20 L=24.16 model=res_high_po_0p35 spiceprefix=X mult=1}
@@ -113,7 +113,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 1200 1600 0 0 {name=R30 L=24.16 model=res_
 C {sky130_fd_pr/res_high_po_0p35.sym} 1300 1600 0 0 {name=R31 L=24.16 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1400 1600 0 0 {name=R32 L=24.16 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1500 1600 0 0 {name=R33 L=24.16 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 1600 0 0 {name=C6 model=cap_mim_m3_1 W=3.0 L=3.0 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 1600 0 0 {name=C6 model=cap_mim_m3_1 W=3.8 L=3.8 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 100 0 0 {name=MN1 L=0.15 W=44 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
