@@ -94,8 +94,6 @@ proc clear_m3 {x width y1 y2 {net {}} {levels {3 3}}} {
     set hi [expr {max($a, $b)}]
     set bottom [grid [expr {min($y1, $y2) - max(0.31, $width / 2.0)}]]
     set top [grid [expr {max($y1, $y2) + max(0.31, $width / 2.0)}]]
-    set touching 0
-    set near 0
     foreach r $::m3 {
         lassign $r x1 ry1 x2 ry2 owner
         set gapx [expr {max($x1 - $hi, $lo - $x2)}]
@@ -116,7 +114,7 @@ proc clear_m3 {x width y1 y2 {net {}} {levels {3 3}}} {
             if {$cl != $level} continue
             set dx [expr {abs($px - $cx)}]
             set dy [expr {abs($py - $cy)}]
-            if {($dx > 0 || $dy > 0) && $dx < 80 + ($width - 0.4) * 100 && $dy < 80} {set ::last_cut $c; return 0}
+            if {($dx > 0 || $dy > 0) && $dx < 80 + ($width - 0.4) * 100 && $dy < 80} {return 0}
         }
     }
     return 1
@@ -308,7 +306,7 @@ proc mos {name model w l nf xl yc a g b {options {}}} {
     wire m2 $a $xa $ya $last_a $ya $opt(wa) $name
     wire m2 $b $first_b $yb $xb $yb $opt(wb) $name
 
-    # the device and each side's columns
+    # the device and each side's columns, for the current check
     record device $name $model $l $g $a $b
     set mcons [column_mcons $wf]
     foreach net [list $a $b] columns [list $columns_a $columns_b] {
@@ -326,8 +324,6 @@ proc mos {name model w l nf xl yc a g b {options {}}} {
         lappend ::pins_of($::side) $name.$pin
     }
     set ::options($name) [dict merge {a {1 1 1} b {1 1 1}} $opt(drops)]
-    set xs [list [{*}$map $left] [{*}$map $right]]
-    set ::extent($name) [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $ybot $ytop]
     return [expr {$xb + 0.35}]
 }
 
@@ -360,7 +356,7 @@ proc ring {kind x1 y1 x2 y2} {
 }
 
 # Ties from a ring's first metal up to the supply track over its long sides,
-# at the corners and at most 15 um apart
+# near the corners and at most about 10 um apart
 proc ring_ties {index} {
     lassign [lindex $::rings $index] ::side kind x1 y1 x2 y2
     set count [expr {int(ceil(($x2 - $x1 - 1.0) / 10.0)) + 1}]
@@ -394,10 +390,6 @@ proc free_near {want low high width y1 y2 {net {}}} {
             if {$x < $low || $x > $high} continue
             if {[clear_m3 $x $width $y1 $y2 $net]} {return $x}
         }
-    }
-    for {set x $low} {$x <= min($high, $low + 80)} {set x [expr {$x + 1.0}]} {
-        set b [blockers $x $width $y1 $y2]
-        puts "free? $x [llength $b] $b cut [clear_m3 $x $width $y1 $y2 $net] [info exists ::last_cut] [expr {[info exists ::last_cut] ? $::last_cut : {}}]"
     }
     error "no clear third metal near $want between $y1 and $y2"
 }
@@ -473,7 +465,6 @@ proc row {x0 y kind specs tracks} {
         foreach net $nets {track $net [expr {$yt + $width / 2.0}] $width}
         set yt [expr {$yt + $width + 0.3}]
     }
-    set ::row_extent [list $x1 $x2]
     return $y2
 }
 
@@ -509,7 +500,6 @@ proc route_pins {} {
                 if {$u >= $low - 0.001 && $u <= $high + 0.001} {lappend places $u}
             }
         }
-        set chosen {}
         for {set k 0} {$k < $count} {incr k} {
             set want [expr {$low + ($k + 0.5) * ($high - $low) / $count}]
             if {$count == 1} {set want [expr {$end eq "b" ? $high : $low}]}
@@ -518,10 +508,7 @@ proc route_pins {} {
                 if {$best ne {} && abs($x - $want) >= abs($best - $want)} continue
                 if {[clear_m3 $x $width $ystrap $ytrack $net {2 3}]} {set best $x}
             }
-            if {$best eq {}} {
-                foreach x $places {puts "place $x: [blockers $x $width $ystrap $ytrack]"}
-                error "no clear drop for $pin ($::side) to $net at $ytrack from $ystrap"
-            }
+            if {$best eq {}} {error "no clear drop for $pin ($::side) to $net at $ytrack"}
             if {$end eq "g"} {
                 set ystrap [expr {$ystrap + 0.2}]
                 rect m1 [expr {$best - 0.115}] [expr {$ystrap - 0.2}] [expr {$best + 0.115}] $ystrap
@@ -557,21 +544,6 @@ proc link {net y1 y2 want {low 0} {high 1e9} {width 0.4} {ncut 1} {share 1} {row
     reach $net $y1 $x
     reach $net $y2 $x
     return $x
-}
-
-proc blockers {x width y1 y2} {
-    set a [tx [expr {$x - $width / 2.0 - 0.3}]]
-    set b [tx [expr {$x + $width / 2.0 + 0.3}]]
-    set lo [expr {min($a, $b)}]
-    set hi [expr {max($a, $b)}]
-    set bottom [grid [expr {min($y1, $y2) - 0.5}]]
-    set top [grid [expr {max($y1, $y2) + 0.5}]]
-    set found {}
-    foreach r $::m3 {
-        lassign $r x1 y1 x2 y2 owner
-        if {$x1 < $hi && $x2 > $lo && $y1 < $top && $y2 > $bottom} {lappend found [list {*}[lmap v [lrange $r 0 3] {expr {$v / 200.0}}] $owner]}
-    }
-    return $found
 }
 
 # Net of each role on this side: own input, first-stage output, output
@@ -655,7 +627,6 @@ proc column_width {k} {
 proc half_rows {y} {
     global N size fingers xrow xinner xdac
     set gap 2.0
-    set xs {}
     set x $xrow
     foreach k {1 2 3 4 5 6} {
         if {$k == 3} {set x $xrow}
@@ -676,7 +647,7 @@ proc half_rows {y} {
             {drops {a {1 2 1} b {1 2 1}}}] \
         [list tail$sfx nfet_01v8 $half_tail $size(tail_l) $fingers(tail) avss ib_fda $N(tail) \
             {wa 1.0 wb 1.0 drops {a {3 2 1} b {3 2 1}}}]
-    set ::yrow(A) [expr {$y + (0)}]
+    set ::yrow(A) $y
     set y [row $xrow $y p $specs [roles {{{on1 on2} 0.4} {{t1 t2} 0.4} {fb 0.4} {eatail 0.4} {ib_fda 0.4} {tail 1.0} {cmg 0.4}}]]
 
     # B: gates of taps 1 and 2, CMFB load half and its clamp, first-stage load
@@ -687,7 +658,7 @@ proc half_rows {y} {
         [list cmclamp$sfx pfet_01v8 $size(clamp_w) $size(clamp_l) 1 avdd $N(pdb) $N(cmd)] \
         [list load$sfx pfet_01v8 $size(load_w) $size(load_l) $fingers(load) avdd $N(cmfb) $N(o1) \
             {wa 0.6 wb 0.6 drops {a {2 2 1} b {2 2 1}}}]
-    set ::yrow(B) [expr {$y + ($gap)}]
+    set ::yrow(B) [expr {$y + $gap}]
     set y [row $xrow [expr {$y + $gap}] n $specs \
         [roles {{{onb1 onb2} 0.4} {{t1 t2} 0.4} {s0 0.4} {s1 0.4} {fb 0.4} {cmd 0.4} {pdb 0.4} {o1 0.6} {cmfb 0.4}}]]
     set ::ycmfb [lindex $::tracks($::side,xfda_cmfb) end 0]
@@ -700,7 +671,7 @@ proc half_rows {y} {
         lappend specs [list dacinv${k}$sfx pfet_01v8 $size(dac_inv_p_w) $size(dac_inv_l) 1 avdd $N(di$k) $N(dg$k)]
     }
     lappend specs [list o1clamp$sfx pfet_01v8 $size(clamp_w) $size(clamp_l) 1 avdd $N(pdb) $N(o1)]
-    set ::yrow(C) [expr {$y + ($gap)}]
+    set ::yrow(C) [expr {$y + $gap}]
     set y [row $xrow [expr {$y + $gap}] n $specs \
         [roles {{{onb3 onb4 onb5 onb6} 0.4} {t3 0.4} {t4 0.4} {t5 0.4} {t6 0.4} {s2 0.4} {s3 0.4} {s4 0.4} {s5 0.4} {fb 0.4}
                 {di4 0.4} {di3 0.4} {di2 0.4} {di1 0.4} {di0 0.4} {pdb 0.4} {o1 0.4}}]]
@@ -714,7 +685,7 @@ proc half_rows {y} {
     }
     lappend specs \
         [list pull$sfx nfet_01v8 $size(start_pull_w) $size(start_pull_l) 1 avss $N(st) $N(o1)]
-    set ::yrow(D) [expr {$y + ($gap)}]
+    set ::yrow(D) [expr {$y + $gap}]
     set y [row $xrow [expr {$y + $gap}] p $specs \
         [roles {{{on3 on4 on5 on6} 0.4} {{t3 t4 t5 t6} 0.4} {fb 0.4} {dg4 0.4} {dg3 0.4} {dg2 0.4} {dg1 0.4} {dg0 0.4}
                 {ib_fda 0.4} {st 0.4}}]]
@@ -737,7 +708,7 @@ proc half_rows {y} {
         lappend specs [list @ [expr {$xdac + 5 * $inverter + 2.53}]] \
             [list dachalfsw nfet_01v8 [lindex $size(dac_switch_w) 0] $size(dac_switch_l) 1 xdac_dh xdac_halfa o1p]
     }
-    set ::yrow(E) [expr {$y + ($gap)}]
+    set ::yrow(E) [expr {$y + $gap}]
     set y [row $xrow [expr {$y + $gap}] p $specs \
         [roles {{xdac_dh 0.4} {xdac_halfa 0.4} {d4 0.4} {d3 0.4} {d2 0.4} {d1 0.4} {d0 0.4} {ib_dac 0.4} {o1 0.6}}]]
     return $y
@@ -787,11 +758,6 @@ proc mim {name w l x y {flip 0}} {
         dict set result $part [list [expr {min($a, $b)}] $v1 [expr {max($a, $b)}] $v2]
     }
     return $result
-}
-
-proc mid {rect axis} {
-    lassign $rect x1 y1 x2 y2
-    return [expr {$axis eq "x" ? ($x1 + $x2) / 2.0 : ($y1 + $y2) / 2.0}]
 }
 
 # Third metal keeps 1.2 um from a MIM's plate region (capm grown by 0.14),
@@ -1019,7 +985,6 @@ proc top_half {y} {
     global N size fingers xrow axis
     set s $::side
     set gap 2.0
-    set xcap [expr {$axis - 1.5 - $::miller_width - 1.86}]
 
     # CM sense resistor from the own output to cms, both ends at the bottom, and its MIM
     set lengths [lrepeat $size(sense_n) $size(sense_l)]
