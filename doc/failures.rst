@@ -285,3 +285,13 @@ MIMs overdamped every range: 0.4 % overshoot and 48.1 MHz at 20k and tt, against
 before. The first refit was made on an extraction with the old MIM outlines and a bias that was
 12 % too high. Built, it gave 6.0 % overshoot at 200k and ss, -20 C. The second pass was fitted
 on the built layout and holds about 3 % at every range there.
+
+Phase margin of the schematic ladder
+------------------------------------
+
+The refitted segment MIMs are sized for the extracted ladder, whose taps carry 23 to 69 fF.
+The loop bench builds the core from the schematic leaves, which have none of that, and there
+pm_diff falls to 50.6, 36.3 and 29.6 deg at 200k, 400k and 800k at ss, -20 C. The same deck
+with the extracted core, the probe between drvp/drvn and outp/outn, reads at least 60.4 deg at
+every range at ss, -20 C, ff, -20 C and ss, -20 C with low R and C, and the extracted core's
+step overshoot is at most 3.1 %. The loop therefore has to be read on the extracted core.

@@ -90,21 +90,77 @@ bias current rises as the resistors fall.
 
 ## Layout
 
-caetia_core (the amplifier, the trim DAC, both ladders, the dummy MIM and the feedback joins)
-is drawn by one Magic script, `layout/caetia_core.tcl`, which places the kit's device cells and
-wires them. The input pair is split A B A with dummy fingers and its own guard ring. Each ladder
-piece lies beside its twin on the other side, the ladder MIMs sit over the ladder resistors,
-and the Miller MIMs sit above the second stage. The core measures 125.7 um by 214.5 um
-(26,964 um2, against the plan's budget of 0.03 mm2), with zero DRC errors in the kit's KLayout
-deck and in Magic, and an LVS match (`signoff run signoff/caetia_core.toml`). Every row of
-`signoff/caetia.toml` is simulated on its capacitance extraction, and the phase-margin rows on
-the schematic core, as the specification asks. The bias block, the comparator and the
-controller stay schematic.
+caetia_core (the amplifier, the trim DAC, both ladders and the dummy MIM) is drawn by one Magic
+script, `layout/caetia_core.tcl`, which places the kit's device cells and wires them with
+straight runs: second-metal straps on the devices, third-metal drops and fourth-metal tracks
+over each row. The core is two mirror images about one vertical axis. The p side (inp, o1p,
+drvp, outp, xladder_p) is drawn on the left and the same drawing, mirrored, with the n side's
+nets on the right, so that every net meets the same neighbours as its twin.
+
+From the bottom up:
+
+- The inputs enter at the bottom edge beside the axis, with avss between them, and the input
+  pair sits on the axis as a cross-coupled quad (each input's halves on opposite corners) with
+  dummy devices and its own ring. Below it the dummy detector MIM is on inn and a bare plate of
+  the same outline, with the same fourth-metal pad, is on inp.
+- Each ladder is beside the pair on its own side: 33 res_high_po pieces from the input outward,
+  the taps at the top, and the six segment MIMs over the pieces. A channel above the pieces
+  carries the six taps to their gates.
+- Five rows hold the transmission gates and their inverters on the outer part, and the tail,
+  loads, CMFB, DAC and start-up devices on the inner part.
+- In the channel above the rows the outputs and the output-stage drains change sides at the
+  axis, because each ladder feeds back from the other side's output and the Miller quad is
+  cross-coupled.
+- The output stage (sink, source and clamp) sits on the outer edge beside the common-centroid
+  Miller quad, which carries the two units of each side on opposite corners.
+
+The shared devices (tail, CMFB tail, DAC sources) are drawn as two halves, one on each side.
+The devices that only one side has are small: the DAC's half-unit cell, the DAC reference, the
+bias mirror's diode, the power-down inverter and the start-up sense are on the p side, the
+start-up load on the n side.
+
+Every wire and via array is sized for its current at ss, 85 C, 1.62 V with R and C low, where
+the extracted core draws 7.42 mA from avdd and each output-stage device 2.23 mA
+(`layout/currents.sp` prints the operating point through `layout/currents.toml`). The sizes
+are the kit's DC limits for Tj = 90 C (met1 and met2 2.8 mA/um, met3 and met4 6.8 mA/um, 0.36 mA
+an mcon, 0.29 mA a via, 0.48 mA a via2 or via3). The script writes every conductor that
+carries DC current, with the device or net whose current it carries, to
+`build/layout/caetia_core.wires`. Every guard ring is strapped on first metal with a contact
+at most 0.9 um apart and tied to its supply track at the corners and about every 10 um. The
+build prints the longest path from a ring point to its tie (7.9 um, about 15 Ohm).
+
+`make twins` extracts the core and prints the parasitic capacitance of each net beside its
+twin, and fails where a pair differs by more than 5 % of the larger:
+
+| Net | fF | Twin | fF | Difference |
+|---|---|---|---|---|
+| inp | 59.2 | inn | 59.0 | 0.2 % |
+| outp | 137.9 | outn | 140.8 | 2.1 % |
+| drvp | 319.0 | drvn | 316.1 | 0.9 % |
+| o1p | 195.3 | o1n | 191.1 | 2.2 % |
+| ladder taps t1 to t6 | 68.9 to 23.8 | | 68.8 to 23.4 | 1.4 % at most |
+| inp to outn | 0 | inn to outp | 0 | |
+| inp to outp | 0 | inn to outn | 0 | |
+
+The core measures 162.2 um by 171.9 um (27,889 um2, against the plan's budget of 0.03 mm2),
+with zero DRC errors in the kit's KLayout deck and in Magic, and an LVS match
+(`signoff run signoff/caetia_core.toml`). Every row of `signoff/caetia.toml` is simulated on
+its capacitance extraction, and the phase-margin rows on the schematic core, as the
+specification asks. The bias block, the comparator and the controller stay schematic.
 
 ![caetia_core as drawn](doc/layout_core.png)
 
-The picture is the drawn layout, made by `make layout-png` (scripts/layout_png.py) from the GDS
-that `make layout` builds from layout/caetia_core.tcl as of commit 425ba90.
+The picture is made by `make layout-png` (scripts/layout_png.py) from the GDS that
+`make layout` builds from layout/caetia_core.tcl.
+
+| Port | Edge |
+|---|---|
+| inp, inn | bottom, beside the axis |
+| outp, drvp | left, next to each other |
+| outn, drvn | right, next to each other |
+| avss | strap along the bottom edge |
+| avdd | strap along the top edge |
+| ib_fda, ib_dac, vocm, pd, s0 to s5, c0 to c4, half | left (vocm right) |
 
 ## Ports
 
@@ -148,9 +204,10 @@ signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/p
 | Command | What it does |
 |---|---|
 | `make` | netlists the xschem leaves, synthesises caetia_ctrl to sky130_fd_sc_hd cells, and runs the channel at tt: it prints the trim code, the offset after trim and the pulse transimpedance |
-| `make test` | unit tests of the bench measures, the Icarus test of the controller, then `signoff run` whole on every configuration in signoff/ (caetia.toml and the drawn core's caetia_core.toml), and the pending list. CI runs this through `.ci/run` |
+| `make test` | unit tests of the bench measures, the Icarus test of the controller, the twin capacitances of the extracted core, then `signoff run` whole on every configuration in signoff/ (caetia.toml and the drawn core's caetia_core.toml), and the pending list. CI runs this through `.ci/run` |
 | `make layout` | draws caetia_core in Magic into build/layout/caetia_core.gds |
 | `make layout-png` | the picture of the drawn core, doc/layout_core.png |
+| `make twins` | the extracted core's parasitic capacitance of each net beside its twin, within 5 % |
 | `make crossings` | each block's shortest bench at the corner crossings (crossings/crossings.toml), then doc/crossings.rst. About 60 CPU-minutes, outside CI |
 | `make logic` | the logic bench and the reset test in Icarus, on the RTL and the gate-level controller |
 | `make flow` | caetia_ctrl through the kit's stock OpenROAD flow (sky130hd) into build/flow, with its slack and violations |
@@ -165,14 +222,14 @@ signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/p
 |---|---|
 | xschem/ | leaf cells caetia_bias, caetia_fda, caetia_ladder, caetia_trim_dac and caetia_cmp, the sources of the circuit |
 | spice/ | caetia_core and the caetia macro, written by hand above the leaves |
-| layout/ | the Magic script that draws caetia_core |
+| layout/ | the Magic script that draws caetia_core, and the operating point for its wire sizes |
 | crossings/ | the configuration of the corner crossings, kept out of signoff/ so that CI does not run it |
 | rtl/ | caetia_ctrl in SystemVerilog |
 | model/ | the real-number model caetia_model and its parameters at tt |
 | flow/ | the OpenROAD flow script of caetia_ctrl, its configuration, constraints and figure reader |
 | studies/ | the configuration of the OTDR study's transistor run, kept out of signoff/ |
 | benches/ | ngspice decks, one per bench, post.py for the figures read from waveforms, the model bench (model.py, model_fit.py, model_tb.sv) and the logic bench |
-| scripts/ | controller synthesis and its SPICE writer, the layout picture, the crossings record, the datasheet's tables and curves, and the OTDR study |
+| scripts/ | controller synthesis and its SPICE writer, the layout picture, the twin-capacitance check, the crossings record, the datasheet's tables and curves, and the OTDR study |
 | signoff/ | the configurations of the macro and the drawn core, their locked limits and the pending list |
 | tests/ | unit tests, the controller's Icarus test, cases and planted faults |
 | doc/ | datasheet, design review, design failures and the crossings record |
