@@ -211,7 +211,8 @@ def test_blocks_deck_runs_noise_last_on_the_sparse_solver():
     others = [number for number, line in enumerate(lines) if line.split()[:1] in (["tran"], ["ac"], ["op"])]
     assert len(noises) == 6 and min(noises) > sparse > max(others)
     assert all(lines[number + 1] == "setplot previous" for number in noises)
-    assert ".nodeset v(xdut.vocm)=1.0" in lines
+    assert any(line.endswith("/benches/macro.inc") for line in lines)
+    assert ".nodeset v(xdut.vocm)=1.0" in (model.ROOT / "benches/macro.inc").read_text().splitlines()
 
 
 # Trim step and the model's sweep
