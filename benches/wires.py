@@ -64,8 +64,9 @@ def read_wires(path):
         except ValueError:
             raise WireError(f"{path}:{number} is not a device, wire or cuts line: {line.strip()}") from None
     for kind, net, layer, size, carrier, share, number in conductors:
-        if carrier != "net" and carrier not in devices:
-            raise WireError(f"{path}:{number} names device {carrier}, which no device line gives")
+        for name in carrier.split("+") if carrier != "net" else []:
+            if name not in devices:
+                raise WireError(f"{path}:{number} names device {name}, which no device line gives")
     if not conductors:
         raise WireError(f"{path} lists no conductor")
     return devices, conductors
@@ -111,16 +112,26 @@ def net_currents(devices, currents):
 
 
 def carrier_currents(layout, devices, currents):
-    """Current of each drawn device: every extracted finger with its model, length, gate and diffusion nets."""
+    """Current of each drawn device: every extracted finger with its model, length, gate and diffusion
+    nets. Halves of one device drawn apart share a key, and each is given the whole."""
     found = {}
-    for name, (model, length, gate, ends) in layout.items():
+    for name, key in layout.items():
+        model, length, gate, ends = key
         fingers = [finger for finger, drain, finger_gate, source, finger_model, finger_length in devices
                    if finger_model == model and abs(finger_length - length) < 1e-3 and finger_gate == gate
                    and frozenset((drain, source)) == ends]
         if not fingers:
             raise WireError(f"drawn device {name} ({model}, l = {length:g}, gate {gate}) matches no extracted device")
-        found[name] = sum(abs(currents[finger]) for finger in fingers)
+        found[name] = (key, sum(abs(currents[finger]) for finger in fingers))
     return found
+
+
+def carried(carrier, net, nets, carriers):
+    """Current through a conductor: the net's whole current, or the devices' named with + between them."""
+    if carrier == "net":
+        return nets.get(net, 0.0)
+    groups = dict(carriers[name] for name in carrier.split("+"))
+    return sum(groups.values())
 
 
 def judge(conductors, nets, carriers, limits):
@@ -131,7 +142,7 @@ def judge(conductors, nets, carriers, limits):
             raise WireError(f"line {number}: the kit's LEF gives {layer} no DC limit")
         if (kind == "cuts") != layer.startswith(("mcon", "via")):
             raise WireError(f"line {number}: {kind} on {layer}")
-        current = (nets.get(net, 0.0) if carrier == "net" else carriers[carrier]) / share
+        current = carried(carrier, net, nets, carriers) / share
         capacity = size * limits[layer]
         rows.append((current / capacity, kind, net, layer, size, carrier, share, current, capacity))
     return sorted(rows, reverse=True)

@@ -536,11 +536,11 @@ proc draw_tracks {} {
 }
 
 # Third-metal link between two tracks of one net, near x
-proc link {net y1 y2 want {low 0} {high 1e9} {width 0.4} {ncut 1} {share 1} {rows 1}} {
+proc link {net y1 y2 want {low 0} {high 1e9} {width 0.4} {ncut 1} {share 1} {rows 1} {carrier net}} {
     set x [free_near $want $low $high [expr {max($width, ($ncut - 1) * 0.6 + 0.4)}] $y1 $y2 $net]
-    wire m3 $net $x $y1 $x $y2 $width net $share
-    cuts 3 $net $x $y1 $ncut $rows net $share
-    cuts 3 $net $x $y2 $ncut $rows net $share
+    wire m3 $net $x $y1 $x $y2 $width $carrier $share
+    cuts 3 $net $x $y1 $ncut $rows $carrier $share
+    cuts 3 $net $x $y2 $ncut $rows $carrier $share
     reach $net $y1 $x
     reach $net $y2 $x
     return $x
@@ -921,26 +921,29 @@ proc block {x1 y1 x2 y2} {
 # Two nets swap tracks at the axis: a runs from (axis - d, ya) to
 # (axis + d, yb) on third metal, b from (axis + d, ya) to (axis - d, yb) on
 # second metal.  Both ends of each are fourth-metal track ends unless bare.
-proc twist {a b ya yb d {ends track} {ncut 1} {width 0.4} {carrier {}}} {
+proc twist {a b ya yb d {ends track} {ncut 1} {width 0.4} {carriers {}}} {
+    lassign [concat $carriers $carriers] ca cb
     set ::side p
     set x1 [expr {$::axis - $d}]
     set x2 [expr {$::axis + $d}]
     set ym [expr {$ya + 0.9}]
     set ym2 [expr {$yb - 0.9}]
     if {$ends eq "track"} {
-        foreach {x y net} [list $x1 $ya $a $x2 $yb $a $x2 $ya $b $x1 $yb $b] {cuts 3 $net $x $y $ncut 1 $carrier}
-        foreach {x y} [list $x2 $ya $x1 $yb] {cuts 2 $b $x $y $ncut 1 $carrier}
+        foreach {x y net carrier} [list $x1 $ya $a $ca $x2 $yb $a $ca $x2 $ya $b $cb $x1 $yb $b $cb] {
+            cuts 3 $net $x $y $ncut 1 $carrier
+        }
+        foreach {x y} [list $x2 $ya $x1 $yb] {cuts 2 $b $x $y $ncut 1 $cb}
     } else {
         foreach {x y} [list $x1 $ya $x2 $yb $x2 $ya $x1 $yb] {via 1 $x $y}
         via 2 $x1 $ya
         via 2 $x2 $yb
     }
-    wire m3 $a $x1 $ya $x1 $ym $width $carrier
-    wire m3 $a $x1 $ym $x2 $ym $width $carrier
-    wire m3 $a $x2 $ym $x2 $yb $width $carrier
-    wire m2 $b $x2 $ya $x2 $ym2 $width $carrier
-    wire m2 $b $x2 $ym2 $x1 $ym2 $width $carrier
-    wire m2 $b $x1 $ym2 $x1 $yb $width $carrier
+    wire m3 $a $x1 $ya $x1 $ym $width $ca
+    wire m3 $a $x1 $ym $x2 $ym $width $ca
+    wire m3 $a $x2 $ym $x2 $yb $width $ca
+    wire m2 $b $x2 $ya $x2 $ym2 $width $cb
+    wire m2 $b $x2 $ym2 $x1 $ym2 $width $cb
+    wire m2 $b $x1 $ym2 $x1 $yb $width $cb
 }
 
 # Input pair: a cross-coupled quad on the axis in its own ring.  Each half
@@ -1135,7 +1138,7 @@ set side p
 ring p $xquad $yquad [expr {2 * $axis - $xquad}] $yquad_top
 lassign $pair_gates gate_bb gate_bt gate_tb gate_tt
 twist inp inn $gate_bt $gate_tb 1.2 gate
-twist o1p o1n {*}$yo1 1.8 track 3 0.5 net
+twist o1p o1n {*}$yo1 1.8 track 3 0.5 {pairbp pairbn}
 
 # Dummy detector on inn; the p side has a bare plate of the same outline
 set side n
@@ -1252,8 +1255,8 @@ proc reach_range {net y} {
 }
 
 # Link the tracks of net nearest to y1 and y2 near want
-proc join_tracks {net y1 y2 want {low 0} {high 1e9} {width 0.4} {ncut 1} {share 1} {rows 1}} {
-    link $net [track_y $net $y1] [track_y $net $y2] $want $low $high $width $ncut $share $rows
+proc join_tracks {net y1 y2 want {low 0} {high 1e9} {width 0.4} {ncut 1} {share 1} {rows 1} {carrier net}} {
+    link $net [track_y $net $y1] [track_y $net $y2] $want $low $high $width $ncut $share $rows $carrier
 }
 
 # every pin down or up to its track
@@ -1308,14 +1311,18 @@ foreach side {p n} {
     join_tracks $N(fb) [expr {$yrow(A) + 3.0}] [expr {$yrow(B) + 3.0}] 33.0 9.0 45.0
     join_tracks $N(fb) [expr {$yrow(D) + 3.0}] [expr {$yrow(C) + 3.0}] 33.0 9.0 50.0
 
-    # tail from the pair to the tail devices: 2.1 mA, half on each side
-    join_tracks $N(o1) [lindex $yo1 0] [expr {$yrow(B) + 5.0}] 69.0 $xquad $limit 1.6 3
+    # first-stage output: the load in row B feeds the pair below it (1.17 mA
+    # a side at the hottest corner) and the DAC switches above it (0.30 mA with
+    # every unit on one side); beyond row E it reaches gates alone
+    set switches [join [lmap k {4 3 2 1 0} {set _ dacsw$k$s}] +]
+    if {$s eq "p"} {append switches +dachalfsw}
+    join_tracks $N(o1) [lindex $yo1 0] [expr {$yrow(B) + 5.0}] 69.0 $xquad $limit 1.6 3 1 1 pairb$s
 
-    # first-stage output from the pair up to the output stage
+    # tail from the pair to the tail devices: 2.35 mA, half on each side
     join_tracks $N(tail) [expr {$yquad + 8.0}] [expr {$yrow(A) + 5.0}] 65.0 57.6 $limit 1.0 2 2 2
-    join_tracks $N(o1) [expr {$yrow(B) + 5.0}] [expr {$yrow(C) + 8.0}] 67.0 43.0 [expr {$axis - 9.0}] 0.4 3
-    join_tracks $N(o1) [expr {$yrow(C) + 8.0}] [expr {$yrow(E) + 3.0}] 67.0 9.0 [expr {$axis - 9.0}] 0.4 3
-    join_tracks $N(o1) [expr {$yrow(E) + 3.0}] [expr {$yrow(H) + 3.0}] 43.0 9.0 49.0 0.4 3
+    join_tracks $N(o1) [expr {$yrow(B) + 5.0}] [expr {$yrow(C) + 8.0}] 67.0 43.0 [expr {$axis - 9.0}] 0.4 3 1 1 $switches
+    join_tracks $N(o1) [expr {$yrow(C) + 8.0}] [expr {$yrow(E) + 3.0}] 67.0 9.0 [expr {$axis - 9.0}] 0.4 3 1 1 $switches
+    join_tracks $N(o1) [expr {$yrow(E) + 3.0}] [expr {$yrow(H) + 3.0}] 43.0 9.0 49.0 0.4 3 1 1 {}
 
     # ladder output, bias, power-down and start-up lines between rows
     join_tracks $N(fb) [expr {$yrow(B) + 5.0}] [expr {$yrow(C) + 5.0}] 47.0 9.0 50.0

@@ -85,7 +85,7 @@ def test_a_narrow_strap_is_overloaded(tmp_path):
     devices = wires.core_devices(tmp_path / "core.spice")
     layout, conductors = wires.read_wires(tmp_path / "core.wires")
     carriers = wires.carrier_currents(layout, devices, CURRENTS)
-    assert carriers == pytest.approx({"mp": 2.4, "mn": 2.4})
+    assert {name: current for name, (_, current) in carriers.items()} == pytest.approx({"mp": 2.4, "mn": 2.4})
     rows = wires.judge(conductors, wires.net_currents(devices, CURRENTS), carriers, limits())
     uses = [round(row[0], 4) for row in rows]
     assert uses == [round(2.4 / 1.4, 4), round(2.4 / 2.8, 4), round(1.2 / 1.92, 4), round(2.4 / 10.2, 4)]
@@ -114,7 +114,7 @@ def test_a_device_that_is_not_drawn_fails(tmp_path):
 
 
 @pytest.mark.parametrize("line", ["wire drvp m2 wide mp 1", "wire drvp m2 1.0 mp", "cuts drvp via2 4 nobody 1",
-                                  "wire drvp m2 0 mp 1", "strap drvp m2 1.0 mp 1"])
+                                  "wire drvp m2 0 mp 1", "strap drvp m2 1.0 mp 1", "wire drvp m2 1.0 mp+nobody 1"])
 def test_garbled_wire_lines_fail(tmp_path, line):
     (tmp_path / "core.wires").write_text(WIRES + line + "\n")
     with pytest.raises(wires.WireError):
@@ -163,3 +163,16 @@ def test_current_readings_must_cover_every_device(tmp_path):
         wires.read_currents(log, devices)
     with pytest.raises(wires.WireError, match="x3"):
         wires.read_currents(log + "\n@m.xdut.xcore.x3.msky130_fd_pr__nfet_01v8[id] = 1e-3", devices)
+
+
+def test_a_conductor_shared_by_several_devices(tmp_path):
+    """mp and mn add; a second name for mp's own fingers (its other half) is not counted twice."""
+    (tmp_path / "core.spice").write_text(NETLIST)
+    text = WIRES + "device mp2 pfet_01v8_lvt 0.35 o1p avdd drvp\nwire drvp m2 1.0 mp+mn 1\nwire drvp m2 1.0 mp+mp2 1\n"
+    (tmp_path / "core.wires").write_text(text)
+    devices = wires.core_devices(tmp_path / "core.spice")
+    layout, conductors = wires.read_wires(tmp_path / "core.wires")
+    rows = wires.judge(conductors, wires.net_currents(devices, CURRENTS),
+                       wires.carrier_currents(layout, devices, CURRENTS), limits())
+    currents = sorted(round(row[7], 6) for row in rows if row[5] in ("mp+mn", "mp+mp2"))
+    assert currents == [2.4, 4.8]
