@@ -5,7 +5,6 @@ caetia loop: differential and common-mode loop gain by Tian's probe, GBW, closed
 * drvp and drvn drive, outp and outn (ladders, CM sense, comparator and next
 * stage) are loaded. Both closed-loop bandwidths come from one sweep.
 .param rsel=0 tcode=16 dvdd=1.8
-.param dm_voltage=0 dm_current=0 cm_voltage=0 cm_current=0 photo=0
 .param s0_level={dvdd*(rsel==0)} s1_level={dvdd*(rsel==1)} s2_level={dvdd*(rsel==2)}
 .param s3_level={dvdd*(rsel==3)} s4_level={dvdd*(rsel==4)} s5_level={dvdd*(rsel==5)}
 .param c0_level={dvdd*(tcode-2*floor(tcode/2))} c1_level={dvdd*(floor(tcode/2)-2*floor(tcode/4))}
@@ -23,7 +22,7 @@ iph 0 apd dc 0 ac 1
 cdet_l apd_l 0 0.35p
 rdet_l apd_l inp_l 20
 idark_l 0 apd_l dc 1n
-iph_l 0 apd_l dc 0 ac {photo}
+iph_l 0 apd_l dc 0 ac 0
 cloadp_l outp_l 0 0.5p
 cloadn_l outn_l 0 0.5p
 rclk_l cmp_clk_l 0 50
@@ -62,41 +61,47 @@ xcore_l avdd 0 inp_l inn_l outp_l outn_l drvp_l drvn_l ib_fda_l ib_dac_l vocm_l 
 + s0_l s1_l s2_l s3_l s4_l s5_l c0_l c1_l c2_l c3_l c4_l half_l caetia_core
 
 * Tian's probe on each side: loaded minus driving node, and a current into the loaded node
-vprobe_p outp_l drvp_l dc 0 ac {dm_voltage+cm_voltage}
-vprobe_n outn_l drvn_l dc 0 ac {cm_voltage-dm_voltage}
-iprobe_p 0 outp_l dc 0 ac {dm_current+cm_current}
-iprobe_n 0 outn_l dc 0 ac {cm_current-dm_current}
+vprobe_p outp_l drvp_l dc 0 ac 0
+vprobe_n outn_l drvn_l dc 0 ac 0
+iprobe_p 0 outp_l dc 0 ac 0
+iprobe_n 0 outn_l dc 0 ac 0
 bvod_l vod_l 0 v=v(outp_l)-v(outn_l)
 
 .nodeset v(outp_l)=0.95 v(outn_l)=0.95 v(drvp_l)=0.95 v(drvn_l)=0.95 v(inp_l)=0.95 v(inn_l)=0.95
 .nodeset v(xcore_l.o1p)={vdd-0.65} v(xcore_l.o1n)={vdd-0.65} v(vocm_l)=1.0
 
 .control
+* Each injection is switched on by its source's ac magnitude, so the netlist
+* is read once. The sweep starts at 100 kHz, where every range is flat and
+* both loops still have gain.
 set wr_singlescale
 set wr_vecnames
-alterparam dm_voltage=1
-reset
-ac dec 40 10k 5g
+alter @vprobe_p[acmag] = 1
+alter @vprobe_n[acmag] = -1
+ac dec 40 100k 5g
 wrdata loop_dm_voltage.txt v(outp_l) v(outn_l) i(vprobe_p) i(vprobe_n) v(drvp_l) v(drvn_l) v(inp_l) v(inn_l)
-alterparam dm_voltage=0
-alterparam dm_current=1
-reset
-ac dec 40 10k 5g
+alter @vprobe_p[acmag] = 0
+alter @vprobe_n[acmag] = 0
+alter @iprobe_p[acmag] = 1
+alter @iprobe_n[acmag] = -1
+ac dec 40 100k 5g
 wrdata loop_dm_current.txt v(outp_l) v(outn_l) i(vprobe_p) i(vprobe_n) v(drvp_l) v(drvn_l) v(inp_l) v(inn_l)
-alterparam dm_current=0
-alterparam cm_voltage=1
-reset
-ac dec 40 10k 5g
+alter @iprobe_p[acmag] = 0
+alter @iprobe_n[acmag] = 0
+alter @vprobe_p[acmag] = 1
+alter @vprobe_n[acmag] = 1
+ac dec 40 100k 5g
 wrdata loop_cm_voltage.txt v(outp_l) v(outn_l) i(vprobe_p) i(vprobe_n)
-alterparam cm_voltage=0
-alterparam cm_current=1
-reset
-ac dec 40 10k 5g
+alter @vprobe_p[acmag] = 0
+alter @vprobe_n[acmag] = 0
+alter @iprobe_p[acmag] = 1
+alter @iprobe_n[acmag] = 1
+ac dec 40 100k 5g
 wrdata loop_cm_current.txt v(outp_l) v(outn_l) i(vprobe_p) i(vprobe_n)
-alterparam cm_current=0
-alterparam photo=1
-reset
-ac dec 40 10k 5g
+alter @iprobe_p[acmag] = 0
+alter @iprobe_n[acmag] = 0
+alter @iph_l[acmag] = 1
+ac dec 40 100k 5g
 wrdata loop_closed.txt v(vod_l) v(vod)
 .endc
 .end
