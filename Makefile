@@ -1,6 +1,8 @@
 # caetia build
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
+# Magic's and signoff's kit set-up read it from the environment
+export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := caetia_bias caetia_fda caetia_trim_dac caetia_ladder caetia_cmp
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
