@@ -382,3 +382,23 @@ pm_diff falls to 50.6, 36.3 and 29.6 deg at 200k, 400k and 800k at ss, -20 C. Th
 with the extracted core, the probe between drvp/drvn and outp/outn, reads at least 60.4 deg at
 every range at ss, -20 C, ff, -20 C and ss, -20 C with low R and C, and the extracted core's
 step overshoot is at most 3.1 %. The loop therefore has to be read on the extracted core.
+
+First-stage output links at the via limit
+-----------------------------------------
+
+The wire bench (benches/wires.py) found 25 conductors of o1p and o1n between 100.1 % and
+102.9 % of the kit's DC limits at ss, 85 C, 1.62 V with R and C low. The layout had been sized
+at trim code 16, but at code 0 or 31 every DAC unit sits on one side, and that side's
+first-stage output carries 1.44 mA instead of 1.17 mA. Three via3 cuts hold 1.44 mA exactly.
+The bench now takes the worse of codes 0 and 31. The DAC's current never passes between the
+load and the pair, so the crossing of o1p and o1n at the pair and the links of o1 now name
+the devices whose current they carry: the pair below the load (1.17 mA), the DAC switches
+above it (0.30 mA), and nothing beyond the DAC, where o1 reaches gates only. The worst
+conductor is now at 85 % of its limit.
+
+Magic without the kit in a bare environment
+-------------------------------------------
+
+The first `.ci/run` in a clone with a new HOME and no PDK_ROOT in the environment stopped at
+the layout, because the kit's magicrc reads PDK_ROOT from the environment and fell back to a
+path under HOME. The Makefile now exports its PDK_ROOT (default /opt/pdk).

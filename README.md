@@ -121,7 +121,8 @@ start-up load on the n side.
 
 Every wire and via array is sized for its current at ss, 85 C, 1.62 V with R and C low, where
 the extracted core draws 7.42 mA from avdd and each output-stage device 2.23 mA
-(`layout/currents.sp` prints the operating point through `layout/currents.toml`). The sizes
+(the wire bench, `signoff sim signoff/caetia.toml wires --corner ss_cold_rc_low --at temp=85`,
+writes each net's current to its wires_report.txt). The sizes
 are the kit's DC limits for Tj = 90 C (met1 and met2 2.8 mA/um, met3 and met4 6.8 mA/um, 0.36 mA
 an mcon, 0.29 mA a via, 0.48 mA a via2 or via3). The script writes every conductor that
 carries DC current, with the device or net whose current it carries, to
