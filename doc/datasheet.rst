@@ -137,8 +137,9 @@ and ss_cold_rc_low) and over the ranges or mismatch samples that the row holds. 
 figure at tt, or the median of the tt figures where the row holds several. "Extracted core"
 means that caetia_core was simulated from its capacitance extraction, with the bias block,
 the comparator and the gate-level controller from their schematics. The phase-margin and
-gain-bandwidth rows are read on the schematic core, because the loop probe has to sit inside
-the core, and the comparator's offset on its own schematic.
+gain-bandwidth rows are read on the extracted core too, with the loop probe between the
+output-stage drains (drvp, drvn) and the outputs that the ladders and the CM sense load
+(outp, outn), and the comparator's offset on its own schematic.
 
 .. include:: datasheet_table.rst
 

@@ -25,7 +25,7 @@ CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ss_cold_rc_low"]
 RANGES = ["20k", "50k", "100k", "200k", "400k", "800k"]
 
 # where each bench's figures come from
-SOURCE = {"loop": "schematic core", "cmp": "schematic comparator", "model": "model against extracted core",
+SOURCE = {"cmp": "schematic comparator", "model": "model against extracted core",
           "logic": "RTL and gate-level netlist", "flow": "routed logic"}
 
 
