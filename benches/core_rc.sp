@@ -24,6 +24,12 @@ rc2 c2 0 50
 rc3 c3 0 50
 rc4 c4 high 50
 rhalf half 0 50
+
+* nodesets of the macro bench; o1p and o1n keep their own names in the rc extraction
+.nodeset v(outp)=0.95 v(outn)=0.95 v(inp)=0.95 v(inn)=0.95
+.nodeset v(xcore.o1p)={vdd-0.65} v(xcore.o1n)={vdd-0.65}
+.nodeset v(vocm)=1.0
+
 .control
 set num_threads=1
 op

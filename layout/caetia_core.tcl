@@ -120,22 +120,36 @@ proc clear_m3 {x width y1 y2 {net {}} {levels {3 3}}} {
     return 1
 }
 
-# Conductor records for build/layout/caetia_core.wires
+# Conductor records for build/layout/caetia_core.wires, each with its box in
+# the cell's own coordinates (after mirroring)
 proc record {args} {
     lappend ::records [join $args " "]
+}
+
+proc drawn_box {x1 y1 x2 y2} {
+    set a [tx $x1]
+    set b [tx $x2]
+    set box {}
+    foreach value [list [expr {min($a, $b)}] [expr {min([grid $y1], [grid $y2])}] \
+            [expr {max($a, $b)}] [expr {max([grid $y1], [grid $y2])}]] {
+        lappend box [format %.3f [expr {$value / 200.0}]]
+    }
+    return $box
 }
 
 proc wire {layer net x1 y1 x2 y2 width {carrier net} {share 1}} {
     set ::paint_net $net
     set half [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
-        [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
+    set corners [list [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+        [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]]
+    rect $layer {*}$corners
     set ::paint_net {}
-    if {$carrier ne ""} {record wire $net $layer $width $carrier $share}
+    if {$carrier ne ""} {record wire $net $layer $carrier $share {*}[drawn_box {*}$corners]}
 }
 
 # Contacts: each cut is its own minimum contact, so the count is exact
 array set pitch {0 0.36 1 0.5 2 0.6 3 0.6}
+array set cut_half {0 0.085 1 0.13 2 0.14 3 0.16}
 set level_name {mcon via via2 via3}
 
 proc via {level x y} {
@@ -168,7 +182,11 @@ proc cuts {level net x y nx ny {carrier net} {share 1}} {
         }
     }
     set ::paint_net {}
-    if {$carrier ne ""} {record cuts $net [lindex $::level_name $level] [expr {$nx * $ny}] $carrier $share}
+    if {$carrier ne ""} {
+        set h $::cut_half($level)
+        record cuts $net [lindex $::level_name $level] $carrier $share {*}[drawn_box [expr {$x0 - $h}] [expr {$y0 - $h}] \
+            [expr {$x0 + ($nx - 1) * $p + $h}] [expr {$y0 + ($ny - 1) * $p + $h}]]
+    }
 }
 
 proc stack {x y from to} {
@@ -205,11 +223,6 @@ proc finger_pitch {l nf} {
 
 proc footprint {w l nf} {
     return [expr {$nf * [finger_pitch $l $nf] + 0.29 + 2.15}]
-}
-
-# mcon cuts that the kit cell puts on one diffusion column of a finger wf wide
-proc column_mcons {wf} {
-    return [expr {int(($wf - 0.29) / 0.36 + 1e-9) + 1}]
 }
 
 # A transistor with its gate strapped on first metal and its two diffusion
@@ -307,13 +320,19 @@ proc mos {name model w l nf xl yc a g b {options {}}} {
     wire m2 $b $first_b $yb $xb $yb $opt(wb) $name
 
     # the device and each side's columns, for the current check
+    # the kit cell's strip and contacts on each column span the diffusion; its
+    # columns lie 0.48 um apart at l = 0.15, 5 nm more than finger_pitch gives
     record device $name $model $l $g $a $b
-    set mcons [column_mcons $wf]
-    foreach net [list $a $b] columns [list $columns_a $columns_b] {
+    set kit_pitch [expr {($nf > 1 && $l < 0.185) ? 0.48 : $l + 0.29}]
+    foreach net [list $a $b] columns [list $columns_a $columns_b] y [list $ya $yb] {
         set count [llength $columns]
-        record cuts $net mcon $mcons $name $count
-        record wire $net m1 0.23 $name $count
-        record cuts $net via 1 $name $count
+        foreach x $columns {
+            set column [expr {$x0 + round(($x - $x0) / $pitch) * $kit_pitch}]
+            set strip [drawn_box [expr {$column - 0.115}] [expr {$yc - $wf / 2.0}] [expr {$column + 0.115}] [expr {$yc + $wf / 2.0}]]
+            record wire $net m1 $name $count {*}$strip
+            record cuts $net mcon $name $count {*}$strip
+            record cuts $net via $name $count {*}[drawn_box [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]]
+        }
     }
 
     # pins in the frame of the row
@@ -1420,8 +1439,9 @@ foreach side {p n} {draw_tracks}
 # spines, with the supply tracks landing on them
 foreach side {p n} {
     foreach net {avss avdd} x {2.1 6.3} ybottom [list 0.2 [expr {$ybank + 0.5}]] {
-        rect m3 [expr {$x - 1.8}] $ybottom [expr {$x + 1.8}] [expr {$yspine_top + ($net eq "avdd" ? 1.6 : 0.0)}]
-        record wire $net m3 3.6 net 1
+        set spine [list [expr {$x - 1.8}] $ybottom [expr {$x + 1.8}] [expr {$yspine_top + ($net eq "avdd" ? 1.6 : 0.0)}]]
+        rect m3 {*}$spine
+        record wire $net m3 net 1 {*}[drawn_box {*}$spine]
         foreach t $tracks($side,$net) {
             set y [lindex $t 0]
             if {$y < $ybottom || [lindex [reach_range $net $y] 0] > $x + 0.1} continue
@@ -1493,7 +1513,7 @@ puts [format "rings: %d, longest path from a ring point to its tie %.1f um, abou
 # conductor list for the current-density check
 set out [open caetia_core.wires w]
 puts $out "# caetia_core conductors, written by layout/caetia_core.tcl"
-puts $out "# device NAME MODEL L GATE A B | wire NET LAYER WIDTH CARRIER SHARE | cuts NET LEVEL COUNT CARRIER SHARE"
+puts $out "# device NAME MODEL L GATE A B | wire NET LAYER CARRIER SHARE X1 Y1 X2 Y2 | cuts NET LAYER CARRIER SHARE X1 Y1 X2 Y2"
 foreach line [lsort -command {apply {{a b} {expr {[string match device* $b] - [string match device* $a]}}}} $records] {
     puts $out $line
 }
