@@ -240,9 +240,10 @@ class Drawing:
         return [tuple(round(value * self.dbu, 3) for value in (b.left, b.bottom, b.right, b.top))
                 for b in (polygon.bbox() for polygon in rest.each())]
 
-    def connected_without(self, net, removed, kept):
-        """Whether the kept boxes still lie on one net of the metal stack once the shapes of the net
-        under the removed boxes are taken away. removed and kept hold (layer, box) pairs."""
+    def cut_off(self, net, removed, kept):
+        """Indices of the kept boxes that leave the net's main part once the net's shapes under the
+        removed boxes are taken away, on the metal stack alone. removed and kept hold (layer, box)
+        pairs. The main part is the one that holds the most kept boxes."""
         db = self.db
         layout = db.Layout()
         layout.dbu = self.dbu
@@ -257,15 +258,19 @@ class Drawing:
         pieces = {layer: [] for layer in regions}
         for piece in l2n.netlist().circuit_by_name("body").each_net():
             for layer, region in regions.items():
-                pieces[layer].append((piece.cluster_id, l2n.shapes_of_net(piece, region, True)))
-        found = set()
+                shapes = l2n.shapes_of_net(piece, region, True)
+                if not shapes.is_empty():
+                    pieces[layer].append((piece.cluster_id, shapes))
+        on = []
         for layer, box in kept:
             probe = db.Region(self.box(box))
-            hits = {piece for piece, region in pieces[layer] if not (region & probe).is_empty()}
-            if not hits:
-                return False
-            found |= hits
-        return len(found) == 1
+            on.append({piece for piece, region in pieces[layer] if not (region & probe).is_empty()})
+        count = defaultdict(int)
+        for hits in on:
+            for piece in hits:
+                count[piece] += 1
+        main = max(count, key=count.get) if count else None
+        return [index for index, hits in enumerate(on) if main not in hits]
 
 class Buckets:
     """Polygons by the 10 um squares that their boxes touch."""
@@ -344,10 +349,12 @@ def body_errors(drawing, records, of_record):
             continue
         removed = [(record.layer, record.box) for record in bodies]
         kept = [(record.layer, record.box) for record in others]
-        if not drawing.connected_without(of_record[others[0]], removed, kept):
-            lines = ", ".join(str(record.line) for record in bodies)
-            errors.append(f"the body records of {net} (lines {lines}) carry its current: without them "
-                          f"its other records are not one net")
+        lost = drawing.cut_off(of_record[others[0]], removed, kept)
+        if lost:
+            places = "; ".join(f"line {others[index].line} ({others[index].kind} {others[index].layer} at "
+                               + " ".join(f"{value:g}" for value in others[index].box) + ")" for index in lost[:5])
+            errors.append(f"the {len(bodies)} body records of {net} carry its current: without them "
+                          f"{len(lost)} of its other records are cut off, {places}")
     return errors
 
 
@@ -609,6 +616,7 @@ def main(arguments=None):
         rows, uncovered, nets = check(options.cell, gds, records, netlist, currents, limits)
     except (WireError, OSError, ValueError) as error:
         print(f"wires.py: {error}", file=sys.stderr)
+        (folder / "wires_report.txt").write_text(f"no figures: {error}\n")
         return 1
     if not rows:
         print("wires.py: no record carries current", file=sys.stderr)
@@ -618,7 +626,7 @@ def main(arguments=None):
     for use, record, size, current, capacity, code in rows[:5]:
         print(f"worst: {record.kind} of {record.net} on {record.layer}, line {record.line}, {size:g} "
               f"({record.carrier}/{record.share}, code {code}): {current:.3f} mA against {capacity:.3f} mA")
-    for layer, net, box in uncovered[:10]:
+    for layer, net, box in uncovered:
         print(f"uncovered: {layer} of {net} at " + " ".join(f"{value:g}" for value in box))
     print(f"overloaded = {sum(1 for row in rows if row[0] > 1)}")
     print(f"worst_use_pct = {100 * rows[0][0]:.4g}")

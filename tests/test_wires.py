@@ -159,7 +159,7 @@ def test_a_body_record_that_breaks_its_net_is_refused(tmp_path):
     table = (CASES / "tiny.wires").read_text().replace("wire a m1 mn 1 0 0 10 1", "wire a m1 mn 1 0 0 4 1\n"
                                                       "wire a m1 mn 1 6 0 10 1")
     (tmp_path / "split.wires").write_text(table)
-    with pytest.raises(wires.WireError, match="body records of a"):
+    with pytest.raises(wires.WireError, match="body records of a carry"):
         run(tmp_path, lines=lines, base=tmp_path / "split.wires")
 
 
