@@ -2,9 +2,11 @@ caetia core rc: spread of each supply and output net over the drawn core with wi
 .param dvdd=1.8
 .include ../build/xschem/caetia_bias.spice
 vavdd avdd 0 dc {vdd}
+* the core's avss pin is a node of its own, so that its voltage is printed
+vavss avss 0 dc 0
 xbias avdd 0 pd ib_fda ib_dac vocm caetia_bias
 * the feedback joins drvp-outp and drvn-outn, made here as in the macro
-xcore avdd 0 inp inn outp outn outp outn ib_fda ib_dac vocm pd s0 s1 s2 s3 s4 s5 c0 c1 c2 c3 c4 half caetia_core
+xcore avdd avss inp inn outp outn outp outn ib_fda ib_dac vocm pd s0 s1 s2 s3 s4 s5 c0 c1 c2 c3 c4 half caetia_core
 cdet apd 0 0.35p
 rdet apd inp 20
 idark 0 apd dc 1n

@@ -342,11 +342,28 @@ def spreads(voltages, instance, nets):
     return found
 
 
+def pin_drops(voltages, instance, nets):
+    """Largest difference between each net's pin (a node of the same name outside the instance) and
+    the pieces of the net inside it."""
+    found = {}
+    for net in nets:
+        if net not in voltages:
+            raise MeasureError(f"the pin {net} has no voltage")
+        pieces = [value for name, value in voltages.items() if name.startswith(f"{instance}.{net}__")]
+        if not pieces:
+            raise MeasureError(f"{net} has no resistive pieces under {instance}")
+        found[net] = max(abs(value - voltages[net]) for value in pieces)
+    return found
+
+
 def rc(folder):
     """Supply and output drops of the core extracted with wire resistance, in mV."""
     voltages = node_voltages(folder / "node_voltages.txt")
     nets = ("avdd", "avss", "drvp", "drvn", "outp", "outn")
-    return {f"{net}_spread_mv": 1e3 * value for net, value in spreads(voltages, "xcore", nets).items()}
+    figures = {f"{net}_spread_mv": 1e3 * value for net, value in spreads(voltages, "xcore", nets).items()}
+    figures.update({f"{net}_drop_mv": 1e3 * value
+                    for net, value in pin_drops(voltages, "xcore", ("avdd", "avss")).items()})
+    return figures
 
 
 

@@ -387,14 +387,16 @@ First-stage output links at the via limit
 -----------------------------------------
 
 The wire bench (benches/wires.py) found 25 conductors of o1p and o1n between 100.1 % and
-102.9 % of the kit's DC limits at ss, 85 C, 1.62 V with R and C low. The layout had been sized
-at trim code 16, but at code 0 or 31 every DAC unit sits on one side, and that side's
-first-stage output carries 1.44 mA instead of 1.17 mA. Three via3 cuts hold 1.44 mA exactly.
-The bench now takes the worse of codes 0 and 31. The DAC's current never passes between the
-load and the pair, so the crossing of o1p and o1n at the pair and the links of o1 now name
-the devices whose current they carry: the pair below the load (1.17 mA), the DAC switches
-above it (0.30 mA), and nothing beyond the DAC, where o1 reaches gates only. The worst
-conductor is now at 85 % of its limit.
+102.9 % of the kit's DC limits at ss, 85 C, 1.62 V with R and C low, with 1.44 mA on each
+first-stage output at trim code 0 or 31. This note first put that down to the DAC, whose units
+all sit on one side at those codes. The cause was in the bench: it took each device's larger
+drain current over the two codes and only then added the devices of a net, so a net's current
+mixed the pair at one code with the DAC switches at the other. Taken one code at a time, each
+load carries 1.155 mA at code 0 and at code 31, within the 1.44 mA of three via3 cuts. The
+links had been made to pass by naming the pair and the DAC switches as their carriers instead
+of the net, which hid the bench's error. The bench now adds the currents of each net at one
+code and takes the larger code afterwards, and tests/test_wires.py holds a case where the two
+ways differ. The worst o1 conductor is at 82.5 % of its limit at 1.62 V and 89.8 % at 1.98 V.
 
 Magic without the kit in a bare environment
 -------------------------------------------
@@ -402,3 +404,37 @@ Magic without the kit in a bare environment
 The first `.ci/run` in a clone with a new HOME and no PDK_ROOT in the environment stopped at
 the layout, because the kit's magicrc reads PDK_ROOT from the environment and fell back to a
 path under HOME. The Makefile now exports its PDK_ROOT (default /opt/pdk).
+
+Current check that read the script's notes
+------------------------------------------
+
+The wire bench judged only build/layout/caetia_core.wires, in which the layout script wrote
+each conductor's width beside the call that drew it, and the cut count of each kit device's
+columns from a formula. With the four supply spines narrowed from 3.6 to 0.5 um in the
+script the file stayed byte for byte the same, and the wire row still read overloaded = 0.
+Each record now carries its box, and the bench measures the narrowest drawn width and counts
+the cuts in that box on the GDS, after KLayout's extraction has given every shape its net. A
+shape of a current-carrying net outside every record is counted (wire_uncovered), and a test
+narrows one spine in a copy of the drawn core's GDS and must see the spine overloaded.
+
+Ring ties without their via3 cut
+--------------------------------
+
+A development run of the new wire bench, with the guard rings' straps and ties recorded as
+body conductors, found two ties of the pair's ring with no via3 cut in the GDS: at x = 35.80 um
+and at its mirror, x = 126.20 um, both at y = 40.1 um. The third and fourth metal are drawn
+there, but the tie's x comes from a search in 0.05 um steps around a point off the 5 nm grid,
+so the two edges of its via3 square rounded apart and the square came out 0.315 um wide.
+Magic writes via3 cuts of 0.2 um with 0.06 um of border, so that square gets none, and a DRC
+of the GDS sees two metals without a cut between them, which breaks no rule. A tie whose
+centre lies on the grid keeps its 0.32 um, and a cuts record for every tie lets the wire bench
+see a missing cut.
+
+Operating point of the wire-resistance study
+--------------------------------------------
+
+The study of the core with wire resistance (make core-rc, about 100,000 resistors) had no
+nodeset, and its operating point took about 25 CPU-minutes of gmin stepping. The deck now
+takes the nodesets of benches/macro.inc (outp, outn, inp, inn and vocm, and o1p and o1n, which
+keep their names in the extraction with resistance), and Newton converges from them directly:
+the spread run takes 51 CPU-seconds with the extraction.

@@ -269,6 +269,18 @@ def test_spreads_of_resistive_pieces(tmp_path):
     assert found["avss"] == pytest.approx(2.0e-3)
 
 
+def test_pin_drops_of_resistive_pieces(tmp_path):
+    lines = ["avdd = 1.8", "avss = 0", "xcore.avdd__label0xn1 = 1.7990", "xcore.avdd__label0xn2 = 1.7960",
+             "xcore.avss__label1xn1 = 0.0021", "xcore.avss__label1xn7 = 0.0001"]
+    (tmp_path / "node_voltages.txt").write_text("\n".join(lines) + "\n")
+    found = post.pin_drops(post.node_voltages(tmp_path / "node_voltages.txt"), "xcore", ["avdd", "avss"])
+    assert found["avdd"] == pytest.approx(4.0e-3)
+    assert found["avss"] == pytest.approx(2.1e-3)
+    (tmp_path / "node_voltages.txt").write_text("\n".join(lines[:1] + lines[2:]) + "\n")
+    with pytest.raises(post.MeasureError, match="pin avss"):
+        post.pin_drops(post.node_voltages(tmp_path / "node_voltages.txt"), "xcore", ["avdd", "avss"])
+
+
 def test_a_net_without_pieces_fails(tmp_path):
     (tmp_path / "node_voltages.txt").write_text("xcore.avdd__label0xn1 = 1.7990\n")
     with pytest.raises(post.MeasureError, match="avss"):
