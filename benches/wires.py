@@ -85,6 +85,9 @@ def read_records(path):
         for name in record.carrier.split("+"):
             if name not in devices:
                 raise WireError(f"{path}:{record.line} names device {name}, which no device record gives")
+            if record.net not in devices[name][3]:
+                raise WireError(f"{path}:{record.line} names device {name}, whose drain and source are not on "
+                                f"{record.net}")
     if not records:
         raise WireError(f"{path} lists no conductor")
     return devices, records

@@ -210,7 +210,8 @@ def test_a_current_carrying_net_without_records_fails(tmp_path):
 @pytest.mark.parametrize("line", ["wire a m1 mn 1 0 0 10", "wire a m1 mn 0 0 0 10 1", "wire a m1 mn 1 10 0 0 1",
                                   "wire a via mn 1 0 0 10 1", "cuts a m1 mn 1 0 0 10 1", "wire a m1 nobody 1 0 0 10 1",
                                   "wire a m1 mn+nobody 1 0 0 10 1", "strap a m1 mn 1 0 0 10 1",
-                                  "wire a m1 mn 1 0 0 10 wide", "wire a m1 mn 1.5 0 0 10 1"])
+                                  "wire a m1 mn 1 0 0 10 wide", "wire a m1 mn 1.5 0 0 10 1",
+                                  "wire g m1 mn 1 0 6 10 7"])
 def test_garbled_records_fail(tmp_path, line):
     with pytest.raises(wires.WireError):
         wires.read_records(records(tmp_path / "tiny.wires", [line]))
