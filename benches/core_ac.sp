@@ -36,6 +36,11 @@ rhalf half 0 50
 
 bvod vod 0 v=v(outp)-v(outn)
 
+* nodesets of the macro bench; o1p and o1n keep their own names in both extractions
+.nodeset v(outp)=0.95 v(outn)=0.95 v(inp)=0.95 v(inn)=0.95
+.nodeset v(xcore.o1p)={vdd-0.65} v(xcore.o1n)={vdd-0.65}
+.nodeset v(vocm)=1.0
+
 .control
 set num_threads=1
 ac dec 50 10k 2g
