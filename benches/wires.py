@@ -94,11 +94,11 @@ def read_records(path):
 
 
 def cross_section(edges, box, horizontal):
-    """Narrowest width of a merged rectilinear region across a run along x (horizontal) or y, all in
-    database units, so that every coordinate compares exactly.
-    Between two vertex coordinates the cross-section is constant, so one probe an interval is exact.
-    Hulls run clockwise and holes anticlockwise, so each edge across the probe adds its signed
-    coordinate and the sum is the covered length."""
+    """Narrowest width across a run along x (horizontal) or y of a merged rectilinear region, in
+    database units so that coordinates compare exactly. The cross-section only changes at a vertex,
+    so one probe between two vertex coordinates is exact. KLayout's hulls run clockwise and its
+    holes anticlockwise, so the signed coordinates of the edges across a probe add up to the
+    covered length."""
     low, high = (box[0], box[2]) if horizontal else (box[1], box[3])
     stops = {low, high}
     crossing = []
@@ -488,14 +488,14 @@ def worst_codes(records, per_code):
     return worst
 
 
-def judge(records, worst, drawing, limits):
+def judge(records, worst, drawing, of_record, limits):
     """Each conductor's current against its drawn capacity; returns the rows, worst first."""
     rows = []
     for record in records:
         if record.carrier == "body" or record not in worst:
             continue
         current, code = worst[record]
-        net = drawing.of_record[record]
+        net = of_record[record]
         if record.kind == "wire":
             size = drawing.width(net, record.layer, record.box)
         else:
@@ -565,14 +565,14 @@ def check(cell, gds, records_path, netlist, currents, limits):
                 for code, values in currents.items()}
     dc_nets = {net for nets, _ in per_code.values() for net, current in nets.items() if current > DC_FLOOR_MA}
 
-    drawing.of_record, nets_of_name, errors = match_nets(drawing, records, known)
+    of_record, nets_of_name, errors = match_nets(drawing, records, known)
     errors += [f"{net} carries DC current and no record names it" for net in sorted(dc_nets - set(nets_of_name))]
     if not errors:
-        errors = body_errors(drawing, records, drawing.of_record)
+        errors = body_errors(drawing, records, of_record)
     if errors:
         raise WireError("the records do not match the drawing:\n  " + "\n  ".join(errors))
 
-    rows = judge(records, worst_codes(records, per_code), drawing, limits)
+    rows = judge(records, worst_codes(records, per_code), drawing, of_record, limits)
     uncovered = coverage(drawing, records, nets_of_name, dc_nets)
     return rows, uncovered, {code: nets for code, (nets, _) in per_code.items()}
 

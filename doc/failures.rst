@@ -434,7 +434,10 @@ Operating point of the wire-resistance study
 --------------------------------------------
 
 The study of the core with wire resistance (make core-rc, about 100,000 resistors) had no
-nodeset, and its operating point took about 25 CPU-minutes of gmin stepping. The deck now
-takes the nodesets of benches/macro.inc (outp, outn, inp, inn and vocm, and o1p and o1n, which
-keep their names in the extraction with resistance), and Newton converges from them directly:
-the spread run takes 51 CPU-seconds with the extraction.
+nodeset, and its operating points went through dynamic gmin stepping, about 25 CPU-minutes in
+all. The bandwidth run alone was still stepping after 10 CPU-minutes when it was stopped.
+Both decks (benches/core_rc.sp and benches/core_ac.sp) now take the nodesets of
+benches/macro.inc (outp, outn, inp, inn and vocm, and o1p and o1n, which keep their names in
+both extractions), and Newton converges from them directly. The spread run takes about a
+minute with its extraction and the bandwidth run about four, most of it the ac sweep. The
+capacitance-only bandwidth row gives the same 40.6 MHz at ss_hot as before.
