@@ -119,16 +119,66 @@ The devices that only one side has are small: the DAC's half-unit cell, the DAC 
 bias mirror's diode, the power-down inverter and the start-up sense are on the p side, the
 start-up load on the n side.
 
-Every wire and via array is sized for its current at ss, 85 C, 1.62 V with R and C low, where
-the extracted core draws 7.42 mA from avdd and each output-stage device 2.23 mA
-(the wire bench, `signoff sim signoff/caetia.toml wires --corner ss_cold_rc_low --at temp=85`,
-writes each net's current to its wires_report.txt). The sizes
+Every wire and via array is sized for its current at ss, 85 C with R and C low, where the
+extracted core draws the most: 7.28 mA from avdd at 1.62 V and 7.90 mA at 1.98 V. The sizes
 are the kit's DC limits for Tj = 90 C (met1 and met2 2.8 mA/um, met3 and met4 6.8 mA/um, 0.36 mA
-an mcon, 0.29 mA a via, 0.48 mA a via2 or via3). The script writes every conductor that
-carries DC current, with the device or net whose current it carries, to
-`build/layout/caetia_core.wires`. Every guard ring is strapped on first metal with a contact
-at most 0.9 um apart and tied to its supply track at the corners and about every 10 um. The
-build prints the longest path from a ring point to its tie (7.9 um, about 15 Ohm).
+an mcon, 0.29 mA a via, 0.48 mA a via2 or via3). Every guard ring is strapped on first metal
+with a contact at most 0.9 um apart and tied to its supply track at the corners and about every
+10 um. The build prints the longest path from a ring point to its tie (7.9 um, about 15 Ohm).
+
+Beside the GDS the script writes a record of every conductor of a current-carrying net to
+`build/layout/caetia_core.wires`. A record gives the net, the layer, what the conductor
+carries and its box in the cell's own coordinates, which is the whole drawn run of a wire or
+the outline of a cut array. The carrier is the whole net (`net`), the drain or source current
+of the devices named, or nothing (`body`, for a ring's strap and ties, a shield or a dummy's
+strap), and a share divides it among parallel conductors such as the columns of a device. For
+example, the p side's avss spine is
+
+    wire avss m3 net 1 0.300 0.200 3.900 170.320
+
+The wire bench (benches/wires.py) judges the drawing against these records. KLayout's
+extraction of the GDS gives every shape its net, and the bench measures the narrowest drawn
+width along each wire's box and counts the cuts inside each array's box. The currents come
+from operating points of the macro at trim codes 0 and 31, and each net's devices are added at
+one code before the larger code is kept. A record whose net differs from the drawing's or from
+the extracted netlist's fails the bench, and so does a body record without which the net's
+other records would no longer be one net. Two rows hold the result at both supplies:
+wire_current counts the conductors above their limit, and wire_uncovered counts the shapes of
+nets with DC current (above 1 uA) that lie outside every record of their net, where a cut
+array's box grown by 0.2 um also covers the metal that it lands on. The run folder's
+wires_report.txt lists every conductor, every uncovered shape and each net's current at each
+code.
+
+From `signoff sim signoff/caetia.toml wires --corner ss_cold_rc_low` on commit c29d6f0:
+
+| Supply | avdd | Worst conductor | Overloaded | Uncovered shapes |
+|---|---|---|---|---|
+| 1.62 V | 7.28 mA | 84.8 % (a via3 array of 18 cuts on an avss spine) | 0 | 5139 |
+| 1.98 V | 7.90 mA | 91.9 % (the same arrays) | 0 | 5139 |
+
+On this commit the script records only the conductors that it sized. The uncovered shapes are
+the rings' straps, contacts and ties, the gate straps and the kit cells' gate contacts on
+mirror and diode nets, the Miller capacitors' plates and a few joins at the output stage, so
+wire_uncovered misses.
+
+`make core-rc` extracts the core with wire resistance (about 100,000 resistors) and solves its
+operating point in the same condition at 1.62 V, then its 20k bandwidth at tt. A supply's drop
+runs from its pin to the farthest piece of the net, and a net's spread is the largest
+difference between its pieces. Rows of studies/core_rc.toml hold them, with the reason for
+each limit. From `make core-rc` on commit c29d6f0, where avdd supplied 7.16 mA to the core and
+its bias:
+
+| Net | Drop from the pin | Spread | Limits |
+|---|---|---|---|
+| avdd | 18.2 mV | 9.5 mV | drop 30 mV, spread 20 mV |
+| avss | 18.4 mV | 15.9 mV | drop 30 mV, spread 20 mV |
+| drvp | | 8.9 mV | spread 20 mV |
+| drvn | | 8.9 mV | spread 20 mV |
+| outp, outn | | below 0.001 mV | |
+
+The 20k bandwidth with wire resistance at tt is 51.2 MHz. Both operating points converge from
+the nodesets of the macro bench, and `make core-rc` took 298 CPU-seconds, about one minute for
+the spreads and the rest for the bandwidth.
 
 `make twins` extracts the core and prints the parasitic capacitance of each net beside its
 twin, and fails where a pair differs by more than 5 % of the larger:
@@ -223,7 +273,7 @@ signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/p
 |---|---|
 | xschem/ | leaf cells caetia_bias, caetia_fda, caetia_ladder, caetia_trim_dac and caetia_cmp, the sources of the circuit |
 | spice/ | caetia_core and the caetia macro, written by hand above the leaves |
-| layout/ | the Magic script that draws caetia_core, and the operating point for its wire sizes |
+| layout/ | the Magic script that draws caetia_core and writes its conductor records |
 | crossings/ | the configuration of the corner crossings, kept out of signoff/ so that CI does not run it |
 | rtl/ | caetia_ctrl in SystemVerilog |
 | model/ | the real-number model caetia_model and its parameters at tt |
