@@ -582,7 +582,13 @@ def report(rows, uncovered, nets, path):
     for use, record, size, current, capacity, code in rows:
         lines.append(f"{100 * use:8.1f} {record.kind:5s} {record.net:22s} {record.layer:5s} {size:7.3f} "
                      f"{record.carrier:18s} {record.share:3d} {current:8.4f} {capacity:8.3f} {code:3d} {record.line}")
-    lines += ["", f"uncovered shapes: {len(uncovered)}", "layer net x1 y1 x2 y2"]
+    counts = defaultdict(int)
+    for layer, net, _ in uncovered:
+        counts[layer, net] += 1
+    lines += ["", f"uncovered shapes: {len(uncovered)}", "layer net count"]
+    for (layer, net), count in sorted(counts.items(), key=lambda item: -item[1]):
+        lines.append(f"{layer:5s} {net:22s} {count:5d}")
+    lines += ["", "layer net x1 y1 x2 y2"]
     for layer, net, box in uncovered:
         lines.append(f"{layer:5s} {net:22s} " + " ".join(f"{value:8.3f}" for value in box))
     lines += ["", "net " + " ".join(f"code_{code}_ma" for code in nets)]
