@@ -406,3 +406,20 @@ def test_a_narrowed_supply_spine_fails(tmp_path):
     assert [row[1] for row in overloaded] == [spine]
     assert overloaded[0][2] == pytest.approx(0.5)
     assert overloaded[0][0] == pytest.approx(7.3 / (0.5 * 6.8))
+
+
+# the command line
+
+def test_the_bench_fails_without_signoff_settings(monkeypatch, tmp_path):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert wires.main([]) == 2
+
+
+def test_a_cell_without_a_known_instance_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "tiny.spice"))
+    assert wires.main(["--cell", "tiny", "--records", str(CASES / "tiny.wires")]) == 1
+    assert "no instance of tiny" in (tmp_path / "wires_report.txt").read_text()
