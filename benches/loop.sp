@@ -1,9 +1,9 @@
 caetia loop: differential and common-mode loop gain by Tian's probe, GBW, closed-loop bandwidth
-* Two circuits share the supplies. The first is the macro as the ac bench runs
-* it, with its joins made in spice/caetia.spice. The second is bias, core and
-* comparator wired as in the macro, with Tian's probe in place of the joins:
-* drvp and drvn drive, outp and outn (ladders, CM sense, comparator and next
-* stage) are loaded. Both closed-loop bandwidths come from one sweep.
+* Bias, core and comparator wired as in the macro (spice/caetia.spice in
+* benches/macro.inc), with Tian's probe in place of the joins: drvp and drvn
+* drive, outp and outn (ladders, CM sense, comparator and next stage) are
+* loaded. The controller's outputs are sources at its normal-mode levels.
+* tests/test_loop_copy.py holds every instance against the macro's.
 .param rsel=0 tcode=16 dvdd=1.8
 .param s0_level={dvdd*(rsel==0)} s1_level={dvdd*(rsel==1)} s2_level={dvdd*(rsel==2)}
 .param s3_level={dvdd*(rsel==3)} s4_level={dvdd*(rsel==4)} s5_level={dvdd*(rsel==5)}
@@ -11,21 +11,18 @@ caetia loop: differential and common-mode loop gain by Tian's probe, GBW, closed
 .param c2_level={dvdd*(floor(tcode/4)-2*floor(tcode/8))} c3_level={dvdd*(floor(tcode/8)-2*floor(tcode/16))}
 .param c4_level={dvdd*floor(tcode/16)}
 
-* the macro, as in the ac bench
-.include macro.inc
-.include trim_pins.inc
-.include normal_mode.inc
-vpd pd_drive 0 dc 0
-iph 0 apd dc 0 ac 1
+* supplies
+vavdd_l avdd 0 dc {vdd}
+vdvdd_l dvdd 0 dc {dvdd}
 
-* opened copy: detector, next stage and comparator
+* detector, next stage and comparator
 cdet_l apd_l 0 0.35p
 rdet_l apd_l inp_l 20
 idark_l 0 apd_l dc 1n
 iph_l 0 apd_l dc 0 ac 0
 cloadp_l outp_l 0 0.5p
 cloadn_l outn_l 0 0.5p
-rclk_l cmp_clk_l 0 50
+rcmp_clk_l cmp_clk_l 0 50
 xcmp_l dvdd 0 cmp_clk_l outp_l outn_l cmp_q_l caetia_cmp
 xload_l cmp_q_l 0 0 dvdd dvdd cmp_qb_l sky130_fd_sc_hd__inv_1
 
@@ -53,9 +50,10 @@ rc2_l c2_drive_l c2_l 50
 rc3_l c3_drive_l c3_l 50
 rc4_l c4_drive_l c4_l 50
 rhalf_l half_l 0 50
-rpd_l pd_l 0 50
+vpd_l pd_drive_l 0 dc 0
+rpd_l pd_drive_l pd_l 50
 
-* opened copy: bias and core, the joins left open for the probe
+* bias and core, the joins left open for the probe
 xbias_l avdd 0 pd_l ib_fda_l ib_dac_l vocm_l caetia_bias
 xcore_l avdd 0 inp_l inn_l outp_l outn_l drvp_l drvn_l ib_fda_l ib_dac_l vocm_l pd_l
 + s0_l s1_l s2_l s3_l s4_l s5_l c0_l c1_l c2_l c3_l c4_l half_l caetia_core
@@ -102,6 +100,6 @@ alter @iprobe_p[acmag] = 0
 alter @iprobe_n[acmag] = 0
 alter @iph_l[acmag] = 1
 ac dec 40 100k 5g
-wrdata loop_closed.txt v(vod_l) v(vod)
+wrdata loop_closed.txt v(vod_l)
 .endc
 .end

@@ -298,14 +298,10 @@ def loop(folder):
     # The nulling resistor sits above 1/gm2, so its zero flattens the gain at a few
     # hundred MHz and the unity crossing can lie far out. The product is read on the
     # single-pole slope instead.
-    closed = read_table(folder / "loop_closed.txt", ["frequency", "v(vod_l)", "v(vod)"])
+    closed = read_table(folder / "loop_closed.txt", ["frequency", "v(vod_l)"])
     figures["gbw_mhz"] = gain_bandwidth(freq, amplifier_gain(*runs)) / 1e6
     figures["bw_mhz"] = bandwidth(closed["frequency"], closed["v(vod_l)"]) / 1e6
     figures["gbw_ratio"] = figures["gbw_mhz"] / figures["bw_mhz"]
-
-    # the macro beside the opened copy, as the ac bench runs it
-    figures["ac_bw_mhz"] = bandwidth(closed["frequency"], closed["v(vod)"]) / 1e6
-    figures["bw_match_pct"] = abs(figures["bw_mhz"] / figures["ac_bw_mhz"] - 1) * 100
     return figures
 
 

@@ -232,30 +232,42 @@ def test_gain_bandwidth_needs_the_band():
         post.gain_bandwidth(freq, [one_pole_with_zero(f) for f in freq])
 
 
-@pytest.mark.parametrize("opened, joined, match", [(50e6, 52.5e6, 4.762), (52.5e6, 50e6, 5.0)])
-def test_loop_compares_the_opened_copy_with_the_macro(tmp_path, opened, joined, match):
-    """The known loop's readings, and two one-pole closed loops whose bandwidths differ by 5 %."""
+def known_loop_gain(f, gain):
+    """The loop gain of tests/cases/tian_known.sp: an amplifier of the given gain, 100 Ohm out, 1k || 1 pF load."""
+    load = 1e3 / (1 + 2j * math.pi * f * 1e3 * 1e-12)
+    return gain / (1 + 1j * f / 1e6) * load / (load + 100)
+
+
+def write_closed_loop(folder, bandwidth=50e6, name="v(vod_l)"):
+    freq = [10 ** (4 + index / 40) for index in range(241)]
+    rows = [(f, (20e3 / (1 + 1j * f / bandwidth)).real, (20e3 / (1 + 1j * f / bandwidth)).imag) for f in freq]
+    write_table(folder / "loop_closed.txt", ["frequency", name, name], rows)
+
+
+def test_loop_figures_of_a_known_loop(tmp_path):
     deck = ROOT / "tests/cases/tian_known.sp"
     done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
     assert done.returncode == 0, done.stdout + done.stderr
-    freq = [10 ** (4 + index / 40) for index in range(241)]
-    rows = []
-    for f in freq:
-        first, second = 20e3 / (1 + 1j * f / opened), 20e3 / (1 + 1j * f / joined)
-        rows.append((f, first.real, first.imag, second.real, second.imag))
-    write_table(tmp_path / "loop_closed.txt", ["frequency", "v(vod_l)", "v(vod_l)", "v(vod)", "v(vod)"], rows)
+    write_closed_loop(tmp_path)
     figures = post.loop(tmp_path)
-    assert figures["bw_mhz"] == pytest.approx(opened / 1e6, rel=0.005)
-    assert figures["ac_bw_mhz"] == pytest.approx(joined / 1e6, rel=0.005)
-    assert figures["bw_match_pct"] == pytest.approx(match, abs=0.05)
+
+    assert figures["pm_diff_deg"] == pytest.approx(brute_margin(lambda f: known_loop_gain(f, 1000)), abs=0.3)
+    assert figures["pm_cm_deg"] == pytest.approx(brute_margin(lambda f: known_loop_gain(f, 300)), abs=0.3)
+    assert figures["pm_cm_deg"] - figures["pm_diff_deg"] > 5
+
+    # the loaded gain of the differential amplifier on its slope: about 0.9 GHz
+    freq, _, _ = post.loop_readings(tmp_path, "dm_voltage", "dm")
+    slope = [abs(known_loop_gain(f, 1000)) * f for f in freq if 10e6 <= f <= 50e6]
+    assert figures["gbw_mhz"] == pytest.approx(min(slope) / 1e6, rel=1e-3)
+    assert 850 < figures["gbw_mhz"] < 950
+    assert figures["bw_mhz"] == pytest.approx(50, rel=0.005)
+    assert figures["gbw_ratio"] == pytest.approx(figures["gbw_mhz"] / 50, rel=0.005)
 
 
-def test_loop_without_the_macro_fails(tmp_path):
+def test_loop_without_its_closed_loop_fails(tmp_path):
     deck = ROOT / "tests/cases/tian_known.sp"
     subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    freq = [10 ** (4 + index / 40) for index in range(241)]
-    rows = [(f, (20e3 / (1 + 1j * f / 50e6)).real, (20e3 / (1 + 1j * f / 50e6)).imag) for f in freq]
-    write_table(tmp_path / "loop_closed.txt", ["frequency", "v(vod_l)", "v(vod_l)"], rows)
+    write_closed_loop(tmp_path, name="v(vod)")
     with pytest.raises(post.MeasureError):
         post.loop(tmp_path)
 
