@@ -2,6 +2,7 @@
 """OTDR study: one fibre trace through the model at 20k and 800k, and its first 10 us on the transistors at tt."""
 
 import argparse
+import importlib
 import json
 import resource
 import subprocess
@@ -41,6 +42,7 @@ EVERY = 4
 BACKSCATTER_VOD = 0.1
 REFLECTION_VOD = 0.4
 RANGES = {"20k": (0, 20e3, 2020), "800k": (5, 800e3, 2800)}
+MODULES = ("numpy", "matplotlib")
 
 # comparison windows (s): backscatter either side of the connector, and the connector's pulse top
 LEVEL_WINDOWS = ((1e-6, 2e-6), (3e-6, 4e-6), (6e-6, 7e-6), (8.5e-6, 9.5e-6))
@@ -56,6 +58,17 @@ def distance(seconds):
 
 def round_trip(metres):
     return 2 * INDEX * metres / LIGHT
+
+
+def missing_modules(names=MODULES):
+    """Modules of the study that do not import, so that it stops before 20 minutes of simulation."""
+    missing = []
+    for name in names:
+        try:
+            importlib.import_module(name)
+        except ImportError:
+            missing.append(name)
+    return missing
 
 
 # Fibre trace
@@ -214,6 +227,10 @@ def main():
     parser.add_argument("--reuse-transistors", action="store_true",
                         help="read back the last transistor run of the folder instead of running it again")
     options = parser.parse_args()
+    if missing := missing_modules():
+        print(f"otdr.py: {', '.join(missing)} will not import; install with python3 -m pip install {' '.join(missing)}",
+              file=sys.stderr)
+        return 1
     folder = options.folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
@@ -236,7 +253,6 @@ def main():
 
         transistors, spice_wall, spice_cpu, analysis, points = transistor_run(folder, options.reuse_transistors)
         lines = compare(model["20k"], quiet, transistors)
-        draw(options.picture, model, transistors)
     except (StudyError, OSError, ValueError, IndexError) as error:
         print(f"otdr.py: {error}", file=sys.stderr)
         return 1
@@ -261,10 +277,17 @@ def main():
         report.append(line)
     report.append("Model against transistors at 20k, first 10 us (model noise on, and quiet):")
     report += lines
-    report.append(f"Picture: {options.picture}")
     text = "\n".join(report)
     (folder / "summary.txt").write_text(text + "\n")
-    print(text)
+    print(text, flush=True)
+
+    # the report is out before the picture, which can still fail
+    try:
+        draw(options.picture, model, transistors)
+    except (OSError, ValueError) as error:
+        print(f"otdr.py: no picture: {error}", file=sys.stderr)
+        return 1
+    print(f"Picture: {options.picture}")
     return 0
 
 

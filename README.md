@@ -196,9 +196,17 @@ pd high or test_en low during a search aborts it, and a new search needs a new r
 
 The project needs these tools on the PATH: `signoff` (the sign-off command), ngspice 45, xschem,
 Magic, netgen, KLayout, Yosys with read_slang, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts
-under `$FLOW_HOME` (default `/opt/orfs/flow`), GNU make, Python 3 with pytest, NumPy and SciPy
-(matplotlib for the datasheet's curves and the OTDR study), and the sky130A process kit under
-`$PDK_ROOT` (default `/opt/pdk`). `signoff` judges the circuit against the locked
+under `$FLOW_HOME` (default `/opt/orfs/flow`), GNU make, Python 3 with pytest, NumPy and SciPy,
+and the sky130A process kit under `$PDK_ROOT` (default `/opt/pdk`). `.ci/run` installs pytest,
+NumPy and SciPy with pip before it runs `make test`. `make otdr` and `make datasheet` also draw
+with matplotlib, which CI does not install, so install it once before either:
+
+```
+python3 -m pip install pytest numpy scipy matplotlib
+```
+
+The OTDR study checks that NumPy and matplotlib import before it simulates, and prints its
+report before it draws. `signoff` judges the circuit against the locked
 limits in `signoff/caetia.limits.toml`. Its last line is its verdict, and only `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
 
