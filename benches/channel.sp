@@ -150,6 +150,12 @@ let upper = code + (code lt 31)
 let code_step_mv = (vod_at[lower] - vod_at[upper])/(upper - lower)*1e3
 let vod_trimmed_mv = abs(vod_at[code])*1e3
 print vod_trimmed_mv code_step_mv
+if code_step_mv gt 0
+  let trimmed_share = vod_trimmed_mv/code_step_mv
+  print trimmed_share
+else
+  echo "no trimmed share: Vod does not fall across the found code"
+end
 if below*above gt 0.5
   let ideal_code = best
   let code_error = abs(code - best)

@@ -168,6 +168,7 @@ def transistor_figures(folder, log):
     except KeyError as missing:
         raise MeasureError(f"no operating point {missing}") from None
     spice_figures["step"] = trim_step(points)
+    spice_figures["half_share"] = half_share(points)
 
     table = columns(folder / "wake.txt", 3)
     time, outp, outn = table[:, 0], table[:, 1], table[:, 2]
@@ -191,6 +192,22 @@ def trim_step(vod):
     except KeyError as missing:
         raise MeasureError(f"no Vod at {missing}") from None
     return -model_fit.fit_line(CODES, values)[1]
+
+
+def half_share(vod):
+    """Shift of the half-LSB cell at code 0 over the mean step of trim_step.
+
+    The search keeps a trial bit while the comparator reads Vod above zero with the cell on,
+    so a share of one half makes it round to the nearest code instead of truncating. A single
+    transition such as code 0 to 1 carries its own step error, so the mean step is the LSB here."""
+    try:
+        shift = vod["half"] - vod["code 0"]
+    except KeyError as missing:
+        raise MeasureError(f"no Vod at {missing}") from None
+    step = trim_step(vod)
+    if not step > 0:
+        raise MeasureError(f"Vod does not fall with the code ({step * 1e3:.4g} mV a code)")
+    return shift / step
 
 
 def wake_time(time, outp, outn, release, tail=200e-9):
@@ -380,6 +397,7 @@ def main():
     print(f"trim_step_spice_mv = {transistors['step'] * 1e3:.6g}")
     print(f"trim_step_error_pct = {error_pct(model['step'], transistors['step']):.6g}")
     print(f"trim_carry_spice_mv = {transistors['carry'] * 1e3:.6g}")
+    print(f"half_share = {transistors['half_share']:.6g}")
     print(f"trim_code_model = {model['search_code']:.0f}")
     print(f"wake_model_us = {model['wake'] * 1e6:.6g}")
     print(f"wake_spice_us = {transistors['wake'] * 1e6:.6g}")

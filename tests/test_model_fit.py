@@ -215,6 +215,55 @@ def test_blocks_deck_runs_noise_last_on_the_sparse_solver():
     assert ".nodeset v(xdut.vocm)=1.0" in (model.ROOT / "benches/macro.inc").read_text().splitlines()
 
 
+# Share of the half-LSB cell
+
+@pytest.mark.parametrize("step, shift, share", [(1e-3, 0.5e-3, 0.5), (2e-3, 0.5e-3, 0.25), (0.8e-3, 0.4e-3, 0.5)])
+def test_half_share_of_a_known_dac(step, shift, share):
+    points = dac(step)
+    points["half"] = points["code 0"] + shift
+    assert model.half_share(points) == pytest.approx(share)
+
+
+def test_half_share_of_a_cell_on_the_wrong_side_is_negative():
+    points = dac(1e-3)
+    points["half"] = points["code 0"] - 0.5e-3
+    assert model.half_share(points) == pytest.approx(-0.5)
+
+
+def test_half_share_needs_its_operating_points():
+    points = dac(1e-3)
+    with pytest.raises(MeasureError):
+        model.half_share(points)
+    points["half"] = points["code 0"] + 0.5e-3
+    del points["code 24"]
+    with pytest.raises(MeasureError):
+        model.half_share(points)
+
+
+def test_half_share_refuses_a_dac_that_does_not_step():
+    points = dac(0.0)
+    points["half"] = points["code 0"] + 0.5e-3
+    with pytest.raises(MeasureError):
+        model.half_share(points)
+
+
+def test_half_share_reads_the_mean_step_not_the_first():
+    """Code 0 sits 0.3 mV low, so its step to code 1 is 0.7 mV while the mean stays near 1 mV."""
+    points = dac(1e-3)
+    points["code 0"] -= 0.3e-3
+    points["half"] = points["code 0"] + 0.5e-3
+    mean = -np.polyfit(model.CODES, [points[f"code {code}"] for code in model.CODES], 1)[0]
+    assert 0.95e-3 < mean < 1.0e-3
+    assert model.half_share(points) == pytest.approx(0.5e-3 / mean, rel=1e-9)
+    assert abs(model.half_share(points) - 0.5 / 0.7) > 0.15
+
+
+def test_blocks_deck_reads_the_codes_and_the_half_cell():
+    lines = model.blocks_deck("header.spice", "cells.spice", 1.8).splitlines()
+    for name in [f"code {code}" for code in model.CODES] + ["half"]:
+        assert f'echo "op {name} $&vod_now"' in lines
+
+
 # Trim step and the model's sweep
 
 def dac(step, carry=0.0, offset=0.016):

@@ -408,7 +408,7 @@ def ideal_code_search(tmp_path, offset, step, found, bend=0.0):
     figures = {}
     for line in done.stdout.splitlines():
         name, _, value = line.partition(" = ")
-        if name.strip() in ("ideal_code", "code_error", "vod_trimmed_mv", "code_step_mv"):
+        if name.strip() in ("ideal_code", "code_error", "vod_trimmed_mv", "code_step_mv", "trimmed_share"):
             figures[name.strip()] = float(value)
     return figures, done.stdout.count("No. of Data Rows : 1\n")
 
@@ -420,7 +420,20 @@ def test_ideal_code_from_either_side(tmp_path, found, ideal):
     assert figures["code_error"] == abs(found - ideal)
     assert figures["vod_trimmed_mv"] == pytest.approx(abs(ideal + 0.3 - found), abs=1e-4)
     assert figures["code_step_mv"] == pytest.approx(1.0, rel=1e-4)
+    assert figures["trimmed_share"] == pytest.approx(abs(ideal + 0.3 - found), abs=1e-4)
     assert operating_points <= 10
+
+
+@pytest.mark.parametrize("step, found, share", [(1e-3, 12, 0.3), (2e-3, 6, 0.15), (1e-3, 13, 0.7), (0.5e-3, 24, 0.6)])
+def test_trimmed_share_of_the_local_step(tmp_path, step, found, share):
+    figures, _ = ideal_code_search(tmp_path, offset=12.3e-3, step=step, found=found)
+    assert figures["code_step_mv"] == pytest.approx(step * 1e3, rel=1e-4)
+    assert figures["trimmed_share"] == pytest.approx(share, abs=1e-4)
+
+
+def test_no_trimmed_share_when_vod_rises_with_code(tmp_path):
+    figures, _ = ideal_code_search(tmp_path, offset=-12.3e-3, step=-1e-3, found=12)
+    assert "trimmed_share" not in figures
 
 
 def test_ideal_code_just_below_half_a_step(tmp_path):

@@ -30,6 +30,10 @@ T {nor latch, min length} 2180 395 0 0 0.15 0.15 {}
 T {nor latch, min size} 2120 555 0 0 0.15 0.15 {}
 T {nor latch, min size} 2280 555 0 0 0.15 0.15 {}
 T {wire-load estimates} -300 1000 0 0 0.3 0.3 {}
+T {kickback filter} -300 1200 0 0 0.3 0.3 {}
+T {The tail edge pulls about 16 mV of common-mode charge from the gates. Taken from outp and outn,
+the amplifier turned 0.4 mV of it differential at ss, -20 C and the search dropped a code.
+10 kOhm and 0.8 pF keep it off the outputs and settle well within the 250 ns of a 2 MHz clock.} -300 1380 0 0 0.15 0.15 {}
 T {from the amplifier} -320 1155 0 0 0.15 0.15 {}
 T {from the amplifier} -120 1155 0 0 0.15 0.15 {}
 T {from the controller} 80 1155 0 0 0.15 0.15 {}
@@ -152,11 +156,11 @@ C {devices/capa.sym} 300 1100 0 0 {name=C4 m=1 value=10f}
 C {devices/lab_pin.sym} 220 570 0 1 {name=l1 lab=xp}
 C {devices/lab_pin.sym} 220 630 0 1 {name=l2 lab=tail}
 C {devices/lab_pin.sym} 220 600 0 1 {name=l3 lab=dvss}
-C {devices/lab_pin.sym} 180 600 0 0 {name=l4 lab=inp}
+C {devices/lab_pin.sym} 180 600 0 0 {name=l4 lab=gp}
 C {devices/lab_pin.sym} 720 570 0 1 {name=l5 lab=xn}
 C {devices/lab_pin.sym} 720 630 0 1 {name=l6 lab=tail}
 C {devices/lab_pin.sym} 720 600 0 1 {name=l7 lab=dvss}
-C {devices/lab_pin.sym} 680 600 0 0 {name=l8 lab=inn}
+C {devices/lab_pin.sym} 680 600 0 0 {name=l8 lab=gn}
 C {devices/lab_pin.sym} 470 730 0 1 {name=l9 lab=tail}
 C {devices/lab_pin.sym} 470 790 0 1 {name=l10 lab=dvss}
 C {devices/lab_pin.sym} 470 760 0 1 {name=l11 lab=dvss}
@@ -241,3 +245,17 @@ C {devices/lab_pin.sym} 100 1070 0 1 {name=l89 lab=clk}
 C {devices/lab_pin.sym} 100 1130 0 1 {name=l90 lab=dvss}
 C {devices/lab_pin.sym} 300 1070 0 1 {name=l91 lab=q}
 C {devices/lab_pin.sym} 300 1130 0 1 {name=l92 lab=dvss}
+C {sky130_fd_pr/res_high_po_0p35.sym} -300 1300 0 0 {name=RIP L=10.8 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} -100 1300 0 0 {name=RIN L=10.8 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1300 0 0 {name=CGP model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1300 0 0 {name=CGN model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -300 1270 0 1 {name=l93 lab=inp}
+C {devices/lab_pin.sym} -300 1330 0 1 {name=l94 lab=gp}
+C {devices/lab_pin.sym} -320 1300 0 0 {name=l95 lab=dvss}
+C {devices/lab_pin.sym} -100 1270 0 1 {name=l96 lab=inn}
+C {devices/lab_pin.sym} -100 1330 0 1 {name=l97 lab=gn}
+C {devices/lab_pin.sym} -120 1300 0 0 {name=l98 lab=dvss}
+C {devices/lab_pin.sym} 100 1270 0 1 {name=l99 lab=gp}
+C {devices/lab_pin.sym} 100 1330 0 1 {name=l100 lab=dvss}
+C {devices/lab_pin.sym} 300 1270 0 1 {name=l101 lab=gn}
+C {devices/lab_pin.sym} 300 1330 0 1 {name=l102 lab=dvss}
