@@ -402,3 +402,48 @@ Magic without the kit in a bare environment
 The first `.ci/run` in a clone with a new HOME and no PDK_ROOT in the environment stopped at
 the layout, because the kit's magicrc reads PDK_ROOT from the environment and fell back to a
 path under HOME. The Makefile now exports its PDK_ROOT (default /opt/pdk).
+
+Search dropping a code by the comparator's kickback
+---------------------------------------------------
+
+At ss, -20 C, 1.62 V with no mismatch the channel bench's search ended at code 21, while its
+own operating points put the least offset at code 22 (-0.28 mV). With the half-LSB cell's
+0.44 mV on top, the comparator had +0.15 mV to read at code 22 and should have kept the bit.
+We ran the search once more with outp, outn and the comparator's internal nodes saved. Vod was
++0.154 mV and had settled to within 1 uV 60 ns before the compare. When the tail switch closed,
+the input pair's gate capacitance pulled the common mode of outp and outn down by about 16 mV,
+and the amplifier turned about 0.4 mV of that into Vod within the first nanosecond. The shift
+was negative at every compare, whatever the sign of Vod, so the latch resolved -0.26 mV and
+dropped code 22. With the comparator's inputs copied by ideal buffers the same search kept
+code 22, and with the clock at the rated 2 MHz instead of 4 MHz it dropped it again, so the
+clock was not the cause. These were copies of the channel deck run once at ss_cold with
+`signoff sim` and not kept in the repository.
+
+caetia_cmp now has 10 kOhm of res_high_po (10.8 um) and 0.8 pF of MIM (20 um by 20 um) in front
+of each gate of its input pair, which holds the kick on the comparator's side. A trial with
+20 kOhm settled too slowly, and the kick of the previous reset, whose sign follows the previous
+decision, was still 0.15 mV at the next compare. With 10 kOhm the shift at the compare is
+about 0.02 mV. The channel bench (`signoff sim signoff/caetia.toml channel`, on the circuit
+and deck of 7f16a48) now finds the ideal code at both corners it was run at:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Ideal code
+     - Offset after trim (mV)
+     - Step at the code (mV)
+     - Offset over the step
+   * - tt
+     - 20
+     - 20
+     - 0.393
+     - 1.013
+     - 0.388
+   * - ss_cold
+     - 22
+     - 22
+     - 0.281
+     - 0.864
+     - 0.325
