@@ -3,7 +3,8 @@ caetia loop: differential and common-mode loop gain by Tian's probe, GBW, closed
 * benches/macro.inc), with Tian's probe in place of the joins: drvp and drvn
 * drive, outp and outn (ladders, CM sense, comparator and next stage) are
 * loaded. The controller's outputs are sources at its normal-mode levels.
-* tests/test_loop_copy.py holds every instance against the macro's.
+* Every name is the macro's with _l added (cdet_l for cdet, xcore_l for
+* xdut.xcore), and tests/test_loop_copy.py holds each instance against its twin.
 .param rsel=0 tcode=16 dvdd=1.8
 .param s0_level={dvdd*(rsel==0)} s1_level={dvdd*(rsel==1)} s2_level={dvdd*(rsel==2)}
 .param s3_level={dvdd*(rsel==3)} s4_level={dvdd*(rsel==4)} s5_level={dvdd*(rsel==5)}

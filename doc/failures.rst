@@ -416,34 +416,52 @@ and the amplifier turned about 0.4 mV of that into Vod within the first nanoseco
 was negative at every compare, whatever the sign of Vod, so the latch resolved -0.26 mV and
 dropped code 22. With the comparator's inputs copied by ideal buffers the same search kept
 code 22, and with the clock at the rated 2 MHz instead of 4 MHz it dropped it again, so the
-clock was not the cause. These were copies of the channel deck run once at ss_cold with
-`signoff sim` and not kept in the repository.
+clock was not the cause. These were copies of the channel deck on 532fe82, run once at
+ss_cold with `signoff sim` and not kept in the repository.
 
 caetia_cmp now has 10 kOhm of res_high_po (10.8 um) and 0.8 pF of MIM (20 um by 20 um) in front
 of each gate of its input pair, which holds the kick on the comparator's side. A trial with
 20 kOhm settled too slowly, and the kick of the previous reset, whose sign follows the previous
 decision, was still 0.15 mV at the next compare. With 10 kOhm the shift at the compare is
 about 0.02 mV. The channel bench (`signoff sim signoff/caetia.toml channel`, on the circuit
-and deck of 7f16a48) now finds the ideal code at both corners it was run at:
+and deck of 7f16a48, with its mismatch samples at tt and ss_cold and with `--samples 0` at the
+other corners) now finds the ideal code at every corner:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Code
-     - Ideal code
+     - Code and ideal code
      - Offset after trim (mV)
      - Step at the code (mV)
      - Offset over the step
    * - tt
      - 20
-     - 20
      - 0.393
      - 1.013
      - 0.388
+   * - ss_hot
+     - 21
+     - 0.443
+     - 1.122
+     - 0.395
    * - ss_cold
-     - 22
      - 22
      - 0.281
      - 0.864
      - 0.325
+   * - ff_cold
+     - 20
+     - 0.061
+     - 0.939
+     - 0.065
+   * - ss_cold_rc_low
+     - 20
+     - 0.245
+     - 0.939
+     - 0.261
+
+The filter also takes the comparator's gate capacitance off the outputs. On the same circuit
+the comparator's offset sigma is 0.693 mV over 30 samples at tt, pm_diff is at least 61.2 deg
+at ss_cold and 60.7 deg at ss_cold_rc_low, bw_20k is 40.5 MHz at ss_hot and the overshoot at
+ss_cold is at most 3.2 %.
