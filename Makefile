@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := caetia_bias caetia_fda caetia_trim_dac caetia_ladder caetia_cmp
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlist ctrl test test-rtl channel layout layout-png twins clean
+.PHONY: all netlist ctrl test test-rtl channel layout layout-png twins mirror clean
 
 all: netlist ctrl layout channel
 
@@ -56,6 +56,15 @@ build/layout/caetia_core.gds: layout/caetia_core.tcl
 twins: netlist layout
 	signoff extract signoff/caetia_core.toml caetia_core
 	python3 scripts/twins.py build/extracted/caetia_core.spice
+
+# Area of each layer drawn on one side only, from the GDS mirrored about the centre of its
+# bounding box. The p side's own rows (the n side's start-up load sits in their mirror image)
+# and the input detector are left out, and the crossings within 6 um of the axis, where twins
+# change sides, are printed apart.
+MIRROR_REGIONS := --region 0 105 31 129.5 --region 62.5 0.5 78.5 16.5
+
+mirror: layout
+	$(PYTHON_EXE) scripts/mirror_check.py build/layout/caetia_core.gds $(MIRROR_REGIONS) --axis-band 6
 
 layout-png: doc/layout_core.png
 

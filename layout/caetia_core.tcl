@@ -41,49 +41,14 @@ array set fingers {
 set miller_units 2
 set miller_width 24.1
 
-# Drawing in the frame of the p half.  x runs from the p half's outer edge
-# to the axis; the n half is the same drawing mirrored about the axis, and a
-# device can also be mirrored about its own centre (flip).
-set side p
-set flip {}
-set paint_net {}
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+
+# third-metal cuts are kept for the clearance search
 set cutpos {}
-
-proc grid {value} {
-    return [expr {round($value * 200.0)}]
-}
-
-proc tx {x} {
-    set x [grid $x]
-    if {$::flip ne {}} {set x [expr {$::flip - $x}]}
-    if {$::side eq "n"} {set x [expr {2 * [grid $::axis] - $x}]}
-    return $x
-}
-
-proc mirrored {} {
-    return [expr {($::flip ne {}) != ($::side eq "n")}]
-}
-
-proc um {units} {
-    return [expr {$units / 200.0}]um
-}
-
-# Every rectangle goes through rect; third metal is also kept in ::m3 (in
-# drawn coordinates) so that later runs can find a free place
-proc rect {layer x1 y1 x2 y2} {
-    set a [tx $x1]
-    set b [tx $x2]
-    set lo [expr {min($a, $b)}]
-    set hi [expr {max($a, $b)}]
-    set bottom [expr {min([grid $y1], [grid $y2])}]
-    set top [expr {max([grid $y1], [grid $y2])}]
-    box [um $lo] [um $bottom] [um $hi] [um $top]
-    paint $layer
-    if {$layer eq "m3"} {lappend ::m3 [list $lo $bottom $hi $top $::paint_net]}
-}
-
-proc square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+rename via draw_via
+proc via {level x y} {
+    if {$level >= 2} {lappend ::cutpos [list [tx $x] [grid $y] $level $::paint_net]}
+    draw_via $level $x $y
 }
 
 # Is a third-metal run at x, width wide, from y1 to y2 clear of all others?
@@ -118,83 +83,6 @@ proc clear_m3 {x width y1 y2 {net {}} {levels {3 3}}} {
         }
     }
     return 1
-}
-
-# Conductor records for build/layout/caetia_core.wires
-proc record {args} {
-    lappend ::records [join $args " "]
-}
-
-proc wire {layer net x1 y1 x2 y2 width {carrier net} {share 1}} {
-    set ::paint_net $net
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
-        [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
-    set ::paint_net {}
-    if {$carrier ne ""} {record wire $net $layer $width $carrier $share}
-}
-
-# Contacts: each cut is its own minimum contact, so the count is exact
-array set pitch {0 0.36 1 0.5 2 0.6 3 0.6}
-set level_name {mcon via via2 via3}
-
-proc via {level x y} {
-    if {$level >= 2} {lappend ::cutpos [list [tx $x] [grid $y] $level $::paint_net]}
-    switch $level {
-        0 {square mcon $x $y 0.085; rect m1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]}
-        1 {square via1 $x $y 0.13; square m1 $x $y 0.16; square m2 $x $y 0.16}
-        2 {square via2 $x $y 0.14; square m2 $x $y 0.185; rect m3 [expr {$x - 0.2}] [expr {$y - 0.31}] [expr {$x + 0.2}] [expr {$y + 0.31}]}
-        3 {square via3 $x $y 0.16; rect m3 [expr {$x - 0.2}] [expr {$y - 0.31}] [expr {$x + 0.2}] [expr {$y + 0.31}]; square m4 $x $y 0.2}
-    }
-}
-
-# An array of nx by ny cuts centred on x y, recorded as one conductor
-proc cuts {level net x y nx ny {carrier net} {share 1}} {
-    set ::paint_net $net
-    set p $::pitch($level)
-    set x0 [expr {$x - ($nx - 1) * $p / 2.0}]
-    set y0 [expr {$y - ($ny - 1) * $p / 2.0}]
-    for {set i 0} {$i < $nx} {incr i} {
-        for {set j 0} {$j < $ny} {incr j} {
-            via $level [expr {$x0 + $i * $p}] [expr {$y0 + $j * $p}]
-        }
-    }
-    if {$nx * $ny > 1} {
-        set dx [expr {($nx - 1) * $p / 2.0 + 0.2}]
-        set dy [expr {($ny - 1) * $p / 2.0 + 0.2}]
-        foreach layer [dict get {0 {m1} 1 {m1 m2} 2 {m2 m3} 3 {m3 m4}} $level] {
-            set ey [expr {$layer eq "m3" ? $dy + 0.11 : $dy}]
-            rect $layer [expr {$x - $dx}] [expr {$y - $ey}] [expr {$x + $dx}] [expr {$y + $ey}]
-        }
-    }
-    set ::paint_net {}
-    if {$carrier ne ""} {record cuts $net [lindex $::level_name $level] [expr {$nx * $ny}] $carrier $share}
-}
-
-proc stack {x y from to} {
-    for {set level $from} {$level < $to} {incr level} {via $level $x $y}
-}
-
-# Kit cells: made at the origin, then moved so that their box starts at x y
-proc place {name cell args} {
-    box 0 0 0 0
-    magic::gencell sky130::$cell $name {*}$args
-}
-
-proc moveto {name x y} {
-    select cell $name
-    if {[mirrored]} {sideways}
-    lassign [box values] x1 y1 x2 y2
-    set width [expr {$x2 - $x1}]
-    set a [tx $x]
-    set b [expr {$a + ([mirrored] ? -$width : $width)}]
-    move to [um [expr {min($a, $b)}]] [um [grid $y]]
-    select clear
-}
-
-proc label_port {name layer x y} {
-    square $layer $x $y 0.1
-    label $name c $layer
 }
 
 # Finger pitch and footprint of a transistor drawn by mos
@@ -254,12 +142,19 @@ proc mos {name model w l nf xl yc a g b {options {}}} {
         }
         if {$alternate && $i % 2 == 0} {set last_bot $xc}
     }
-    wire m1 $g $xg $ytop $last_top $ytop 0.23 {}
+    # The straps run to the far edge of the last gate contact, which is
+    # l - 0.04 wide and at least 0.29, so that their records cover the kit
+    # cell's contacts.
+    set pad [expr {max(0.145, ($l - 0.04) / 2.0) - 0.115}]
+    set box [wire m1 $g $xg $ytop [expr {$last_top + $pad}] $ytop 0.23 body]
+    record cuts $g mcon body 1 $box
     if {$alternate} {
-        wire m1 $g $xg $ybot $last_bot $ybot 0.23 {}
-        wire m1 $g $xg $ybot $xg $ytop 0.23 {}
+        set box [wire m1 $g $xg $ybot [expr {$last_bot + $pad}] $ybot 0.23 body]
+        record cuts $g mcon body 1 $box
+        wire m1 $g $xg $ybot $xg $ytop 0.23 body
     }
     via 1 $xg $ytop
+    set ::gate_cut($name) [frame_box [expr {$xg - 0.13}] [expr {$ytop - 0.13}] [expr {$xg + 0.13}] [expr {$ytop + 0.13}]]
 
     # diffusion columns and straps; a single finger takes both below the diffusion
     set x0 [expr {$xl + 0.145}]
@@ -306,14 +201,17 @@ proc mos {name model w l nf xl yc a g b {options {}}} {
     wire m2 $a $xa $ya $last_a $ya $opt(wa) $name
     wire m2 $b $first_b $yb $xb $yb $opt(wb) $name
 
-    # the device and each side's columns, for the current check
-    record device $name $model $l $g $a $b
-    set mcons [column_mcons $wf]
-    foreach net [list $a $b] columns [list $columns_a $columns_b] {
+    # the device and each side's columns, for the current check; the kit
+    # cell's columns lie 0.48 um apart at l = 0.15, 5 nm more than finger_pitch
+    lappend ::records "device $name $model $l $g $a $b"
+    set kit_pitch [expr {($nf > 1 && $l < 0.185) ? 0.48 : $l + 0.29}]
+    foreach net [list $a $b] columns [list $columns_a $columns_b] y [list $ya $yb] {
         set count [llength $columns]
-        record cuts $net mcon $mcons $name $count
-        record wire $net m1 0.23 $name $count
-        record cuts $net via 1 $name $count
+        foreach x $columns {
+            set column [expr {$x0 + round(($x - $x0) / $pitch) * $kit_pitch}]
+            column_records $net $name $count $column $yc $wf
+            record cuts $net via $name $count [frame_box [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]]
+        }
     }
 
     # pins in the frame of the row
@@ -327,31 +225,8 @@ proc mos {name model w l nf xl yc a g b {options {}}} {
     return [expr {$xb + 0.35}]
 }
 
-# Guard ring: the kit's tap ring on local interconnect, strapped on first
-# metal with a contact every 0.9 um or less
 proc ring {kind x1 y1 x2 y2} {
-    set a [tx $x1]
-    set b [tx $x2]
-    box [um [expr {min($a, $b)}]] [um [grid $y1]] [um [expr {max($a, $b)}]] [um [grid $y2]]
-    if {$kind eq "p"} {
-        sky130::guard_ring_draw psc psd
-        set net avss
-    } else {
-        sky130::guard_ring_draw nsc nsd
-        set right [expr {$x2 + 0.3}]
-        if {$right > $::axis - 1.5 && $right < $::axis + 1.5} {set right $::axis}
-        rect nwell [expr {$x1 - 0.3}] [expr {$y1 - 1.1}] $right [expr {$y2 + 1.1}]
-        set net avdd
-    }
-    foreach {u1 v1 u2 v2} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2  $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
-        set length [expr {hypot($u2 - $u1, $v2 - $v1)}]
-        set count [expr {int(ceil(($length - 0.8) / 0.9)) + 1}]
-        for {set i 0} {$i < $count} {incr i} {
-            set f [expr {($count > 1 ? double($i) / ($count - 1) : 0.5) * (1 - 0.8 / $length) + 0.4 / $length}]
-            square mcon [expr {$u1 + ($u2 - $u1) * $f}] [expr {$v1 + ($v2 - $v1) * $f}] 0.085
-        }
-        wire m1 $net $u1 $v1 $u2 $v2 0.3 {}
-    }
+    guard_ring $kind $x1 $y1 $x2 $y2
     lappend ::rings [list $::side $kind $x1 $y1 $x2 $y2]
 }
 
@@ -359,28 +234,56 @@ proc ring {kind x1 y1 x2 y2} {
 # near the corners and at most about 10 um apart
 proc ring_ties {index} {
     lassign [lindex $::rings $index] ::side kind x1 y1 x2 y2
+    set net [expr {$kind eq "p" ? "avss" : "avdd"}]
+    set ::carry [list $net body]
     set count [expr {int(ceil(($x2 - $x1 - 1.0) / 10.0)) + 1}]
     foreach y [list $y1 $y2] {
         for {set k 0} {$k < $count} {incr k} {
             set want [expr {$x1 + 0.5 + $k * ($x2 - $x1 - 1.0) / max(1, $count - 1)}]
             set x [free_near $want [expr {$x1 + 0.4}] [expr {$x2 - 0.4}] 0.4 [expr {$y - 0.3}] [expr {$y + 0.3}]]
+            # Magic writes no via3 where the tie stands on one of the strap's
+            # contacts, so the tie moves to the middle between two of them
+            set pitch [expr {($x2 - $x1 - 0.8) / (int(ceil(($x2 - $x1 - 0.8) / 0.9)))}]
+            set offset [expr {fmod($x - $x1 - 0.4, $pitch)}]
+            if {$offset < 0.3 || $offset > $pitch - 0.3} {
+                set middle [expr {$x1 + 0.4 + (floor(($x - $x1 - 0.4) / $pitch + 0.5) - 0.5) * $pitch}]
+                foreach u [list $middle [expr {$middle + $pitch}]] {
+                    if {$u > $x1 + 0.4 && $u < $x2 - 0.4 && [clear_m3 $u 0.4 [expr {$y - 0.3}] [expr {$y + 0.3}]]} {
+                        set x $u
+                        break
+                    }
+                }
+            }
             stack $x $y 1 3
             rect m3 [expr {$x - 0.2}] [expr {$y - 0.3}] [expr {$x + 0.2}] [expr {$y + 0.3}]
             via 3 $x $y
             lappend ::ties [list $index $x $y]
         }
     }
-    # tall rings get a tie at the middle of each short side, up to the top track
+    # tall rings get a tie at the middle of each short side, up to the top
+    # track; the pair ring's run also joins its bottom track, which has the exits
     if {$y2 - $y1 > 12.0} {
         set ym [expr {($y1 + $y2) / 2.0}]
+        set low [expr {$index == $::pair_ring ? $y1 : $ym}]
         foreach x [list $x1 $x2] {
-            if {![clear_m3 $x 0.4 $ym $y2]} continue
+            if {![clear_m3 $x 0.4 $low $y2]} {
+                puts "ring $index: no room for the tie at the middle of its short side"
+                continue
+            }
             stack $x $ym 1 3
-            wire m3 [expr {$kind eq "p" ? "avss" : "avdd"}] $x $ym $x $y2 0.4 {}
+            if {$low == $y1} {
+                set ::carry [list $net $::dummies]
+                wire m3 $net $x $low $x $y2 0.4 $::dummies
+                via 3 $x $y1
+            } else {
+                wire m3 $net $x $low $x $y2 0.4 body
+            }
             via 3 $x $y2
+            set ::carry [list $net body]
             lappend ::ties [list $index $x $ym]
         }
     }
+    set ::carry {}
 }
 
 # The clear place nearest to want, between low and high
@@ -394,12 +297,32 @@ proc free_near {want low high width y1 y2 {net {}}} {
     error "no clear third metal near $want between $y1 and $y2"
 }
 
-# Drop from a second-metal pin to a fourth-metal track
+# Drop from a second-metal pin to a fourth-metal track.  A body drop that
+# lands on a cut of a current-carrying drop leaves that cut and its landing
+# to the other drop's records.
 proc drop {net x ystrap ytrack {nx 1} {ny 1} {carrier net} {share 1}} {
     set width [expr {($nx - 1) * 0.6 + 0.4}]
     set low [expr {min($ystrap, $ytrack)}]
     set high [expr {max($ystrap, $ytrack)}]
     if {$high - $low < 0.4} {set high [expr {$low + 0.4}]}
+    set shared 0
+    foreach c $::cutpos {
+        lassign $c cx cy level
+        if {$level == 3 && $cx == [tx $x] && $cy == [grid $ytrack]} {set shared 1}
+    }
+    if {$shared && $carrier eq "body"} {
+        set half [expr {$width / 2.0}]
+        wire m3 $net $x $low $x $high $width {}
+        if {$ystrap > $ytrack} {
+            set box [frame_box [expr {$x - $half}] [expr {$ytrack + 0.31}] [expr {$x + $half}] [expr {$high + $half}]]
+        } else {
+            set box [frame_box [expr {$x - $half}] [expr {$low - $half}] [expr {$x + $half}] [expr {$ytrack - 0.31}]]
+        }
+        record wire $net m3 body 1 $box
+        cuts 2 $net $x $ystrap $nx $ny body
+        cuts 3 $net $x $ytrack $nx $ny {}
+        return
+    }
     wire m3 $net $x $low $x $high $width $carrier $share
     cuts 2 $net $x $ystrap $nx $ny $carrier $share
     cuts 3 $net $x $ytrack $nx $ny $carrier $share
@@ -511,10 +434,19 @@ proc route_pins {} {
             if {$best eq {}} {error "no clear drop for $pin ($::side) to $net at $ytrack"}
             if {$end eq "g"} {
                 set ystrap [expr {$ystrap + 0.2}]
-                rect m1 [expr {$best - 0.115}] [expr {$ystrap - 0.2}] [expr {$best + 0.115}] $ystrap
+                record wire $net m1 body 1 [rect m1 [expr {$best - 0.115}] [expr {$ystrap - 0.2}] [expr {$best + 0.115}] $ystrap]
                 via 1 $best $ystrap
+                # a drop from the strap's own via merges with it into one cut
+                lassign $::gate_cut($name) u1 v1 u2 v2
+                lassign [frame_box [expr {$best - 0.13}] [expr {$ystrap - 0.13}] [expr {$best + 0.13}] [expr {$ystrap + 0.13}]] a1 b1 a2 b2
+                if {$a1 == $u1} {
+                    record cuts $net via body 1 [list $u1 [expr {min($v1, $b1)}] $u2 [expr {max($v2, $b2)}]]
+                    unset ::gate_cut($name)
+                } else {
+                    record cuts $net via body 1 [list $a1 $b1 $a2 $b2]
+                }
             }
-            drop $net $best $ystrap $ytrack $nx $ny [expr {$end eq "g" ? {} : $name}] $count
+            drop $net $best $ystrap $ytrack $nx $ny [expr {$end eq "g" ? "body" : $name}] $count
             reach $net $ytrack $best
         }
     }
@@ -530,7 +462,9 @@ proc draw_tracks {} {
             set xs $::reach($::side,$net,$y)
             set lo [tcl::mathfunc::min {*}$xs]
             set hi [expr {max([tcl::mathfunc::max {*}$xs], $lo + 0.6)}]
-            wire m4 $net $lo $y $hi $y $width
+            set carrier net
+            if {[info exists ::track_carrier($::side,$net,$y)]} {set carrier $::track_carrier($::side,$net,$y)}
+            wire m4 $net $lo $y $hi $y $width $carrier
         }
     }
 }
@@ -782,6 +716,16 @@ proc keepout {parts} {
     }
 }
 
+# A MIM's bottom plate and its fourth-metal strip on a net whose current
+# does not pass through them
+proc mim_body {net parts} {
+    dict with parts {
+        record wire $net m3 body 1 [frame_box {*}$plate]
+        record wire $net m4 body 1 [frame_box {*}$strip]
+        record cuts $net via3 body 1 [frame_box {*}$strip]
+    }
+}
+
 proc centre {rect} {
     lassign $rect x1 y1 x2 y2
     return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
@@ -973,6 +917,7 @@ proc pair_half {yq xleft} {
         [expr {$yt - $wf / 2.0 - 0.275}] [expr {$yt + $wf / 2.0 + 0.275}]]
     foreach y [list $yq $y2] {
         track avss $y 1.6
+        set ::track_carrier($s,avss,$y) $::dummies
         reach avss $y $xleft
         reach avss $y $axis
     }
@@ -1059,8 +1004,14 @@ proc top_half {y} {
     set yz [expr {$y + 1.0}]
     moveto rz$s [expr {$xrow + 1.0}] $yz
     set ::rz [list [expr {$xrow + 1.0 + 2.865}] [expr {$yz + 1.0}] [expr {$yz + $size(null_l) + 3.16}]]
+    set box [frame_box [expr {$xrow + 1.0}] $yz [expr {$xrow + 6.73}] [expr {$yz + 2.1}]]
+    record wire $N(o1) m1 body 1 $box
+    record cuts $N(o1) mcon body 1 $box
     return [expr {$yz + $size(null_l) + 4.16}]
 }
+
+# the pair ring's supply tracks and their ties carry the dummies' current alone
+set dummies dummybp+dummytp+dummybn+dummytn
 
 # Floorplan in the p frame
 set axis 81.0
@@ -1109,6 +1060,9 @@ foreach side {p n} {
     track $N(fb) $yfb 0.6
     track $N(drv) $ydrv 0.8
     track $N(other_drv) $ydrv2 0.8
+    # both lead to the Miller plates alone
+    set track_carrier($side,$N(drv),$ydrv) body
+    set track_carrier($side,$N(other_drv),$ydrv2) body
     track xfda_cms $ycms 0.4
     track xfda_pdb $ypdb 0.4
     reach xfda_pdb $ypdb $axis
@@ -1129,12 +1083,15 @@ foreach side {p n} {
     set miller(upper,$side) [mim ccu$side $miller_width $unit_l $xcap [expr {$ymiller + $unit_l + 3.4}]]
     keepout $miller(lower,$side)
     keepout $miller(upper,$side)
+    mim_body $N(other_drv) $miller(lower,$side)
+    mim_body $N(drv) $miller(upper,$side)
     set ytop [expr {max($ytop, $ymiller + 2 * $unit_l + 3.8)}]
 }
 puts "core top $ytop"
 
 # Pair ring across the axis, then the inputs swap sides between its rows
 set side p
+set pair_ring [llength $rings]
 ring p $xquad $yquad [expr {2 * $axis - $xquad}] $yquad_top
 lassign $pair_gates gate_bb gate_bt gate_tb gate_tt
 twist inp inn $gate_bt $gate_tb 1.2 gate
@@ -1147,14 +1104,17 @@ set xdummy [expr {$axis - 3.0 - $size(dummy_side) - 1.86}]
 set dummy [mim dummy $size(dummy_side) $size(dummy_side) $xdummy 2.6 1]
 keepout $dummy
 lassign [centre [dict get $dummy strip]] xs
-wire m4 avss $xs [lindex [dict get $dummy strip] 1] $xs 1.0 0.48 {}
+mim_body avss $dummy
+wire m4 avss $xs [lindex [dict get $dummy strip] 1] $xs 1.0 0.48 body
 set side p
 lassign [dict get $dummy plate] px1 py1 px2 py2
-rect m3 $px1 $py1 $px2 $py2
+record wire avss m3 body 1 [rect m3 $px1 $py1 $px2 $py2]
 lassign [dict get $dummy pad] qx1 qy1 qx2 qy2
 rect m4 $qx1 $qy1 $qx2 $qy2
-rect m3 [expr {$px1 + 1.0}] 1.0 [expr {$px1 + 1.6}] $py1
+record wire avss m3 body 1 [rect m3 [expr {$px1 + 1.0}] 1.0 [expr {$px1 + 1.6}] $py1]
+set carry {avss body}
 via 3 [expr {$px1 + 1.3}] 1.0
+set carry {}
 
 # Inputs: from the port up the axis to the pair's lower row, past the
 # ladder's head and the detector's plate, with avss between them
@@ -1171,32 +1131,34 @@ foreach side {p n} {
     block [expr {$xi - 0.3}] 0.3 [expr {$xi + 0.3}] $gate_bb
 }
 set side p
-wire m2 avss $axis 0.3 $axis [expr {$yquad - 1.2}] 0.4 {}
+wire m2 avss $axis 0.3 $axis [expr {$yquad - 1.2}] 0.4 $dummies
+set carry [list avss $dummies]
 stack $axis 1.0 2 3
 via 3 $axis 1.0
+set carry {}
 
 # Outputs and output-stage drains swap sides in the channel
 twist outp outn $yout $yfb $twist_d
-twist drvp drvn $ydrv $ydrv2 $twist_d
+twist drvp drvn $ydrv $ydrv2 $twist_d track 1 0.4 {body body}
 
 # Miller quad: drains onto the plates, top plates crossing at the centre
 foreach side {p n} {
     side_nets
     lassign [dict get $miller(lower,$side) plate] lx1 ly1 lx2 ly2
     set x [expr {$lx1 + 18.0}]
-    wire m3 $N(other_drv) $x $ydrv2 $x [expr {$ly1 + 0.5}] 0.8 {}
-    cuts 3 $N(other_drv) $x $ydrv2 2 1 {}
+    wire m3 $N(other_drv) $x $ydrv2 $x [expr {$ly1 + 0.5}] 0.8 body
+    cuts 3 $N(other_drv) $x $ydrv2 2 1 body
     reach $N(other_drv) $ydrv2 $x
     lassign [dict get $miller(upper,$side) plate] ux1 uy1 ux2 uy2
     set ydg [lindex [nearest_track $N(drv) [expr {$yrow(G) + 4.0}]] 0]
     set x [expr {$ux1 - 1.8}]
-    wire m3 $N(drv) $x $ydg [expr {$ux1 + 0.5}] $ydg 0.8 {}
-    cuts 3 $N(drv) $x $ydg 2 1 {}
+    wire m3 $N(drv) $x $ydg [expr {$ux1 + 0.5}] $ydg 0.8 body
+    cuts 3 $N(drv) $x $ydg 2 1 body
     reach $N(drv) $ydg $x
     set x [expr {$ux1 - 2.1}]
     if {![clear_m3 $x 0.4 [expr {$ydg - 1.2}] $ydrv $N(drv)]} {error "no room for the output-stage drain run"}
-    wire m3 $N(drv) $x $ydg $x $ydrv 0.4 {}
-    cuts 3 $N(drv) $x $ydrv 1 1 {}
+    wire m3 $N(drv) $x $ydg $x $ydrv 0.4 body
+    cuts 3 $N(drv) $x $ydrv 1 1 body
     reach $N(drv) $ydrv $x
 
     # nulling resistor: the first-stage output below, the top plate above
@@ -1205,9 +1167,11 @@ foreach side {p n} {
     stack $xz $yzz 1 3
     via 3 $xz $yzz
     wire m4 $N(z) $xz $yzz [expr {$px1 + 0.5}] $yzz 0.6 {}
+    set carry [list $N(o1) body]
     via 1 $xz $yzo
+    set carry {}
     set yo [lindex [nearest_track $N(o1) $yzo] 0]
-    drop $N(o1) $xz $yzo $yo 1 1 {}
+    drop $N(o1) $xz $yzo $yo 1 1 body
     reach $N(o1) $yo $xz
 
     # CM sense: the own output and cms down to the channel, and its MIM
@@ -1322,7 +1286,7 @@ foreach side {p n} {
     join_tracks $N(tail) [expr {$yquad + 8.0}] [expr {$yrow(A) + 5.0}] 65.0 57.6 $limit 1.0 2 2 2
     join_tracks $N(o1) [expr {$yrow(B) + 5.0}] [expr {$yrow(C) + 8.0}] 67.0 43.0 [expr {$axis - 9.0}] 0.4 3 1 1 $switches
     join_tracks $N(o1) [expr {$yrow(C) + 8.0}] [expr {$yrow(E) + 3.0}] 67.0 9.0 [expr {$axis - 9.0}] 0.4 3 1 1 $switches
-    join_tracks $N(o1) [expr {$yrow(E) + 3.0}] [expr {$yrow(H) + 3.0}] 43.0 9.0 49.0 0.4 3 1 1 {}
+    join_tracks $N(o1) [expr {$yrow(E) + 3.0}] [expr {$yrow(H) + 3.0}] 43.0 9.0 49.0 0.4 3 1 1
 
     # ladder output, bias, power-down and start-up lines between rows
     join_tracks $N(fb) [expr {$yrow(B) + 5.0}] [expr {$yrow(C) + 5.0}] 47.0 9.0 50.0
@@ -1391,9 +1355,11 @@ foreach side {p n} {
 
 # the pair's ring reaches avss through the shield between the inputs
 set side p
-wire m2 avss $axis [expr {$yquad - 1.2}] $axis $yquad 0.4 {}
+wire m2 avss $axis [expr {$yquad - 1.2}] $axis $yquad 0.4 $dummies
+set carry [list avss $dummies]
 stack $axis $yquad 2 3
 via 3 $axis $yquad
+set carry {}
 
 # ports at the edges: the own output and the output-stage drains on each
 # side's outer edge, the controls on the p side's
@@ -1420,8 +1386,7 @@ foreach side {p n} {draw_tracks}
 # spines, with the supply tracks landing on them
 foreach side {p n} {
     foreach net {avss avdd} x {2.1 6.3} ybottom [list 0.2 [expr {$ybank + 0.5}]] {
-        rect m3 [expr {$x - 1.8}] $ybottom [expr {$x + 1.8}] [expr {$yspine_top + ($net eq "avdd" ? 1.6 : 0.0)}]
-        record wire $net m3 3.6 net 1
+        record wire $net m3 net 1 [rect m3 [expr {$x - 1.8}] $ybottom [expr {$x + 1.8}] [expr {$yspine_top + ($net eq "avdd" ? 1.6 : 0.0)}]]
         foreach t $tracks($side,$net) {
             set y [lindex $t 0]
             if {$y < $ybottom || [lindex [reach_range $net $y] 0] > $x + 0.1} continue
@@ -1437,6 +1402,18 @@ foreach side {p n} {
     cuts 3 avdd 6.3 [expr {$yspine_top + 0.8}] 6 3
 
 }
+
+# The pair ring's bottom track is tied to the avss strap below it on each
+# side, beside the shield between the inputs.  The runs cross the detector's
+# plate and its bare twin, which are avss too.
+set xtie [expr {$xquad + 1.5}]
+set ylanding [expr {$yquad - 0.45}]
+foreach side {p n} {
+    wire m3 avss $xtie 1.0 $xtie $ylanding 1.0 $dummies
+    cuts 3 avss $xtie 1.0 1 2 $dummies
+    cuts 3 avss $xtie $ylanding 2 1 $dummies
+}
+set side p
 
 # ties from every ring to its supply
 for {set i 0} {$i < [llength $rings]} {incr i} {ring_ties $i}
@@ -1456,48 +1433,89 @@ set side p
 label_port avss m4 [expr {$axis - 8.0}] 1.0
 label_port avdd m4 [expr {$axis - 8.0}] [expr {$yspine_top + 0.8}]
 
-# Longest first-metal path from a ring point to its nearest tie, with the
-# m1 sheet resistance and the tie's via stack from the tech file
+# Worst resistance from a ring point to its supply pin: first metal along the
+# ring to a tie (0.125 Ohm/sq, 0.3 um), the tie's single cuts (via 4.5, via2
+# and via3 3.41 Ohm), then fourth metal along the track (0.047 Ohm/sq) to an
+# exit and from there to the pin.  Parallel paths are left out, so the
+# figure is an upper bound.
+proc strap_ohms {side x y net} {
+    set ys [expr {$net eq "avss" ? 1.0 : $::yspine_top + 0.8}]
+    set xpin [expr {$::axis - 8.0}]
+    set xs [expr {$side eq "n" ? 2 * $::axis - $x : $x}]
+    return [expr {abs($y - $ys) / 3.6 * 0.047 + 2 * 3.41 / 18 + abs($xs - $xpin) / 1.6 * 0.047}]
+}
+
+for {set i 0} {$i < [llength $rings]} {incr i} {
+    lassign [lindex $rings $i] side kind x1 y1 x2 y2
+    set net [expr {$kind eq "p" ? "avss" : "avdd"}]
+    if {$i == $pair_ring} {
+        set exits($i,$y1) [list [list $axis [expr {4 * 3.41 + ($yquad - 1.0) / 0.4 * 0.125 + 8.0 / 1.6 * 0.047}]] \
+            [list $xtie [expr {3.41 + ($yquad - 1.0) * 0.047 + ($axis - 8.0 - $xtie) / 1.6 * 0.047}]] \
+            [list [expr {2 * $axis - $xtie}] [expr {3.41 + ($yquad - 1.0) * 0.047 + ($axis + 8.0 - $xtie) / 1.6 * 0.047}]]]
+        set exits($i,$y2) {}
+        foreach x [list $x1 $x2] {
+            foreach exit $exits($i,$y1) {
+                lassign $exit xe re
+                lappend exits($i,$y2) [list $x [expr {2 * 3.41 + ($y2 - $y1) / 0.4 * 0.047 + abs($x - $xe) / 1.6 * 0.047 + $re}]]
+            }
+        }
+    } else {
+        set spine [expr {$net eq "avss" ? 2.1 : 6.3}]
+        foreach y [list $y1 $y2] {set exits($i,$y) [list [list $spine [strap_ohms $side $spine $y $net]]]}
+    }
+}
+
 set worst {0 {}}
 for {set i 0} {$i < [llength $rings]} {incr i} {
-    lassign [lindex $rings $i] ::side kind x1 y1 x2 y2
+    lassign [lindex $rings $i] side kind x1 y1 x2 y2
     set w [expr {$x2 - $x1}]
     set h [expr {$y2 - $y1}]
-    set ss {}
+    set perimeter [expr {2 * ($w + $h)}]
+    set reached {}
     foreach t $ties {
         lassign $t index x y
         if {$index != $i} continue
+        set ohms [expr {4.5 + 3.41 + 3.41}]
         if {$y == $y1} {
-            lappend ss [expr {$x - $x1}]
+            set s [expr {$x - $x1}]
         } elseif {$y == $y2} {
-            lappend ss [expr {$w + $h + ($x2 - $x)}]
-        } elseif {$x == $x2} {
-            lappend ss [expr {$w + ($y - $y1)}]
+            set s [expr {$w + $h + ($x2 - $x)}]
         } else {
-            lappend ss [expr {2 * $w + $h + ($y2 - $y)}]
+            set s [expr {$x == $x2 ? $w + ($y - $y1) : 2 * $w + $h + ($y2 - $y)}]
+            set ohms [expr {$ohms + ($y2 - $y) / 0.4 * 0.047}]
+            set y $y2
         }
+        set best {}
+        foreach exit $exits($i,$y) {
+            lassign $exit xe re
+            set r [expr {$ohms + abs($x - $xe) / 1.6 * 0.047 + $re}]
+            if {$best eq {} || $r < $best} {set best $r}
+        }
+        if {$best ne {}} {lappend reached [list $s $best]}
     }
-    set ss [lsort -real $ss]
-    set perimeter [expr {2 * ($w + $h)}]
-    set gap [expr {[lindex $ss 0] + $perimeter - [lindex $ss end]}]
-    for {set k 1} {$k < [llength $ss]} {incr k} {
-        set gap [expr {max($gap, [lindex $ss $k] - [lindex $ss [expr {$k - 1}]])}]
+    for {set k 0} {$k < 400} {incr k} {
+        set s [expr {$perimeter * $k / 400.0}]
+        set best {}
+        foreach t $reached {
+            lassign $t st rt
+            set d [expr {abs($s - $st)}]
+            set d [expr {min($d, $perimeter - $d)}]
+            set r [expr {$d * 0.125 / 0.3 + $rt}]
+            if {$best eq {} || $r < $best} {set best $r}
+        }
+        if {$best > [lindex $worst 0]} {set worst [list $best [list $side $kind $x1 $y1 $x2 $y2]]}
     }
-    if {$gap / 2.0 > [lindex $worst 0]} {set worst [list [expr {$gap / 2.0}] [list $kind $x1 $y1 $x2 $y2]]}
 }
-lassign $worst distance where
-set ohms [expr {$distance * 0.125 / 0.3 + 4.5 + 3.41 + 3.41}]
-puts [format "rings: %d, longest path from a ring point to its tie %.1f um, about %.1f Ohm (first metal and the tie's vias)" \
-    [llength $rings] $distance $ohms]
+lassign $worst ohms where
+puts [format "rings: %d, worst path from a ring point to its supply pin about %.1f Ohm (%s ring of the %s side at y = %.2f)" \
+    [llength $rings] $ohms [lindex $where 1] [lindex $where 0] [lindex $where 3]]
 
-# conductor list for the current-density check
-set out [open caetia_core.wires w]
-puts $out "# caetia_core conductors, written by layout/caetia_core.tcl"
-puts $out "# device NAME MODEL L GATE A B | wire NET LAYER WIDTH CARRIER SHARE | cuts NET LEVEL COUNT CARRIER SHARE"
-foreach line [lsort -command {apply {{a b} {expr {[string match device* $b] - [string match device* $a]}}}} $records] {
-    puts $out $line
+# conductor list for the current check, with the gate vias that no drop joined
+foreach name [array names gate_cut] {
+    lassign [split [lindex $records [lsearch -glob $records "device $name *"]]] _ _ _ _ gate
+    record cuts $gate via body 1 $gate_cut($name)
 }
-close $out
+write_records caetia_core.wires "# caetia_core conductors, written by layout/caetia_core.tcl"
 
 select top cell
 writeall force
