@@ -1362,24 +1362,29 @@ via 3 $axis $yquad
 set carry {}
 
 # ports at the edges: the own output and the output-stage drains on each
-# side's outer edge, the controls on the p side's
+# side's outer edge, the controls on the p side's and vocm on the n side's.
+# Each port's track has a twin run to the other edge (the same net, or the
+# n side's DAC inputs and the p side's CMFB input), so that the halves stay
+# mirror images.
 foreach side {p n} {
     side_nets
     reach $N(out) $yout 0.3
     reach $N(drv) [track_y $N(drv) [expr {$yrow(G) + 3.0}]] 0.3
+    foreach {role y} [list s0 $yrow(B) s1 $yrow(B) s2 $yrow(C) s3 $yrow(C) s4 $yrow(C) s5 $yrow(C) \
+            di0 $yrow(C) di1 $yrow(C) di2 $yrow(C) di3 $yrow(C) di4 $yrow(C) ib_fda $yrow(A) ib_dac $yrow(E) \
+            cmg $yrow(A)] {
+        set net [expr {[info exists N($role)] ? $N($role) : $role}]
+        set yt [track_y $net [expr {$y + 3.0}]]
+        reach $net $yt 0.3
+        if {($side eq "p" && $role ne "cmg") || ($side eq "n" && $role eq "cmg")} {set port($net) [list $side $yt]}
+    }
 }
 set side p
-foreach {net y} [list s0 $yrow(B) s1 $yrow(B) s2 $yrow(C) s3 $yrow(C) s4 $yrow(C) s5 $yrow(C) \
-        c0 $yrow(C) c1 $yrow(C) c2 $yrow(C) c3 $yrow(C) c4 $yrow(C) ib_fda $yrow(A) ib_dac $yrow(E) \
-        pd $yrow(F1) half $yrow(F3)] {
+foreach {net y} [list pd $yrow(F1) half $yrow(F3)] {
     set yt [track_y $net [expr {$y + 3.0}]]
     reach $net $yt 0.3
     set port($net) [list p $yt]
 }
-set side n
-set yt [track_y vocm [expr {$yrow(A) + 3.0}]]
-reach vocm $yt 0.3
-set port(vocm) [list n $yt]
 
 foreach side {p n} {draw_tracks}
 
