@@ -402,3 +402,28 @@ Magic without the kit in a bare environment
 The first `.ci/run` in a clone with a new HOME and no PDK_ROOT in the environment stopped at
 the layout, because the kit's magicrc reads PDK_ROOT from the environment and fell back to a
 path under HOME. The Makefile now exports its PDK_ROOT (default /opt/pdk).
+
+A ring tie without its via3
+---------------------------
+
+With the conductor records carrying their boxes, the wire bench counts the cuts of each record
+on the GDS, and it found no via3 under one tie of row A's ring on each side (x = 35.8 um and
+its mirror, y = 40.1 um). The tie stood exactly on one of the strap's contacts, so the tap
+contact, mcon, via1, via2 and via3 were stacked at one point. Magic keeps that stack in its own
+database but writes no via3 for it to the GDS, so the tie ended on third metal and the ring
+was tied at that corner through its first metal only. A tie that lands on a strap contact now
+moves to the middle between two contacts. All 985 via3 records now find their cuts.
+
+Pair ring tied through the input shield alone
+---------------------------------------------
+
+The pair ring's avss tracks reached the supply only through the 0.4 um second-metal shield
+between the inputs, about 18 um long with single via2 and via3 cuts at each end, and its top
+track only through the ring's own first metal. The printed 14.6 Ohm covered the path from a
+ring point to its tie and stopped there. Each bottom track is now also tied straight down to
+the avss strap on third metal (1 um wide, two via3 cuts at each end), across the detector's
+plate and its bare twin, which are avss too, and the middle ties of the ring's short sides
+also join the bottom track, which gives the top track a path to the exits. The build now
+prints the path from a ring point to the supply pin (27.1 Ohm for the pair ring, the worst
+ring, from `make layout` on commit dedf553). It takes the single best path and leaves out
+parallel ones, so it is an upper bound.

@@ -119,27 +119,61 @@ The devices that only one side has are small: the DAC's half-unit cell, the DAC 
 bias mirror's diode, the power-down inverter and the start-up sense are on the p side, the
 start-up load on the n side.
 
-Every wire and via array is sized for its current at ss, 85 C, 1.62 V with R and C low, where
-the extracted core draws 7.42 mA from avdd and each output-stage device 2.23 mA
-(the wire bench, `signoff sim signoff/caetia.toml wires --corner ss_cold_rc_low --at temp=85`,
-writes each net's current to its wires_report.txt). The sizes
-are the kit's DC limits for Tj = 90 C (met1 and met2 2.8 mA/um, met3 and met4 6.8 mA/um, 0.36 mA
-an mcon, 0.29 mA a via, 0.48 mA a via2 or via3). The script writes every conductor that
-carries DC current, with the device or net whose current it carries, to
-`build/layout/caetia_core.wires`. Every guard ring is strapped on first metal with a contact
-at most 0.9 um apart and tied to its supply track at the corners and about every 10 um. The
-build prints the longest path from a ring point to its tie (7.9 um, about 15 Ohm).
+Every wire and via array is sized for its current at ss, 85 C with R and C low, where the
+extracted core draws 7.28 mA from avdd at 1.62 V and 7.90 mA at 1.98 V, and each output-stage
+device 2.24 mA. The sizes are the kit's DC limits for Tj = 90 C (met1 and met2 2.8 mA/um, met3
+and met4 6.8 mA/um, 0.36 mA an mcon, 0.29 mA a via, 0.48 mA a via2 or via3). The script writes
+every conductor of a net that carries DC current to `build/layout/caetia_core.wires`, each
+with its box in the cell's coordinates and the device or net whose current it carries, and
+the wire bench (`signoff sim signoff/caetia.toml wires --corner ss_cold_rc_low --at temp=85`)
+measures the widths and cuts under each box on the GDS. Ring straps, ties, the input shield,
+gate straps and the plates of MIMs carry no drain or source current and are written as
+`body`. In the wire bench's runs on commit dedf553 no conductor is over its limit and no
+shape of a current-carrying net is left without a record; the worst conductor is at 84.8 %
+of its limit at 1.62 V and at 92.0 % at 1.98 V.
+
+Every guard ring is strapped on first metal with a contact at most 0.9 um apart and tied to
+its supply track at the corners and about every 10 um. The pair ring's bottom tracks are tied
+both through the shield between the inputs and straight down to the avss strap on each side,
+and the middle ties of its short sides join its top track to the bottom one. The build prints
+the worst path from a ring point to its supply pin, through the ring's first metal, the tie,
+the track and the spine or strap. On commit dedf553 that is 27.1 Ohm, on the pair ring. Only
+the best single path is counted, so the figure is an upper bound.
+
+The drawing primitives (rectangles in a side's frame, wires and cut arrays with their records,
+kit cells, strapped rings) are in `layout/draw.tcl`. The wiring is still placed by a clearance
+search in the core's script, so the halves are mirror images only where the search lands on
+the same place for both. `make mirror` (scripts/mirror_check.py) reads the GDS with KLayout,
+mirrors it about the centre of its bounding box, and prints for each layer the area that has
+no mirror image. The mirror is exact in database units, so no tolerance is applied. Two
+regions and their mirror images are left out: the p side's own rows with the n side's start-up
+load, and the input detector. The crossings within 6 um of the axis, where twin nets change
+sides and no drawing can be its own mirror image, are printed apart. On commit dedf553:
+
+| Layer | Drawn um2 | One side um2 | In the regions um2 | At the axis um2 |
+|---|---|---|---|---|
+| met1 | 2016.4 | 14.5 | 59.6 | 5.0 |
+| met2 | 816.6 | 7.2 | 12.8 | 5.1 |
+| met3 | 9252.6 | 139.1 | 65.2 | 29.0 |
+| met4 | 10323.6 | 141.8 | 333.1 | 31.3 |
+| via1, via2, via3 | 1081.5 | 6.6 | 44.6 | 8.8 |
+| mcon | 450.8 | 12.9 | 7.3 | 0.5 |
+
+The check fails while any area outside the regions and the axis band is left, which is why
+`make test` does not run it yet. Every port track has a twin run to the other edge (the same
+net, the n side's DAC inputs, and the p side's CMFB input opposite vocm), which took met4 from
+353.1 um2 to 141.8 um2. What is left comes from the searched drops and links.
 
 `make twins` extracts the core and prints the parasitic capacitance of each net beside its
-twin, and fails where a pair differs by more than 5 % of the larger:
+twin, and fails where a pair differs by more than 5 % of the larger. On commit dedf553:
 
 | Net | fF | Twin | fF | Difference |
 |---|---|---|---|---|
-| inp | 59.2 | inn | 59.0 | 0.2 % |
-| outp | 137.9 | outn | 140.8 | 2.1 % |
+| inp | 59.2 | inn | 59.1 | 0.2 % |
+| outp | 143.6 | outn | 140.8 | 2.0 % |
 | drvp | 319.0 | drvn | 316.1 | 0.9 % |
-| o1p | 195.3 | o1n | 191.1 | 2.2 % |
-| ladder taps t1 to t6 | 68.9 to 23.8 | | 68.8 to 23.4 | 1.4 % at most |
+| o1p | 195.3 | o1n | 191.5 | 2.0 % |
+| ladder taps t1 to t6 | 68.9 to 23.8 | | 69.0 to 23.8 | 0.1 % at most |
 | inp to outn | 0 | inn to outp | 0 | |
 | inp to outp | 0 | inn to outn | 0 | |
 
@@ -152,7 +186,7 @@ specification asks. The bias block, the comparator and the controller stay schem
 ![caetia_core as drawn](doc/layout_core.png)
 
 The picture is made by `make layout-png` (scripts/layout_png.py) from the GDS that
-`make layout` builds from layout/caetia_core.tcl.
+`make layout` builds from layout/caetia_core.tcl, here on commit dedf553.
 
 | Port | Edge |
 |---|---|
@@ -161,7 +195,7 @@ The picture is made by `make layout-png` (scripts/layout_png.py) from the GDS th
 | outn, drvn | right, next to each other |
 | avss | strap along the bottom edge |
 | avdd | strap along the top edge |
-| ib_fda, ib_dac, vocm, pd, s0 to s5, c0 to c4, half | left (vocm right) |
+| ib_fda, ib_dac, vocm, pd, s0 to s5, c0 to c4, half | left (vocm right), each with a twin run to the other edge |
 
 ## Ports
 
