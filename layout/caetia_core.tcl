@@ -1364,8 +1364,8 @@ set carry {}
 # ports at the edges: the own output and the output-stage drains on each
 # side's outer edge, the controls on the p side's and vocm on the n side's.
 # Each port's track has a twin run to the other edge (the same net, or the
-# n side's DAC inputs and the p side's CMFB input), so that the halves stay
-# mirror images.
+# n side's DAC inputs and the p side's CMFB input), so that the halves match
+# at the edges.
 foreach side {p n} {
     side_nets
     reach $N(out) $yout 0.3
