@@ -417,19 +417,6 @@ the cuts in that box on the GDS, after KLayout's extraction has given every shap
 shape of a current-carrying net outside every record is counted (wire_uncovered), and a test
 narrows one spine in a copy of the drawn core's GDS and must see the spine overloaded.
 
-Ring ties without their via3 cut
---------------------------------
-
-A development run of the new wire bench, with the guard rings' straps and ties recorded as
-body conductors, found two ties of the pair's ring with no via3 cut in the GDS: at x = 35.80 um
-and at its mirror, x = 126.20 um, both at y = 40.1 um. The third and fourth metal are drawn
-there, but the tie's x comes from a search in 0.05 um steps around a point off the 5 nm grid,
-so the two edges of its via3 square rounded apart and the square came out 0.315 um wide.
-Magic writes via3 cuts of 0.2 um with 0.06 um of border, so that square gets none, and a DRC
-of the GDS sees two metals without a cut between them, which breaks no rule. A tie whose
-centre lies on the grid keeps its 0.32 um, and a cuts record for every tie lets the wire bench
-see a missing cut.
-
 Operating point of the wire-resistance study
 --------------------------------------------
 
@@ -504,3 +491,28 @@ The filter also takes the comparator's gate capacitance off the outputs. On the 
 the comparator's offset sigma is 0.693 mV over 30 samples at tt, pm_diff is at least 61.2 deg
 at ss_cold and 60.7 deg at ss_cold_rc_low, bw_20k is 40.5 MHz at ss_hot and the overshoot at
 ss_cold is at most 3.2 %.
+
+A ring tie without its via3
+---------------------------
+
+With the conductor records carrying their boxes, the wire bench counts the cuts of each record
+on the GDS, and it found no via3 under one tie of row A's ring on each side (x = 35.8 um and
+its mirror, y = 40.1 um). The tie stood exactly on one of the strap's contacts, so the tap
+contact, mcon, via1, via2 and via3 were stacked at one point. Magic keeps that stack in its own
+database but writes no via3 for it to the GDS, so the tie ended on third metal and the ring
+was tied at that corner through its first metal only. A tie that lands on a strap contact now
+moves to the middle between two contacts. All 985 via3 records now find their cuts.
+
+Pair ring tied through the input shield alone
+---------------------------------------------
+
+The pair ring's avss tracks reached the supply only through the 0.4 um second-metal shield
+between the inputs, about 18 um long with single via2 and via3 cuts at each end, and its top
+track only through the ring's own first metal. The printed 14.6 Ohm covered the path from a
+ring point to its tie and stopped there. Each bottom track is now also tied straight down to
+the avss strap on third metal (1 um wide, two via3 cuts at each end), across the detector's
+plate and its bare twin, which are avss too, and the middle ties of the ring's short sides
+also join the bottom track, which gives the top track a path to the exits. The build now
+prints the path from a ring point to the supply pin (27.1 Ohm for the pair ring, the worst
+ring, from `make layout` on commit dedf553). It takes the single best path and leaves out
+parallel ones, so it is an upper bound.
