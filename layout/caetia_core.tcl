@@ -637,14 +637,9 @@ proc half_rows {y} {
         lappend specs [list @ [expr {$xdac + $i * $inverter + 2.53}]] \
             [list dacsw${k}$sfx nfet_01v8 [lindex $size(dac_switch_w) $k] $size(dac_switch_l) 1 $N(d$k) $N(dg$k) $N(o1)]
     }
-    # the half-unit cell's switch sits with the others, on the p side alone
-    if {$::side eq "p"} {
-        lappend specs [list @ [expr {$xdac + 5 * $inverter + 2.53}]] \
-            [list dachalfsw nfet_01v8 [lindex $size(dac_switch_w) 0] $size(dac_switch_l) 1 xdac_dh xdac_halfa o1p]
-    }
     set ::yrow(E) [expr {$y + $gap}]
     set y [row $xrow [expr {$y + $gap}] p $specs \
-        [roles {{xdac_dh 0.4} {xdac_halfa 0.4} {d4 0.4} {d3 0.4} {d2 0.4} {d1 0.4} {d0 0.4} {ib_dac 0.4} {o1 0.6}}]]
+        [roles {{d4 0.4} {d3 0.4} {d2 0.4} {d1 0.4} {d0 0.4} {ib_dac 0.4} {o1 0.6}}]]
     return $y
 }
 
@@ -956,18 +951,20 @@ proc top_half {y} {
         set ::yrow(F1) $yrow
         set yrow [row $x0 $yrow p [list \
             [list dacref nfet_01v8 $size(dac_unit_w) $size(dac_l) 1 avss ib_dac ib_dac] \
-            [list dacpd nfet_01v8 $size(dac_pd_w) $size(dac_pd_l) 1 avss pd ib_dac] \
             [list dachalf nfet_01v8 $size(dac_unit_w) $size(dac_l) 1 avss ib_dac xdac_dh] \
             [list dachalfinvn nfet_01v8 $size(dac_inv_n_w) $size(dac_inv_l) 1 avss half xdac_halfb] \
             [list dachalfinv2n nfet_01v8 $size(dac_inv_n_w) $size(dac_inv_l) 1 avss xdac_halfb xdac_halfa] \
-        ] {{ib_dac 0.4} {xdac_dh 0.4} {xdac_halfa 0.4} {xdac_halfb 0.4} {pd 0.4} {half 0.4}}]
+            [list dachalfsw nfet_01v8 [lindex $size(dac_switch_w) 0] $size(dac_switch_l) 1 xdac_dh xdac_halfa o1p] \
+        ] {{ib_dac 0.4} {xdac_dh 0.4} {xdac_halfa 0.4} {xdac_halfb 0.4} {pd 0.4} {half 0.4} {o1p 0.4}}]
         set ::yrow(F2) [expr {$yrow + $gap}]
         set yrow [row $x0 [expr {$yrow + $gap}] p [list \
             [list startsense nfet_01v8 $size(start_sense_w) $size(start_sense_l) 1 avss xfda_cms xfda_st] \
             [list pdinvn nfet_01v8 $size(pd_inv_n_w) $size(pd_inv_n_l) 1 avss pd xfda_pdb] \
             [list biasclamp nfet_01v8 $size(clamp_bias_w) $size(clamp_l) 1 avss pd ib_fda] \
             [list startclamp nfet_01v8 $size(clamp_start_w) $size(clamp_l) 1 avss pd xfda_st] \
-        ] {{xfda_cms 0.4} {xfda_st 0.4} {pd 0.4} {xfda_pdb 0.4} {ib_fda 0.4}}]
+            [list mirror nfet_01v8 $size(mirror_w) $size(mirror_l) 1 avss ib_fda ib_fda] \
+            [list dacpd nfet_01v8 $size(dac_pd_w) $size(dac_pd_l) 1 avss pd ib_dac] \
+        ] {{xfda_cms 0.4} {xfda_st 0.4} {pd 0.4} {xfda_pdb 0.4} {ib_fda 0.4} {ib_dac 0.4}}]
         set ::yrow(F3) [expr {$yrow + $gap}]
         set yrow [row $x0 [expr {$yrow + $gap}] n [list \
             [list dachalfinvp pfet_01v8 $size(dac_inv_p_w) $size(dac_inv_l) 1 avdd half xdac_halfb] \
@@ -984,13 +981,8 @@ proc top_half {y} {
 
     # output stage: sink, then source with its power-down clamp
     set ::yrow(G) $y
-    # the bias mirror's diode is one device, beside the p side's sink, so that
-    # its finger is as wide as the mirrored ones
     set specs [list [list sink$s nfet_01v8 $size(out_n_w) $size(out_n_l) $fingers(out_n) avss ib_fda $N(drv) \
         {wa 1.0 wb 1.0 drops {a {4 2 1} b {4 2 1}}}]]
-    if {$s eq "p"} {
-        lappend specs [list mirror nfet_01v8 $size(mirror_w) $size(mirror_l) 1 avss ib_fda ib_fda]
-    }
     set y [row $xrow $y p $specs [roles {{ib_fda 0.4} {drv 0.8}}]]
     set ::yrow(H) [expr {$y + $gap}]
     set y [row $xrow [expr {$y + $gap}] n [list \
@@ -1305,15 +1297,21 @@ foreach side {p n} {
         join_tracks xfda_pdb [expr {$yrow(F2) + 2.0}] [expr {$yrow(F3) + 2.0}] 33.0 9.0 49.0
         join_tracks ib_fda [expr {$yrow(G) + 2.0}] [expr {$yrow(F2) + 2.0}] 43.0 9.0 49.0
         join_tracks ib_dac [expr {$yrow(E) + 3.0}] [expr {$yrow(F1) + 2.0}] 33.0 9.0 49.0
-        foreach net {xdac_dh xdac_halfa} {
-            join_tracks $net [expr {$yrow(E) + 3.0}] [expr {$yrow(F1) + 2.0}] 38.0 9.0 49.0
-        }
+        join_tracks ib_dac [expr {$yrow(F1) + 2.0}] [expr {$yrow(F2) + 8.0}] 33.0 9.0 49.0
+        set xhalf [join_tracks o1p [expr {$yrow(E) + 3.0}] [expr {$yrow(F1) + 2.0}] 38.0 9.0 49.0 0.4 1 1 1 dachalfsw]
+        set yhalf [track_y o1p [expr {$yrow(F1) + 2.0}]]
         join_tracks pd [expr {$yrow(F1) + 2.0}] [expr {$yrow(F2) + 2.0}] 33.0 9.0 49.0
         join_tracks pd [expr {$yrow(F2) + 2.0}] [expr {$yrow(F3) + 2.0}] 33.0 9.0 49.0
         foreach net {half xdac_halfa xdac_halfb} {
             join_tracks $net [expr {$yrow(F1) + 2.0}] [expr {$yrow(F3) + 2.0}] 33.0 9.0 49.0
         }
     } else {
+        # the n side's first-stage output gets the p side's run to the
+        # half-unit switch as a stub, so that the twins keep their load
+        set ye [track_y o1n [expr {$yrow(E) + 3.0}]]
+        wire m3 o1n $xhalf $ye $xhalf $yhalf 0.4 body
+        cuts 3 o1n $xhalf $ye 1 1 body
+        reach o1n $ye $xhalf
         join_tracks xfda_earef [expr {$yrow(B) + 5.0}] [expr {$yrow(F3n) + 2.0}] 47.0 9.0 49.0
         join_tracks xfda_st [expr {$yrow(D) + 4.0}] [expr {$yrow(F3n) + 2.0}] 43.0 9.0 49.0
     }
