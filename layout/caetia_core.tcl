@@ -221,7 +221,7 @@ proc mos {name model w l nf xl yc a g b {options {}}} {
         set ::pin($name.$pin) [list $net $y [lsort -real [lmap x $places {{*}$map $x}]]]
         lappend ::pins_of($::side) $name.$pin
     }
-    set ::options($name) [dict merge {a {1 1 1} b {1 1 1}} $opt(drops)]
+    set ::options($name) [dict merge {a {1 1 1} b {1 1 1} g {1 1 1}} $opt(drops)]
     return [expr {$xb + 0.35}]
 }
 
@@ -392,7 +392,11 @@ proc row {x0 y kind specs tracks} {
 }
 
 # Drops from every pin of this side to its net's nearest track: supply pins
-# to their own row's supply, the rest to the track of their net nearest in y
+# to their own row's supply, the rest to the track of their net nearest in
+# y.  A pin's drops share it evenly, each at the place nearest its share,
+# moved by the pin's shift (in places) where it would meet the drops of the
+# device's other side.  A lone drop whose cut would stand closer than 0.4 um
+# to a cut that its net already has on the track joins that cut.
 proc route_pins {} {
     foreach pin $::pins_of($::side) {
         lassign [split $pin .] name end
@@ -406,32 +410,26 @@ proc route_pins {} {
         } else {
             error "no track for $net of $pin"
         }
-        if {$end eq "g"} {
-            lassign {1 1 1} count nx ny
-        } else {
-            lassign [dict get $::options($name) $end] count nx ny
-        }
-        set width [expr {($nx - 1) * 0.6 + 0.4}]
+        lassign [dict get $::options($name) $end] count nx ny shift
+        if {$shift eq {}} {set shift 0}
         set low [lindex $places 0]
         set high [lindex $places end]
-        # a cut that the net already has on the track is a place too
-        if {$nx == 1} {
-            foreach c $::cutpos {
-                lassign $c cx cy level owner
-                if {$owner ne $net || $level != 3 || $cy != [grid $ytrack]} continue
-                set u [expr {$::side eq "n" ? 2 * $::axis - $cx / 200.0 : $cx / 200.0}]
-                if {$u >= $low - 0.001 && $u <= $high + 0.001} {lappend places $u}
-            }
-        }
         for {set k 0} {$k < $count} {incr k} {
             set want [expr {$low + ($k + 0.5) * ($high - $low) / $count}]
             if {$count == 1} {set want [expr {$end eq "b" ? $high : $low}]}
-            set best {}
-            foreach x $places {
-                if {$best ne {} && abs($x - $want) >= abs($best - $want)} continue
-                if {[clear_m3 $x $width $ystrap $ytrack $net {2 3}]} {set best $x}
+            set i 0
+            for {set j 1} {$j < [llength $places]} {incr j} {
+                if {abs([lindex $places $j] - $want) < abs([lindex $places $i] - $want)} {set i $j}
             }
-            if {$best eq {}} {error "no clear drop for $pin ($::side) to $net at $ytrack"}
+            set best [lindex $places [expr {$i + $shift}]]
+            if {$nx == 1} {
+                foreach c $::cutpos {
+                    lassign $c cx cy level owner
+                    if {$owner ne $net || $level != 3 || $cy != [grid $ytrack]} continue
+                    set u [expr {$::side eq "n" ? 2 * $::axis - $cx / 200.0 : $cx / 200.0}]
+                    if {abs($u - $best) < 0.4} {set best $u}
+                }
+            }
             if {$end eq "g"} {
                 set ystrap [expr {$ystrap + 0.2}]
                 record wire $net m1 body 1 [rect m1 [expr {$best - 0.115}] [expr {$ystrap - 0.2}] [expr {$best + 0.115}] $ystrap]
@@ -578,9 +576,9 @@ proc half_rows {y} {
     lappend specs [list @ $xinner] \
         [list cm$sfx nfet_01v8 $size(cm_w) $size(cm_l) $fingers(cm) $N(eatail) $N(cmg) $N(cmd)] \
         [list cmtail$sfx nfet_01v8 $half_cm_tail $size(cm_tail_l) $fingers(cm_tail) avss ib_fda $N(eatail) \
-            {drops {a {1 2 1} b {1 2 1}}}] \
+            {drops {a {1 2 1} b {1 2 1} g {1 1 1 1}}}] \
         [list tail$sfx nfet_01v8 $half_tail $size(tail_l) $fingers(tail) avss ib_fda $N(tail) \
-            {wa 1.0 wb 1.0 drops {a {3 2 1} b {3 2 1}}}]
+            {wa 1.0 wb 1.0 drops {a {3 2 1} b {3 2 1} g {1 1 1 1}}}]
     set ::yrow(A) $y
     set y [row $xrow $y p $specs [roles {{{on1 on2} 0.4} {{t1 t2} 0.4} {fb 0.4} {eatail 0.4} {ib_fda 0.4} {tail 1.0} {cmg 0.4}}]]
 
@@ -591,7 +589,7 @@ proc half_rows {y} {
         [list cmload$sfx pfet_01v8 $size(cm_load_w) $size(cm_load_l) $fingers(cm_load) avdd $N(cmd) $N(cmd)] \
         [list cmclamp$sfx pfet_01v8 $size(clamp_w) $size(clamp_l) 1 avdd $N(pdb) $N(cmd)] \
         [list load$sfx pfet_01v8 $size(load_w) $size(load_l) $fingers(load) avdd $N(cmfb) $N(o1) \
-            {wa 0.6 wb 0.6 drops {a {2 2 1} b {2 2 1}}}]
+            {wa 0.6 wb 0.6 drops {a {2 2 1} b {2 2 1 1}}}]
     set ::yrow(B) [expr {$y + $gap}]
     set y [row $xrow [expr {$y + $gap}] n $specs \
         [roles {{{onb1 onb2} 0.4} {{t1 t2} 0.4} {s0 0.4} {s1 0.4} {fb 0.4} {cmd 0.4} {pdb 0.4} {o1 0.6} {cmfb 0.4}}]]
@@ -900,9 +898,10 @@ proc pair_half {yq xleft} {
     set yt [expr {$yb + 8.55}]
     set y2 [expr {$yt + 3.7}]
     set s $::side
-    foreach row {b t} yc [list $yb $yt] g [list $N(in) $N(other_in)] d [list $N(o1) $N(other_o1)] {
+    foreach row {b t} yc [list $yb $yt] g [list $N(in) $N(other_in)] d [list $N(o1) $N(other_o1)] \
+            drops {{a {2 2 1} b {2 2 1 -1}} {a {2 2 1 2} b {2 2 1 1}}} {
         mos pair$row$s nfet_01v8 $w $size(pair_l) $nf $xl $yc $N(tail) $g $d \
-            {wa 0.6 wb 0.6 flip 1 drops {a {2 2 1} b {2 2 1}}}
+            [list wa 0.6 wb 0.6 flip 1 drops $drops]
         mos dummy$row$s nfet_01v8 $dummy_w $size(pair_l) 2 [expr {$xleft + 1.9}] $yc avss avss avss
         set ::local($s,pair$row$s.g) 1
         set ::row_of(dummy$row$s) [list $yq $y2 avss]
@@ -987,7 +986,7 @@ proc top_half {y} {
     set ::yrow(H) [expr {$y + $gap}]
     set y [row $xrow [expr {$y + $gap}] n [list \
         [list source$s pfet_01v8_lvt $size(out_p_w) $size(out_p_l) $fingers(out_p) avdd $N(o1) $N(drv) \
-            {wa 1.0 wb 1.0 drops {a {4 2 1} b {4 2 1}}}] \
+            {wa 1.0 wb 1.0 drops {a {4 2 1} b {4 2 1 1}}}] \
         [list outclamp$s pfet_01v8 $size(clamp_out_w) $size(clamp_l) 1 avdd $N(pdb) $N(drv)] \
     ] [roles {{o1 0.4} {pdb 0.4}}]]
 
