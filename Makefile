@@ -61,7 +61,7 @@ twins: netlist layout
 # bounding box. The p side's own rows (the n side's start-up load sits in their mirror image)
 # and the input detector are left out, and the crossings within 6 um of the axis, where twins
 # change sides, are printed apart.
-MIRROR_REGIONS := --region 0 104 32 132.5 --region 62.5 0.5 78.5 16.5
+MIRROR_REGIONS := --region 0 103.2 42.5 134.5 --region 62.5 0.5 78.5 16.5
 
 mirror: layout
 	$(PYTHON_EXE) scripts/mirror_check.py build/layout/caetia_core.gds $(MIRROR_REGIONS) --axis-band 6

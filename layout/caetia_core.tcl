@@ -402,7 +402,9 @@ proc route_pins {} {
         lassign [split $pin .] name end
         lassign $::pin($pin) net ystrap places
         if {[info exists ::local($::side,$pin)]} continue
-        if {[info exists ::row_of($name)] && $net eq [lindex $::row_of($name) 2]} {
+        if {[info exists ::track_of($::side,$pin)]} {
+            set ytrack $::track_of($::side,$pin)
+        } elseif {[info exists ::row_of($name)] && $net eq [lindex $::row_of($name) 2]} {
             lassign $::row_of($name) y1 y2
             set ytrack [expr {abs($ystrap - $y1) < abs($ystrap - $y2) ? $y1 : $y2}]
         } elseif {[info exists ::tracks($::side,$net)]} {
@@ -467,9 +469,8 @@ proc draw_tracks {} {
     }
 }
 
-# Third-metal link between two tracks of one net, near x
-proc link {net y1 y2 want {low 0} {high 1e9} {width 0.4} {ncut 1} {share 1} {rows 1} {carrier net}} {
-    set x [free_near $want $low $high [expr {max($width, ($ncut - 1) * 0.6 + 0.4)}] $y1 $y2 $net]
+# Third-metal link between two tracks of one net at x
+proc link {net y1 y2 x {width 0.4} {ncut 1} {share 1} {rows 1} {carrier net}} {
     wire m3 $net $x $y1 $x $y2 $width $carrier $share
     cuts 3 $net $x $y1 $ncut $rows $carrier $share
     cuts 3 $net $x $y2 $ncut $rows $carrier $share
@@ -594,6 +595,10 @@ proc half_rows {y} {
     set y [row $xrow [expr {$y + $gap}] n $specs \
         [roles {{{onb1 onb2} 0.4} {{t1 t2} 0.4} {s0 0.4} {s1 0.4} {fb 0.4} {cmd 0.4} {pdb 0.4} {o1 0.6} {cmfb 0.4}}]]
     set ::ycmfb [lindex $::tracks($::side,xfda_cmfb) end 0]
+    # on the p side the CMFB load's drain is the CMFB line itself, and its
+    # pins keep to the drain's own track as the n side's do
+    set ycmd [lindex $::tracks($::side,$N(cmd)) 0 0]
+    foreach pin [list cmload$sfx.g cmload$sfx.b cmclamp$sfx.b] {set ::track_of($::side,$pin) $ycmd}
 
     # C: gates of taps 3 to 6, DAC inverters, first-stage clamp
     set specs {}
@@ -1209,9 +1214,18 @@ proc reach_range {net y} {
     return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
 }
 
-# Link the tracks of net nearest to y1 and y2 near want
-proc join_tracks {net y1 y2 want {low 0} {high 1e9} {width 0.4} {ncut 1} {share 1} {rows 1} {carrier net}} {
-    link $net [track_y $net $y1] [track_y $net $y2] $want $low $high $width $ncut $share $rows $carrier
+# Link the tracks of net nearest to y1 and y2 at x
+proc join_tracks {net y1 y2 x {width 0.4} {ncut 1} {share 1} {rows 1} {carrier net}} {
+    link $net [track_y $net $y1] [track_y $net $y2] $x $width $ncut $share $rows $carrier
+}
+
+# The twin of a link that only the other side has: a run of net from its
+# track nearest y to yend at x, with no cut at the far end
+proc stub {net y yend x} {
+    set yt [track_y $net $y]
+    wire m3 $net $x $yt $x $yend 0.4 body
+    cuts 3 $net $x $yt 1 1 body
+    reach $net $yt $x
 }
 
 # every pin down or up to its track
@@ -1227,7 +1241,7 @@ foreach k {0 1 2 3 4} {
     set side n
     set y2 [track_y xdac_c${k}b [expr {$yrow(C) + 4.0}]]
     set side p
-    set x [free_near [expr {$axis - 0.5 - 0.7 * $k}] [expr {$axis - 8.0}] [expr {$axis - 0.4}] 0.4 $y1 $y2]
+    set x [expr {$axis - 0.5 - 0.7 * $k}]
     set side n
     reach xdac_c${k}b $y2 [expr {2 * $axis - $x}]
     set side p
@@ -1235,6 +1249,13 @@ foreach k {0 1 2 3 4} {
     wire m3 xdac_c${k}b $x $y1 $x $y2 0.4 {}
     via 3 $x $y1
     via 3 $x $y2
+
+    # the twin tracks run as far out of the axis band
+    foreach side {p n} {
+        side_nets
+        reach $N(di$k) [track_y $N(di$k) [expr {$yrow(C) + 4.0}]] [expr {$axis - 6.2}]
+        reach $N(dg$k) [track_y $N(dg$k) [expr {$yrow(D) + 4.0}]] [expr {$axis - 6.2}]
+    }
 }
 
 foreach side {p n} {
@@ -1247,11 +1268,12 @@ foreach side {p n} {
         if {$k <= 2} {
             set yr [track_y $N(t$k) [expr {$yrow(A) + 3.0}]]
             lassign [reach_range $N(t$k) $yr] lo hi
-            link $N(t$k) [lindex $ychannel [expr {$k - 1}]] $yr [expr {($lo + $hi) / 2.0}] \
-                [expr {$::colstart($k) + 0.3}] [expr {$::colstart($k) + [column_width $k] - 0.3}]
+            link $N(t$k) [lindex $ychannel [expr {$k - 1}]] $yr [expr {($lo + $hi) / 2.0}]
         } else {
+            # beside the first inverter's gate; t6 passes the segment MIMs' strips
             set yr [track_y $N(t$k) [expr {$yrow(C) + 3.0}]]
-            link $N(t$k) [lindex $ychannel [expr {$k - 1}]] $yr [expr {$::colstart($k) + 3.0}] 9.0 $xhead
+            set x [expr {$::colstart($k) + ($k == 6 ? 8.35 : 2.15)}]
+            link $N(t$k) [lindex $ychannel [expr {$k - 1}]] $yr $x
         }
     }
 
@@ -1261,62 +1283,69 @@ foreach side {p n} {
         set y1 [track_y $N(t$k) [expr {$yrow([lindex $rows 0]) + 3.0}]]
         set y2 [track_y $N(t$k) [expr {$yrow([lindex $rows 1]) + 3.0}]]
         lassign [reach_range $N(t$k) $y1] lo hi
-        link $N(t$k) $y1 $y2 [expr {($lo + $hi) / 2.0}] [expr {$::colstart($k) + 0.3}] [expr {$::colstart($k) + [column_width $k] - 0.3}]
+        link $N(t$k) $y1 $y2 [expr {($lo + $hi) / 2.0}]
     }
-    join_tracks $N(fb) [expr {$yrow(A) + 3.0}] [expr {$yrow(B) + 3.0}] 33.0 9.0 45.0
-    join_tracks $N(fb) [expr {$yrow(D) + 3.0}] [expr {$yrow(C) + 3.0}] 33.0 9.0 50.0
+    join_tracks $N(fb) [expr {$yrow(A) + 3.0}] [expr {$yrow(B) + 3.0}] [expr {$xsense + 2.3}]
+    join_tracks $N(fb) [expr {$yrow(D) + 3.0}] [expr {$yrow(C) + 3.0}] [expr {$xsense - 0.7}]
 
     # first-stage output: the load in row B feeds the pair below it (1.17 mA
     # a side at the hottest corner) and the DAC switches above it (0.30 mA with
     # every unit on one side); beyond row E it reaches gates alone
     set switches [join [lmap k {4 3 2 1 0} {set _ dacsw$k$s}] +]
     if {$s eq "p"} {append switches +dachalfsw}
-    join_tracks $N(o1) [lindex $yo1 0] [expr {$yrow(B) + 5.0}] 69.0 $xquad $limit 1.6 3 1 1 pairb$s
+    join_tracks $N(o1) [lindex $yo1 0] [expr {$yrow(B) + 5.0}] [expr {$xquad + 5.3}] 1.6 3 1 1 pairb$s
 
     # tail from the pair to the tail devices: 2.35 mA, half on each side
-    join_tracks $N(tail) [expr {$yquad + 8.0}] [expr {$yrow(A) + 5.0}] 65.0 57.6 $limit 1.0 2 2 2
-    join_tracks $N(o1) [expr {$yrow(B) + 5.0}] [expr {$yrow(C) + 8.0}] 67.0 43.0 [expr {$axis - 9.0}] 0.4 3 1 1 $switches
-    join_tracks $N(o1) [expr {$yrow(C) + 8.0}] [expr {$yrow(E) + 3.0}] 67.0 9.0 [expr {$axis - 9.0}] 0.4 3 1 1 $switches
-    join_tracks $N(o1) [expr {$yrow(E) + 3.0}] [expr {$yrow(H) + 3.0}] 43.0 9.0 49.0 0.4 3 1 1
+    join_tracks $N(tail) [expr {$yquad + 8.0}] [expr {$yrow(A) + 5.0}] [expr {$xquad - 1.45}] 1.0 2 2 2
+    join_tracks $N(o1) [expr {$yrow(B) + 5.0}] [expr {$yrow(C) + 8.0}] [expr {$xdac - 2.1}] 0.4 3 1 1 $switches
+    join_tracks $N(o1) [expr {$yrow(C) + 8.0}] [expr {$yrow(E) + 3.0}] [expr {$xdac - 4.05}] 0.4 3 1 1 $switches
+    join_tracks $N(o1) [expr {$yrow(E) + 3.0}] [expr {$yrow(H) + 3.0}] [expr {$xsense - 4.7}] 0.4 3 1 1
 
     # ladder output, bias, power-down and start-up lines between rows
-    join_tracks $N(fb) [expr {$yrow(B) + 5.0}] [expr {$yrow(C) + 5.0}] 47.0 9.0 50.0
-    join_tracks $N(fb) [expr {$yrow(C) + 5.0}] $yfb 48.0 9.0 50.0
-    join_tracks ib_fda [expr {$yrow(A) + 4.0}] [expr {$yrow(D) + 4.0}] 48.0 9.0 $limit
-    join_tracks ib_fda [expr {$yrow(D) + 4.0}] [expr {$yrow(G) + 2.0}] 23.0 9.0 49.0
-    join_tracks $N(pdb) [expr {$yrow(B) + 5.0}] [expr {$yrow(C) + 5.0}] 53.0 43.0 $limit
-    join_tracks $N(pdb) [expr {$yrow(C) + 5.0}] $ypdb 63.0 9.0 $limit
-    join_tracks $N(pdb) $ypdb [expr {$yrow(H) + 3.0}] 33.0 9.0 49.0
+    join_tracks $N(fb) [expr {$yrow(B) + 5.0}] [expr {$yrow(C) + 5.0}] [expr {$xinner - 2.35}]
+    join_tracks $N(fb) [expr {$yrow(C) + 5.0}] $yfb [expr {$xinner + 0.85}]
+    join_tracks ib_fda [expr {$yrow(A) + 4.0}] [expr {$yrow(D) + 4.0}] [expr {$xinner + 5.4}]
+    join_tracks ib_fda [expr {$yrow(D) + 4.0}] [expr {$yrow(G) + 2.0}] [expr {$xsense - 1.65}]
+    join_tracks $N(pdb) [expr {$yrow(B) + 5.0}] [expr {$yrow(C) + 5.0}] [expr {$xdac + 1.85}]
+    join_tracks $N(pdb) [expr {$yrow(C) + 5.0}] $ypdb [expr {$xdac - 0.35}]
+    join_tracks $N(pdb) $ypdb [expr {$yrow(H) + 3.0}] [expr {$xsense + 0.8}]
+
+    # the p side's own rows, with their links in the column beside them up
+    # to the sense resistor; the other side gets the part of each link
+    # outside that region as a stub
+    set ylow [expr {$yrow(F1) - 0.5}]
+    set yhigh [expr {$yrow(G) - 1.5}]
     if {$s eq "p"} {
-        join_tracks xfda_cmfb [expr {$yrow(B) + 4.0}] [expr {$yrow(B) + 6.0}] 55.0 49.0 $limit
-        set xcms [join_tracks xfda_cms $ycms [expr {$yrow(A) + 5.0}] 49.0 9.0 $limit]
-        join_tracks xfda_cms $ycms [expr {$yrow(F2) + 2.0}] 28.0 9.0 49.0
-        join_tracks xfda_st [expr {$yrow(D) + 4.0}] [expr {$yrow(F2) + 2.0}] 43.0 9.0 49.0
-        join_tracks xfda_pdb $ypdb [expr {$yrow(F2) + 2.0}] 33.0 9.0 49.0
-        join_tracks xfda_pdb [expr {$yrow(F2) + 2.0}] [expr {$yrow(F3) + 2.0}] 33.0 9.0 49.0
-        join_tracks ib_fda [expr {$yrow(G) + 2.0}] [expr {$yrow(F2) + 2.0}] 43.0 9.0 49.0
-        join_tracks ib_dac [expr {$yrow(E) + 3.0}] [expr {$yrow(F1) + 2.0}] 33.0 9.0 49.0
-        join_tracks ib_dac [expr {$yrow(F1) + 2.0}] [expr {$yrow(F2) + 8.0}] 33.0 9.0 49.0
-        set xhalf [join_tracks o1p [expr {$yrow(E) + 3.0}] [expr {$yrow(F1) + 2.0}] 38.0 9.0 49.0 0.4 1 1 1 dachalfsw]
-        set yhalf [track_y o1p [expr {$yrow(F1) + 2.0}]]
-        join_tracks pd [expr {$yrow(F1) + 2.0}] [expr {$yrow(F2) + 2.0}] 33.0 9.0 49.0
-        join_tracks pd [expr {$yrow(F2) + 2.0}] [expr {$yrow(F3) + 2.0}] 33.0 9.0 49.0
-        foreach net {half xdac_halfa xdac_halfb} {
-            join_tracks $net [expr {$yrow(F1) + 2.0}] [expr {$yrow(F3) + 2.0}] 33.0 9.0 49.0
+        join_tracks xfda_cmfb [expr {$yrow(B) + 4.0}] [expr {$yrow(B) + 6.0}] [expr {$axis - 4.8}]
+        set xcms [join_tracks xfda_cms $ycms [expr {$yrow(A) + 5.0}] [expr {$xrow + 10.4}]]
+        join_tracks xfda_cms $ycms [expr {$yrow(F2) + 2.0}] [expr {$xsense - 4.0}]
+        join_tracks xfda_st [expr {$yrow(D) + 4.0}] [expr {$yrow(F2) + 2.0}] [expr {$xsense + 3.95}]
+        join_tracks xfda_pdb $ypdb [expr {$yrow(F2) + 2.0}] [expr {$xsense - 0.7}]
+        join_tracks xfda_pdb [expr {$yrow(F2) + 2.0}] [expr {$yrow(F3) + 2.0}] [expr {$xsense - 0.7}]
+        join_tracks ib_fda [expr {$yrow(G) + 2.0}] [expr {$yrow(F2) + 2.0}] [expr {$xsense + 8.2}]
+        join_tracks ib_dac [expr {$yrow(E) + 3.0}] [expr {$yrow(F1) + 2.0}] [expr {$xsense + 1.5}]
+        join_tracks ib_dac [expr {$yrow(F1) + 2.0}] [expr {$yrow(F2) + 8.0}] [expr {$xsense - 2.35}]
+        join_tracks o1p [expr {$yrow(E) + 3.0}] [expr {$yrow(F1) + 2.0}] [expr {$xsense + 3.25}] 0.4 1 1 1 dachalfsw
+        join_tracks pd [expr {$yrow(F1) + 2.0}] [expr {$yrow(F2) + 2.0}] $xsense
+        join_tracks pd [expr {$yrow(F2) + 2.0}] [expr {$yrow(F3) + 2.0}] $xsense
+        foreach net {half xdac_halfa xdac_halfb} dx {1.5 -3.05 2.2} {
+            join_tracks $net [expr {$yrow(F1) + 2.0}] [expr {$yrow(F3) + 2.0}] [expr {$xsense + $dx}]
         }
+        stub xfda_cmfb [expr {$yrow(B) + 5.0}] $ylow [expr {$xrow + 16.85}]
     } else {
-        # the n side's first-stage output gets the p side's run to the
-        # half-unit switch as a stub, so that the twins keep their load
-        set ye [track_y o1n [expr {$yrow(E) + 3.0}]]
-        wire m3 o1n $xhalf $ye $xhalf $yhalf 0.4 body
-        cuts 3 o1n $xhalf $ye 1 1 body
-        reach o1n $ye $xhalf
-        join_tracks xfda_earef [expr {$yrow(B) + 5.0}] [expr {$yrow(F3n) + 2.0}] 47.0 9.0 49.0
-        join_tracks xfda_st [expr {$yrow(D) + 4.0}] [expr {$yrow(F3n) + 2.0}] 43.0 9.0 49.0
+        join_tracks xfda_earef [expr {$yrow(B) + 5.0}] [expr {$yrow(F3n) + 2.0}] [expr {$xrow + 16.85}]
+        join_tracks xfda_st [expr {$yrow(D) + 4.0}] [expr {$yrow(F3n) + 2.0}] [expr {$xsense + 3.95}]
+        stub o1n [expr {$yrow(E) + 3.0}] $ylow [expr {$xsense + 3.25}]
+        stub xfda_cms $ycms $ylow [expr {$xsense - 4.0}]
+        stub xfda_pdb $ypdb $ylow [expr {$xsense - 0.7}]
+        reach xfda_cms $ycms $xcms
+        stub ib_dac [expr {$yrow(E) + 3.0}] $ylow [expr {$xsense + 1.5}]
+        stub ib_fda [expr {$yrow(G) + 2.0}] $yhigh [expr {$xsense + 8.2}]
     }
 
     # shared lines meet their twins at the axis
     reach xfda_cmfb $ycmfb $axis
+    reach $N(cmd) [lindex $::tracks($side,$N(cmd)) 0 0] [expr {$axis - 4.8}]
     foreach {net y} [list xfda_eatail $yrow(A) $N(tail) $yrow(A) \
             $N(pdb) $yrow(C) xfda_st $yrow(D) ib_fda $yrow(A) ib_dac $yrow(E) \
             s0 $yrow(B) s1 $yrow(B) s2 $yrow(C) s3 $yrow(C) s4 $yrow(C) s5 $yrow(C) \
