@@ -47,7 +47,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: build/layout/caetia_core.gds
 
-build/layout/caetia_core.gds: layout/caetia_core.tcl
+build/layout/caetia_core.gds: layout/caetia_core.tcl layout/draw.tcl
 	@rm -rf build/layout && mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/caetia_core.tcl </dev/null > build/layout/magic.log 2>&1
 	@test -s $@ || { echo "magic wrote no GDS; see build/layout/magic.log"; exit 1; }
@@ -58,9 +58,9 @@ twins: netlist layout
 	python3 scripts/twins.py build/extracted/caetia_core.spice
 
 # Area of each layer drawn on one side only, from the GDS mirrored about the centre of its
-# bounding box. The p side's own rows (the n side's start-up load sits in their mirror image)
-# and the input detector are left out, and the crossings within 6 um of the axis, where twins
-# change sides, are printed apart.
+# bounding box. The p side's own rows with their link column (the n side's start-up load sits
+# in their mirror image) and the input detector are left out, and the crossings within 6 um of
+# the axis, where twins change sides, are printed apart.
 MIRROR_REGIONS := --region 0 103.2 42.5 134.5 --region 62.5 0.5 78.5 16.5
 
 mirror: layout
@@ -78,6 +78,7 @@ test: netlist ctrl layout
 	python3 -m pytest -q tests
 	$(MAKE) --no-print-directory test-rtl
 	$(MAKE) --no-print-directory twins
+	$(MAKE) --no-print-directory mirror
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \

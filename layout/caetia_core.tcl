@@ -43,46 +43,12 @@ set miller_width 24.1
 
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
-# third-metal cuts are kept for the clearance search
+# third-metal cuts are kept, so that a drop can join its net's cut on a track
 set cutpos {}
 rename via draw_via
 proc via {level x y} {
     if {$level >= 2} {lappend ::cutpos [list [tx $x] [grid $y] $level $::paint_net]}
     draw_via $level $x $y
-}
-
-# Is a third-metal run at x, width wide, from y1 to y2 clear of all others?
-proc clear_m3 {x width y1 y2 {net {}} {levels {3 3}}} {
-    set a [tx [expr {$x - $width / 2.0}]]
-    set b [tx [expr {$x + $width / 2.0}]]
-    set lo [expr {min($a, $b)}]
-    set hi [expr {max($a, $b)}]
-    set bottom [grid [expr {min($y1, $y2) - max(0.31, $width / 2.0)}]]
-    set top [grid [expr {max($y1, $y2) + max(0.31, $width / 2.0)}]]
-    foreach r $::m3 {
-        lassign $r x1 ry1 x2 ry2 owner
-        set gapx [expr {max($x1 - $hi, $lo - $x2)}]
-        set gapy [expr {max($ry1 - $top, $bottom - $ry2)}]
-        set gap [expr {max($gapx, $gapy)}]
-        if {$net ne {} && $owner eq $net} {
-            if {$gapx > 0 && $gapx < 60 && $gapy < 60} {return 0}
-        } elseif {$gap < 60 || ($gap < 80 && min($x2 - $x1, $ry2 - $ry1) > 600)} {
-            return 0
-        }
-    }
-    # cuts at both ends must keep their pitch from every other cut
-    set cx [expr {($lo + $hi) / 2}]
-    foreach y [list $y1 $y2] level $levels {
-        set cy [grid $y]
-        foreach c $::cutpos {
-            lassign $c px py cl
-            if {$cl != $level} continue
-            set dx [expr {abs($px - $cx)}]
-            set dy [expr {abs($py - $cy)}]
-            if {($dx > 0 || $dy > 0) && $dx < 80 + ($width - 0.4) * 100 && $dy < 80} {return 0}
-        }
-    }
-    return 1
 }
 
 # Finger pitch and footprint of a transistor drawn by mos
@@ -225,35 +191,46 @@ proc mos {name model w l nf xl yc a g b {options {}}} {
     return [expr {$xb + 0.35}]
 }
 
-proc ring {kind x1 y1 x2 y2} {
+proc ring {name kind x1 y1 x2 y2} {
     guard_ring $kind $x1 $y1 $x2 $y2
-    lappend ::rings [list $::side $kind $x1 $y1 $x2 $y2]
+    lappend ::rings [list $::side $kind $x1 $y1 $x2 $y2 $name]
 }
 
 # Ties from a ring's first metal up to the supply track over its long sides,
-# near the corners and at most about 10 um apart
+# near the corners and at most about 10 um apart.  Magic writes no via3 where
+# a tie stands on one of the strap's contacts, so each tie stands midway
+# between two of them; a tie that would meet a drop moves along the strap by
+# the whole contact pitches of tie_shift, and one marked "none" is left out.
+set tie_shift {
+    A {top {0 1 3 2 5 2}}
+    B {bottom {0 8 3 3 4 1 5 1} top {2 1 5 1}}
+    C {top {0 1 3 1 4 1 5 2 6 1 7 -1} sides right}
+    D {bottom {0 8 3 1 4 1 5 2 6 -2 7 none} top {3 -1}}
+    E {bottom {3 -1 4 1 5 1 6 1} top {3 2 4 1 5 1}}
+    F1 {bottom {1 -1}}
+    F3 {bottom {1 4}}
+    F3n {bottom {1 -1} top {0 1}}
+    G {top {0 1 1 1}}
+    H {bottom {1 1 2 -1 3 -1 5 -3} top {0 1 3 1 4 1}}
+    pair {bottom {0 5 2 3 4 -5} top {0 none 1 1 3 -1 4 none}}
+}
+
 proc ring_ties {index} {
-    lassign [lindex $::rings $index] ::side kind x1 y1 x2 y2
+    lassign [lindex $::rings $index] ::side kind x1 y1 x2 y2 name
+    set shifts [expr {[dict exists $::tie_shift $name] ? [dict get $::tie_shift $name] : {}}]
     set net [expr {$kind eq "p" ? "avss" : "avdd"}]
     set ::carry [list $net body]
     set count [expr {int(ceil(($x2 - $x1 - 1.0) / 10.0)) + 1}]
-    foreach y [list $y1 $y2] {
+    set cuts [expr {int(ceil(($x2 - $x1 - 0.8) / 0.9))}]
+    set pitch [expr {($x2 - $x1 - 0.8) / $cuts}]
+    foreach y [list $y1 $y2] edge {bottom top} {
+        set moves [expr {[dict exists $shifts $edge] ? [dict get $shifts $edge] : {}}]
         for {set k 0} {$k < $count} {incr k} {
+            set shift [expr {[dict exists $moves $k] ? [dict get $moves $k] : 0}]
+            if {$shift eq "none"} continue
             set want [expr {$x1 + 0.5 + $k * ($x2 - $x1 - 1.0) / max(1, $count - 1)}]
-            set x [free_near $want [expr {$x1 + 0.4}] [expr {$x2 - 0.4}] 0.4 [expr {$y - 0.3}] [expr {$y + 0.3}]]
-            # Magic writes no via3 where the tie stands on one of the strap's
-            # contacts, so the tie moves to the middle between two of them
-            set pitch [expr {($x2 - $x1 - 0.8) / (int(ceil(($x2 - $x1 - 0.8) / 0.9)))}]
-            set offset [expr {fmod($x - $x1 - 0.4, $pitch)}]
-            if {$offset < 0.3 || $offset > $pitch - 0.3} {
-                set middle [expr {$x1 + 0.4 + (floor(($x - $x1 - 0.4) / $pitch + 0.5) - 0.5) * $pitch}]
-                foreach u [list $middle [expr {$middle + $pitch}]] {
-                    if {$u > $x1 + 0.4 && $u < $x2 - 0.4 && [clear_m3 $u 0.4 [expr {$y - 0.3}] [expr {$y + 0.3}]]} {
-                        set x $u
-                        break
-                    }
-                }
-            }
+            set j [expr {min($cuts - 1, int(floor(($want - $x1 - 0.4) / $pitch))) + $shift}]
+            set x [expr {$x1 + 0.4 + ($j + 0.5) * $pitch}]
             stack $x $y 1 3
             rect m3 [expr {$x - 0.2}] [expr {$y - 0.3}] [expr {$x + 0.2}] [expr {$y + 0.3}]
             via 3 $x $y
@@ -265,11 +242,9 @@ proc ring_ties {index} {
     if {$y2 - $y1 > 12.0} {
         set ym [expr {($y1 + $y2) / 2.0}]
         set low [expr {$index == $::pair_ring ? $y1 : $ym}]
-        foreach x [list $x1 $x2] {
-            if {![clear_m3 $x 0.4 $low $y2]} {
-                puts "ring $index: no room for the tie at the middle of its short side"
-                continue
-            }
+        set sides [expr {[dict exists $shifts sides] ? [dict get $shifts sides] : {left right}}]
+        foreach x [list $x1 $x2] where {left right} {
+            if {$where ni $sides} continue
             stack $x $ym 1 3
             if {$low == $y1} {
                 set ::carry [list $net $::dummies]
@@ -284,17 +259,6 @@ proc ring_ties {index} {
         }
     }
     set ::carry {}
-}
-
-# The clear place nearest to want, between low and high
-proc free_near {want low high width y1 y2 {net {}}} {
-    for {set d 0.0} {$d < 40} {set d [expr {$d + 0.05}]} {
-        foreach x [list [expr {$want - $d}] [expr {$want + $d}]] {
-            if {$x < $low || $x > $high} continue
-            if {[clear_m3 $x $width $y1 $y2 $net]} {return $x}
-        }
-    }
-    error "no clear third metal near $want between $y1 and $y2"
 }
 
 # Drop from a second-metal pin to a fourth-metal track.  A body drop that
@@ -346,11 +310,12 @@ proc nearest_track {net y} {
     return $best
 }
 
-# One row of transistors in its ring.  Each spec is {name model w l nf a g
+# One row of transistors in its ring, from y (kept in ::yrow).  Each spec is {name model w l nf a g
 # b options}; {@ X} starts the next device at X or later.  The supply runs
 # over both long sides of the ring on 1.6 um fourth metal; each of tracks,
 # {net width}, gets a track over the devices.  Returns the row's top.
-proc row {x0 y kind specs tracks} {
+proc row {row x0 y kind specs tracks} {
+    set ::yrow($row) $y
     set supply [expr {$kind eq "p" ? "avss" : "avdd"}]
     set tall 0
     foreach spec $specs {
@@ -376,7 +341,7 @@ proc row {x0 y kind specs tracks} {
     }
     set x1 [expr {$x0 - 0.4}]
     set x2 [expr {$x + 0.6}]
-    ring $kind $x1 $y $x2 $y2
+    ring $row $kind $x1 $y $x2 $y2
     foreach yt [list $y $y2] {
         track $supply $yt 1.6
         reach $supply $yt $x1
@@ -580,8 +545,7 @@ proc half_rows {y} {
             {drops {a {1 2 1} b {1 2 1} g {1 1 1 1}}}] \
         [list tail$sfx nfet_01v8 $half_tail $size(tail_l) $fingers(tail) avss ib_fda $N(tail) \
             {wa 1.0 wb 1.0 drops {a {3 2 1} b {3 2 1} g {1 1 1 1}}}]
-    set ::yrow(A) $y
-    set y [row $xrow $y p $specs [roles {{{on1 on2} 0.4} {{t1 t2} 0.4} {fb 0.4} {eatail 0.4} {ib_fda 0.4} {tail 1.0} {cmg 0.4}}]]
+    set y [row A $xrow $y p $specs [roles {{{on1 on2} 0.4} {{t1 t2} 0.4} {fb 0.4} {eatail 0.4} {ib_fda 0.4} {tail 1.0} {cmg 0.4}}]]
 
     # B: gates of taps 1 and 2, CMFB load half and its clamp, first-stage load
     set specs {}
@@ -591,8 +555,7 @@ proc half_rows {y} {
         [list cmclamp$sfx pfet_01v8 $size(clamp_w) $size(clamp_l) 1 avdd $N(pdb) $N(cmd)] \
         [list load$sfx pfet_01v8 $size(load_w) $size(load_l) $fingers(load) avdd $N(cmfb) $N(o1) \
             {wa 0.6 wb 0.6 drops {a {2 2 1} b {2 2 1 1}}}]
-    set ::yrow(B) [expr {$y + $gap}]
-    set y [row $xrow [expr {$y + $gap}] n $specs \
+    set y [row B $xrow [expr {$y + $gap}] n $specs \
         [roles {{{onb1 onb2} 0.4} {{t1 t2} 0.4} {s0 0.4} {s1 0.4} {fb 0.4} {cmd 0.4} {pdb 0.4} {o1 0.6} {cmfb 0.4}}]]
     set ::ycmfb [lindex $::tracks($::side,xfda_cmfb) end 0]
     # on the p side the CMFB load's drain is the CMFB line itself, and its
@@ -608,8 +571,7 @@ proc half_rows {y} {
         lappend specs [list dacinv${k}$sfx pfet_01v8 $size(dac_inv_p_w) $size(dac_inv_l) 1 avdd $N(di$k) $N(dg$k)]
     }
     lappend specs [list o1clamp$sfx pfet_01v8 $size(clamp_w) $size(clamp_l) 1 avdd $N(pdb) $N(o1)]
-    set ::yrow(C) [expr {$y + $gap}]
-    set y [row $xrow [expr {$y + $gap}] n $specs \
+    set y [row C $xrow [expr {$y + $gap}] n $specs \
         [roles {{{onb3 onb4 onb5 onb6} 0.4} {t3 0.4} {t4 0.4} {t5 0.4} {t6 0.4} {s2 0.4} {s3 0.4} {s4 0.4} {s5 0.4} {fb 0.4}
                 {di4 0.4} {di3 0.4} {di2 0.4} {di1 0.4} {di0 0.4} {pdb 0.4} {o1 0.4}}]]
 
@@ -622,8 +584,7 @@ proc half_rows {y} {
     }
     lappend specs \
         [list pull$sfx nfet_01v8 $size(start_pull_w) $size(start_pull_l) 1 avss $N(st) $N(o1)]
-    set ::yrow(D) [expr {$y + $gap}]
-    set y [row $xrow [expr {$y + $gap}] p $specs \
+    set y [row D $xrow [expr {$y + $gap}] p $specs \
         [roles {{{on3 on4 on5 on6} 0.4} {{t3 t4 t5 t6} 0.4} {fb 0.4} {dg4 0.4} {dg3 0.4} {dg2 0.4} {dg1 0.4} {dg0 0.4}
                 {ib_fda 0.4} {st 0.4}}]]
 
@@ -640,8 +601,7 @@ proc half_rows {y} {
         lappend specs [list @ [expr {$xdac + $i * $inverter + 2.53}]] \
             [list dacsw${k}$sfx nfet_01v8 [lindex $size(dac_switch_w) $k] $size(dac_switch_l) 1 $N(d$k) $N(dg$k) $N(o1)]
     }
-    set ::yrow(E) [expr {$y + $gap}]
-    set y [row $xrow [expr {$y + $gap}] p $specs \
+    set y [row E $xrow [expr {$y + $gap}] p $specs \
         [roles {{d4 0.4} {d3 0.4} {d2 0.4} {d1 0.4} {d0 0.4} {ib_dac 0.4} {o1 0.6}}]]
     return $y
 }
@@ -690,28 +650,6 @@ proc mim {name w l x y {flip 0}} {
         dict set result $part [list [expr {min($a, $b)}] $v1 [expr {max($a, $b)}] $v2]
     }
     return $result
-}
-
-# Third metal keeps 1.2 um from a MIM's plate region (capm grown by 0.14),
-# and 0.3 um from the bottom plate itself
-proc keepout {parts} {
-    dict with parts {
-        lassign $plate u1 v1 u2 v2
-        set a [tx $u1]
-        set b [tx $u2]
-        lappend ::m3 [list [expr {min($a, $b)}] [grid $v1] [expr {max($a, $b)}] [grid $v2]]
-        if {[lindex $strip 0] > [lindex $pad 0]} {
-            set c1 [expr {$u1 + 0.2}]
-            set c2 [expr {$u2 - 1.66}]
-        } else {
-            set c1 [expr {$u1 + 1.66}]
-            set c2 [expr {$u2 - 0.2}]
-        }
-        set a [tx [expr {$c1 - 1.1}]]
-        set b [tx [expr {$c2 + 1.1}]]
-        lappend ::m3 [list [expr {min($a, $b)}] [grid [expr {$v1 + 0.2 - 1.1}]] \
-            [expr {max($a, $b)}] [grid [expr {$v2 - 0.2 + 1.1}]]]
-    }
 }
 
 # A MIM's bottom plate and its fourth-metal strip on a net whose current
@@ -792,7 +730,6 @@ proc ladder {xhead ytop pitch ys} {
     }
     set top 0
     foreach k {1 2 3 4 5 6} {
-        keepout $cap($k)
         set top [expr {max($top, [lindex [dict get $cap($k) plate] 3])}]
     }
     set ::ladder_top $top
@@ -851,13 +788,6 @@ proc rise {net x y ytrack} {
     via 3 $x $y
     via 3 $x $ytrack
     reach $net $ytrack $x
-}
-
-# Keep third metal off a region without drawing anything there
-proc block {x1 y1 x2 y2} {
-    set a [tx $x1]
-    set b [tx $x2]
-    lappend ::m3 [list [expr {min($a, $b)}] [grid $y1] [expr {max($a, $b)}] [grid $y2]]
 }
 
 # Two nets swap tracks at the axis: a runs from (axis - d, ya) to
@@ -946,22 +876,19 @@ proc top_half {y} {
     set ::sense_ends [list $xa $ya $xb $yb]
     set side7 $size(sense_side)
     set ::sense_cap [mim cs$s $side7 $side7 [expr {$::xsense + 7.5}] [expr {$y + 3.0}]]
-    keepout $::sense_cap
 
     # odd devices: DAC reference and half cell, CM start-up, power-down inverter and clamps
     set x0 $xrow
     set yrow [expr {$y + 0.8}]
     if {$s eq "p"} {
-        set ::yrow(F1) $yrow
-        set yrow [row $x0 $yrow p [list \
+        set yrow [row F1 $x0 $yrow p [list \
             [list dacref nfet_01v8 $size(dac_unit_w) $size(dac_l) 1 avss ib_dac ib_dac] \
             [list dachalf nfet_01v8 $size(dac_unit_w) $size(dac_l) 1 avss ib_dac xdac_dh] \
             [list dachalfinvn nfet_01v8 $size(dac_inv_n_w) $size(dac_inv_l) 1 avss half xdac_halfb] \
             [list dachalfinv2n nfet_01v8 $size(dac_inv_n_w) $size(dac_inv_l) 1 avss xdac_halfb xdac_halfa] \
             [list dachalfsw nfet_01v8 [lindex $size(dac_switch_w) 0] $size(dac_switch_l) 1 xdac_dh xdac_halfa o1p] \
         ] {{ib_dac 0.4} {xdac_dh 0.4} {xdac_halfa 0.4} {xdac_halfb 0.4} {pd 0.4} {half 0.4} {o1p 0.4}}]
-        set ::yrow(F2) [expr {$yrow + $gap}]
-        set yrow [row $x0 [expr {$yrow + $gap}] p [list \
+        set yrow [row F2 $x0 [expr {$yrow + $gap}] p [list \
             [list startsense nfet_01v8 $size(start_sense_w) $size(start_sense_l) 1 avss xfda_cms xfda_st] \
             [list pdinvn nfet_01v8 $size(pd_inv_n_w) $size(pd_inv_n_l) 1 avss pd xfda_pdb] \
             [list biasclamp nfet_01v8 $size(clamp_bias_w) $size(clamp_l) 1 avss pd ib_fda] \
@@ -969,27 +896,23 @@ proc top_half {y} {
             [list mirror nfet_01v8 $size(mirror_w) $size(mirror_l) 1 avss ib_fda ib_fda] \
             [list dacpd nfet_01v8 $size(dac_pd_w) $size(dac_pd_l) 1 avss pd ib_dac] \
         ] {{xfda_cms 0.4} {xfda_st 0.4} {pd 0.4} {xfda_pdb 0.4} {ib_fda 0.4} {ib_dac 0.4}}]
-        set ::yrow(F3) [expr {$yrow + $gap}]
-        set yrow [row $x0 [expr {$yrow + $gap}] n [list \
+        set yrow [row F3 $x0 [expr {$yrow + $gap}] n [list \
             [list dachalfinvp pfet_01v8 $size(dac_inv_p_w) $size(dac_inv_l) 1 avdd half xdac_halfb] \
             [list dachalfinv2p pfet_01v8 $size(dac_inv_p_w) $size(dac_inv_l) 1 avdd xdac_halfb xdac_halfa] \
             [list pdinvp pfet_01v8 $size(pd_inv_p_w) $size(pd_inv_p_l) 1 avdd pd xfda_pdb] \
         ] {{half 0.4} {pd 0.4} {xfda_pdb 0.4} {xdac_halfa 0.4} {xdac_halfb 0.4}}]
     } else {
-        set ::yrow(F3n) [expr {$yrow + 14.6}]
-        set yrow [row $x0 [expr {$yrow + 14.6}] n [list \
+        set yrow [row F3n $x0 [expr {$yrow + 14.6}] n [list \
             [list startload pfet_01v8 $size(start_load_w) $size(start_load_l) 1 avdd xfda_earef xfda_st] \
         ] {{xfda_earef 0.4} {xfda_st 0.4}}]
     }
     set y [expr {max($ytop, $yrow) + $gap}]
 
     # output stage: sink, then source with its power-down clamp
-    set ::yrow(G) $y
     set specs [list [list sink$s nfet_01v8 $size(out_n_w) $size(out_n_l) $fingers(out_n) avss ib_fda $N(drv) \
         {wa 1.0 wb 1.0 drops {a {4 2 1} b {4 2 1}}}]]
-    set y [row $xrow $y p $specs [roles {{ib_fda 0.4} {drv 0.8}}]]
-    set ::yrow(H) [expr {$y + $gap}]
-    set y [row $xrow [expr {$y + $gap}] n [list \
+    set y [row G $xrow $y p $specs [roles {{ib_fda 0.4} {drv 0.8}}]]
+    set y [row H $xrow [expr {$y + $gap}] n [list \
         [list source$s pfet_01v8_lvt $size(out_p_w) $size(out_p_l) $fingers(out_p) avdd $N(o1) $N(drv) \
             {wa 1.0 wb 1.0 drops {a {4 2 1} b {4 2 1 1}}}] \
         [list outclamp$s pfet_01v8 $size(clamp_out_w) $size(clamp_l) 1 avdd $N(pdb) $N(drv)] \
@@ -1029,7 +952,6 @@ cd build/layout
 load caetia_core
 snap internal
 set records {}
-set m3 {}
 set rings {}
 
 # both halves: ladder, half of the pair, rows, channel, output stage
@@ -1077,8 +999,6 @@ foreach side {p n} {
     set ymiller $ytop_region
     set miller(lower,$side) [mim ccl$side $miller_width $unit_l $xcap $ymiller]
     set miller(upper,$side) [mim ccu$side $miller_width $unit_l $xcap [expr {$ymiller + $unit_l + 3.4}]]
-    keepout $miller(lower,$side)
-    keepout $miller(upper,$side)
     mim_body $N(other_drv) $miller(lower,$side)
     mim_body $N(drv) $miller(upper,$side)
     set ytop [expr {max($ytop, $ymiller + 2 * $unit_l + 3.8)}]
@@ -1088,7 +1008,7 @@ puts "core top $ytop"
 # Pair ring across the axis, then the inputs swap sides between its rows
 set side p
 set pair_ring [llength $rings]
-ring p $xquad $yquad [expr {2 * $axis - $xquad}] $yquad_top
+ring pair p $xquad $yquad [expr {2 * $axis - $xquad}] $yquad_top
 lassign $pair_gates gate_bb gate_bt gate_tb gate_tt
 twist inp inn $gate_bt $gate_tb 1.2 gate
 twist o1p o1n {*}$yo1 1.8 track 3 0.5 {pairbp pairbn}
@@ -1098,7 +1018,6 @@ set side n
 side_nets
 set xdummy [expr {$axis - 3.0 - $size(dummy_side) - 1.86}]
 set dummy [mim dummy $size(dummy_side) $size(dummy_side) $xdummy 2.6 1]
-keepout $dummy
 lassign [centre [dict get $dummy strip]] xs
 mim_body avss $dummy
 wire m4 avss $xs [lindex [dict get $dummy strip] 1] $xs 1.0 0.48 body
@@ -1124,7 +1043,6 @@ foreach side {p n} {
     stack $xi 6.0 2 3
     via 3 $xi 6.0
     wire m4 $N(in) $xi 6.0 [expr {$axis - 3.695}] 6.0 0.4 {}
-    block [expr {$xi - 0.3}] 0.3 [expr {$xi + 0.3}] $gate_bb
 }
 set side p
 wire m2 avss $axis 0.3 $axis [expr {$yquad - 1.2}] 0.4 $dummies
@@ -1152,7 +1070,6 @@ foreach side {p n} {
     cuts 3 $N(drv) $x $ydg 2 1 body
     reach $N(drv) $ydg $x
     set x [expr {$ux1 - 2.1}]
-    if {![clear_m3 $x 0.4 [expr {$ydg - 1.2}] $ydrv $N(drv)]} {error "no room for the output-stage drain run"}
     wire m3 $N(drv) $x $ydg $x $ydrv 0.4 body
     cuts 3 $N(drv) $x $ydrv 1 1 body
     reach $N(drv) $ydrv $x
@@ -1360,7 +1277,6 @@ foreach side {p n} {
 # ladders see the same neighbours
 set side n
 set ya [track_y vocm [expr {$yrow(A) + 5.0}]]
-if {![clear_m3 $xcms 0.4 $ya [expr {$ycms - 0.6}] vocm]} {error "no room for the vocm stub"}
 wire m3 vocm $xcms $ya $xcms $ycms 0.4 {}
 via 3 $xcms $ya
 reach vocm $ya $xcms

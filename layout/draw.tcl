@@ -45,7 +45,6 @@ proc rect {layer x1 y1 x2 y2} {
     lassign [frame_box $x1 $y1 $x2 $y2] lo bottom hi top
     box [um $lo] [um $bottom] [um $hi] [um $top]
     paint $layer
-    if {$layer eq "m3"} {lappend ::m3 [list $lo $bottom $hi $top $::paint_net]}
     return [list $lo $bottom $hi $top]
 }
 
@@ -193,7 +192,11 @@ proc guard_ring {kind x1 y1 x2 y2} {
         set count [expr {int(ceil(($length - 0.8) / 0.9)) + 1}]
         for {set i 0} {$i < $count} {incr i} {
             set f [expr {($count > 1 ? double($i) / ($count - 1) : 0.5) * (1 - 0.8 / $length) + 0.4 / $length}]
-            square mcon [expr {$u1 + ($u2 - $u1) * $f}] [expr {$v1 + ($v2 - $v1) * $f}] 0.085
+            # on the grid, so that a contact half way between two grid
+            # points rounds alike on both sides
+            set u [expr {round(($u1 + ($u2 - $u1) * $f) * 200) / 200.0}]
+            set v [expr {round(($v1 + ($v2 - $v1) * $f) * 200) / 200.0}]
+            square mcon $u $v 0.085
         }
         set box [wire m1 $net $u1 $v1 $u2 $v2 0.3 body]
         record cuts $net mcon body 1 [list [expr {[lindex $box 0] + 6}] [expr {[lindex $box 1] + 6}] \
