@@ -516,3 +516,41 @@ also join the bottom track, which gives the top track a path to the exits. The b
 prints the path from a ring point to the supply pin (27.1 Ohm for the pair ring, the worst
 ring, from `make layout` on commit dedf553). It takes the single best path and leaves out
 parallel ones, so it is an upper bound.
+
+The half-unit switch crowding the o1 link
+-----------------------------------------
+
+The DAC's half-unit switch and the bias mirror's diode sat in the shared rows E and G on the p
+side alone, so the two sides' drawings differed there. Moving the switch into row F1 with its
+own o1p track made that row reach x = 31.3 um, and the o1 link from row E to row H, which runs
+at x = 28.8 um between the p side's rows and the sense resistor, had no room left
+(`make layout` stopped on the search's error). The DAC reference's power-down device moved from
+F1 to F2 beside the mirror's diode, which brings F1 back to x = 28.4 um.
+
+Ring ties without their table
+-----------------------------
+
+The first build with ring ties at computed strap midpoints gave 491 third-metal spacing errors
+in Magic's DRC and 41 in KLayout's. The row procedure took the row's name from a parameter
+that its loop over the devices reused, so every ring was named after its last device and no
+ring found its entry in the table of tie moves. The parameter was renamed and the same table
+gives zero errors.
+
+A strap contact that rounded differently on each side
+-----------------------------------------------------
+
+With every link and tie computed, `make mirror` still found 0.001 um2 of mcon at one contact
+of row A's strap on each side (x = 17.82 um against the mirror of 17.825 um). The contact's
+centre fell half way between two points of the 5 nm grid, and the floating-point error of its
+position rounded its edges to different grid points on the two sides. The strap's contacts
+are now put on the grid before their edges are drawn.
+
+The CMFB load's pins on the p side's CMFB line
+----------------------------------------------
+
+On the p side the CMFB amplifier's drain is the CMFB line itself, so row B holds two tracks
+of that net, and the CMFB load's gate took the nearer of them, the CMFB line's, while on the n
+side it took its drain's track. The halves differed by 3.9 um2 of fourth metal and a drop.
+The load's and its clamp's pins now keep to the drain's own track on both sides, and the p
+side's join of the two tracks moved into the axis band, with both drain tracks running out to
+it.

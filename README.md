@@ -115,9 +115,24 @@ From the bottom up:
   Miller quad, which carries the two units of each side on opposite corners.
 
 The shared devices (tail, CMFB tail, DAC sources) are drawn as two halves, one on each side.
-The devices that only one side has are small: the DAC's half-unit cell, the DAC reference, the
-bias mirror's diode, the power-down inverter and the start-up sense are on the p side, the
-start-up load on the n side.
+The devices that only one side has are small, and they sit in rows of their own on the outer
+part between the channel and the output stage, beside the CM sense resistor: the DAC's
+half-unit cell and its switch, the DAC reference and its power-down device, the bias mirror's
+diode, the power-down inverter and the start-up sense on the p side, the start-up load on the
+n side. Their links run in a column between those rows and the sense resistor. Where such a
+link leaves the region, the other side gets the same run as a stub on its own net of that
+role (for example the p side's run from o1p to the half-unit switch is an o1n stub on the n
+side), so that the drawing outside the region is the same on both sides.
+
+Every drop, link and ring tie stands at a place computed from the device columns and the row
+origins; the script has no clearance search. A pin's drops share it evenly, each on the
+diffusion column nearest its share, and where that column would meet a drop of the device's
+other side the device moves its drops by whole columns (the pair, the tail gates, the load and
+the source). Each link between two tracks has its column given from the floorplan's origins
+(`xrow`, `xinner`, `xdac`, `xquad`, `xsense`) or from its tap column. A ring tie stands midway
+between two of the strap's contacts, nearest its evenly spaced place, and a row's table moves
+the ties that would meet a drop by whole contact pitches. Both sides run the same procedures
+with the same figures, so the n side is the mirror image of the p side by construction.
 
 Every wire and via array is sized for its current at ss, 85 C with R and C low, where the
 extracted core draws 7.28 mA from avdd at 1.62 V and 7.90 mA at 1.98 V, and each output-stage
@@ -129,7 +144,7 @@ its supply track at the corners and about every 10 um. The pair ring's bottom tr
 both through the shield between the inputs and straight down to the avss strap on each side,
 and the middle ties of its short sides join its top track to the bottom one. The build prints
 the worst path from a ring point to its supply pin, through the ring's first metal, the tie,
-the track and the spine or strap. On commit dedf553 that is 27.1 Ohm, on the pair ring. Only
+the track and the spine or strap. On commit d26d3cc that is 27.5 Ohm, on the pair ring. Only
 the best single path is counted, so the figure is an upper bound.
 
 Beside the GDS the script writes a record of every conductor of a current-carrying net to
@@ -162,7 +177,9 @@ From `signoff sim signoff/caetia.toml wires --corner ss_cold_rc_low` on commit c
 | 1.62 V | 7.28 mA | 84.8 % (a via3 array of 18 cuts on an avss spine) | 0 | 5139 |
 | 1.98 V | 7.90 mA | 91.9 % (the same arrays) | 0 | 5139 |
 
-Every shape of a current-carrying net now has its record, so wire_uncovered reads 0 (wire bench on commit dedf553: no conductor over its limit, worst 84.8 % at 1.62 V and 92.0 % at 1.98 V).
+Every shape of a current-carrying net now has its record, so wire_uncovered reads 0. On commit
+d26d3cc the wire bench gives no conductor over its limit and no uncovered shape at either
+supply, with the worst conductor at 84.8 % at 1.62 V (7.28 mA) and 92.0 % at 1.98 V (7.90 mA).
 
 `make core-rc` extracts the core with wire resistance (about 100,000 resistors) and solves its
 operating point in the same condition at 1.62 V, then its 20k bandwidth at tt. A supply's drop
@@ -184,43 +201,63 @@ the nodesets of the macro bench, and `make core-rc` took 298 CPU-seconds, about 
 the spreads and the rest for the bandwidth.
 
 The drawing primitives (rectangles in a side's frame, wires and cut arrays with their records,
-kit cells, strapped rings) are in `layout/draw.tcl`. The wiring is still placed by a clearance
-search in the core's script, so the halves are mirror images only where the search lands on
-the same place for both. `make mirror` (scripts/mirror_check.py) reads the GDS with KLayout,
-mirrors it about the centre of its bounding box, and prints for each layer the area that has
-no mirror image. The mirror is exact in database units, so no tolerance is applied. Two
-regions and their mirror images are left out: the p side's own rows with the n side's start-up
-load, and the input detector. The crossings within 6 um of the axis, where twin nets change
-sides and no drawing can be its own mirror image, are printed apart. On commit dedf553:
+kit cells, strapped rings) are in `layout/draw.tcl`. `make mirror` (scripts/mirror_check.py)
+reads the GDS with KLayout, mirrors it about the centre of its bounding box, and prints for
+each layer the area that has no mirror image. The mirror is exact in database units, so no
+tolerance is applied. Two regions and their mirror images are left out: the p side's own rows
+with their link column (x from 0 to 42.5 um, y from 103.2 to 134.5 um, whose mirror holds the
+n side's start-up load), and the input detector. The crossings within 6 um of the axis, where
+twin nets change sides and no drawing can be its own mirror image, are printed apart. The
+check fails on any area left outside the regions and the axis band, and `make test` runs it
+beside `make twins`. On commit d26d3cc:
 
 | Layer | Drawn um2 | One side um2 | In the regions um2 | At the axis um2 |
 |---|---|---|---|---|
-| met1 | 2016.4 | 14.5 | 59.6 | 5.0 |
-| met2 | 816.6 | 7.2 | 12.8 | 5.1 |
-| met3 | 9252.6 | 139.1 | 65.2 | 29.0 |
-| met4 | 10323.6 | 141.8 | 333.1 | 31.3 |
-| via1, via2, via3 | 1081.5 | 6.6 | 44.6 | 8.8 |
-| mcon | 450.8 | 12.9 | 7.3 | 0.5 |
+| diff, tap, poly | 5403.4 | 0 | 82.4 | 0 |
+| met1 | 2017.2 | 0 | 72.1 | 0.006 |
+| met2 | 815.8 | 0 | 14.2 | 4.3 |
+| met3 | 9257.8 | 0 | 120.5 | 26.7 |
+| met4 | 10375.6 | 0 | 401.5 | 19.6 |
+| via1, via2, via3 | 1081.1 | 0 | 45.3 | 8.5 |
+| mcon | 451.0 | 0 | 9.0 | 0 |
 
-The check fails while any area outside the regions and the axis band is left, which is why
-`make test` does not run it yet. Every port track has a twin run to the other edge (the same
-net, the n side's DAC inputs, and the p side's CMFB input opposite vocm), which took met4 from
-353.1 um2 to 141.8 um2. What is left comes from the searched drops and links.
+Every port track has a twin run to the other edge (the same net, the n side's DAC inputs, and
+the p side's CMFB input opposite vocm), and the DAC's cross links keep their twin tracks as
+far out of the axis band.
 
 `make twins` extracts the core and prints the parasitic capacitance of each net beside its
-twin, and fails where a pair differs by more than 5 % of the larger. On commit dedf553:
+twin, and fails where a pair differs by more than 5 % of the larger. On commit d26d3cc:
 
 | Net | fF | Twin | fF | Difference |
 |---|---|---|---|---|
 | inp | 59.2 | inn | 59.1 | 0.2 % |
-| outp | 143.6 | outn | 140.8 | 2.0 % |
-| drvp | 319.0 | drvn | 316.1 | 0.9 % |
-| o1p | 195.3 | o1n | 191.5 | 2.0 % |
-| ladder taps t1 to t6 | 68.9 to 23.8 | | 69.0 to 23.8 | 0.1 % at most |
+| outp | 143.2 | outn | 143.2 | 0.05 % |
+| drvp | 317.0 | drvn | 317.1 | 0.04 % |
+| o1p | 201.0 | o1n | 194.8 | 3.1 % |
+| ladder taps t1 to t6 | 69.0 to 23.8 | | 69.0 to 23.8 | 0.01 % at most |
 | inp to outn | 0 | inn to outp | 0 | |
 | inp to outp | 0 | inn to outn | 0 | |
 
-The core measures 162.2 um by 171.9 um (27,889 um2, against the plan's budget of 0.03 mm2),
+The drawing of commit d26d3cc was simulated from its extraction with one bench at a time
+(`signoff sim signoff/caetia.toml BENCH --corner CORNER`, and core_ac of
+`signoff/caetia_core.toml`), about 5 CPU-minutes in all. The segment MIMs of the ladders
+were left as they were, since every row stayed within its limit:
+
+| Bench | Corner | Figure | Worst | Limit |
+|---|---|---|---|---|
+| ac | ss_hot | bw_20k | 40.53 MHz | at least 35 MHz |
+| ac | ss_hot | ac_peaking | 0.159 dB (rsel=4) | at most 0.82 dB |
+| step | ss_cold | overshoot | 3.30 % (rsel=3) | at most 5 % |
+| step | tt | overshoot | 1.42 % (rsel=0) | at most 5 % |
+| loop | ss_cold_rc_low | pm_diff | 60.6 deg (rsel=2) | at least 55 deg |
+| loop | ss_cold_rc_low | pm_cm | 69.9 deg (rsel=0) | at least 50 deg |
+| loop | ss_cold_rc_low | gbw_ratio | 8.96 (rsel=0) | at least 4 |
+| core_ac | ss_hot | core_bw_20k | 40.60 MHz | at least 35 MHz |
+
+The o1p line alone carries the half-unit switch's own track, whose o1n stub covers only the part
+outside the p side's region, which is why o1p stays 3 % above its twin.
+
+The core measures 162.2 um by 170.5 um (27,662 um2, against the plan's budget of 0.03 mm2),
 with zero DRC errors in the kit's KLayout deck and in Magic, and an LVS match
 (`signoff run signoff/caetia_core.toml`). Every row of `signoff/caetia.toml` is simulated on
 its capacitance extraction, and the phase-margin rows on the schematic core, as the
@@ -229,7 +266,7 @@ specification asks. The bias block, the comparator and the controller stay schem
 ![caetia_core as drawn](doc/layout_core.png)
 
 The picture is made by `make layout-png` (scripts/layout_png.py) from the GDS that
-`make layout` builds from layout/caetia_core.tcl, here on commit dedf553.
+`make layout` builds from layout/caetia_core.tcl, here on commit d26d3cc.
 
 | Port | Edge |
 |---|---|
