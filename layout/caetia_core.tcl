@@ -61,11 +61,6 @@ proc footprint {w l nf} {
     return [expr {$nf * [finger_pitch $l $nf] + 0.29 + 2.15}]
 }
 
-# mcon cuts that the kit cell puts on one diffusion column of a finger wf wide
-proc column_mcons {wf} {
-    return [expr {int(($wf - 0.29) / 0.36 + 1e-9) + 1}]
-}
-
 # A transistor with its gate strapped on first metal and its two diffusion
 # sides strapped on second metal: a on the even columns, b on the odd ones
 # and leaving at the right, the gate pin at the left.  Options: wa and wb,
