@@ -327,10 +327,11 @@ signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/p
 | Command | What it does |
 |---|---|
 | `make` | netlists the xschem leaves, synthesises caetia_ctrl to sky130_fd_sc_hd cells, and runs the channel at tt: it prints the trim code, the offset after trim and the pulse transimpedance |
-| `make test` | unit tests of the bench measures, the Icarus test of the controller, the twin capacitances of the extracted core, then `signoff run` whole on every configuration in signoff/ (caetia.toml and the drawn core's caetia_core.toml), and the pending list. CI runs this through `.ci/run` |
+| `make test` | unit tests of the bench measures, the Icarus test of the controller, the twin capacitances of the extracted core and the mirror check of the drawing, then `signoff run` whole on every configuration in signoff/ (caetia.toml and the drawn core's caetia_core.toml), and the pending list. CI runs this through `.ci/run` |
 | `make layout` | draws caetia_core in Magic into build/layout/caetia_core.gds |
 | `make layout-png` | the picture of the drawn core, doc/layout_core.png |
 | `make twins` | the extracted core's parasitic capacitance of each net beside its twin, within 5 % |
+| `make mirror` | the area of each layer of the drawn core that has no mirror image about the axis, outside the p side's own region and the axis band; fails above zero |
 | `make crossings` | each block's shortest bench at the corner crossings (crossings/crossings.toml), then doc/crossings.rst. About 60 CPU-minutes, outside CI |
 | `make logic` | the logic bench and the reset test in Icarus, on the RTL and the gate-level controller |
 | `make flow` | caetia_ctrl through the kit's stock OpenROAD flow (sky130hd) into build/flow, with its slack and violations |
