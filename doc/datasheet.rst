@@ -169,8 +169,9 @@ With pd high every bias line is clamped, the supply current falls below 5 uA, an
 outputs are parked at avdd. The range and trim inputs keep their states, and a trim code
 already found stays in trim_code. When pd falls the bias restarts, the amplifier's
 common-mode start-up pulls the outputs down from avdd, and Vod settles to within 1 mV of its
-final value within 1 us at every corner (0.23 us worst, at ss_cold). The instrument can
-therefore assert pd between acquisitions and release it 1 us before the next probe pulse.
+final value within 1 us at every corner (0.20 us worst, at ss_cold, in the CI run on commit
+42c8e52). The instrument can therefore assert pd between acquisitions and release it 1 us
+before the next probe pulse.
 
 A pd pulse during a search aborts it, as described below.
 
@@ -220,8 +221,8 @@ simulated. The inputs sit near 1 V, so the APD sees its bias less about 1 V.
 
 The next stage must take a differential input around 1.05 V with Vod up to +-0.5 V and load
 each output with at most 0.5 pF. Photocurrent beyond full scale drives the amplifier into
-overload. After 2 us of 10 uA into the 800k range, Vod is back within 1 mV in 3.4 us at the
-worst corner.
+overload. After 2 us of 10 uA into the 800k range, Vod is back within 1 mV in 2.8 us at the
+worst corner (ss_cold).
 
 The real-number model
 ---------------------

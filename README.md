@@ -31,62 +31,76 @@ timing, the tester trim procedure, and how to run the real-number model and an O
 
 ## Results
 
-From `.ci/run` in a clean clone with an empty HOME on commit 4689920 (2026-12-23), which ran
-`signoff run` on both configurations in 18 min 7 s of wall time on 8 cores and 102
-CPU-minutes (user 6036 s, system 95 s). Both ended SIGNOFF PASS.
-`signoff/caetia_core.toml` holds zero DRC errors, an LVS match, and core_bw_20k at 39.8 MHz
+From `.ci/run` in a clean clone with an empty HOME on commit 42c8e52 (2026-12-24), which ran
+`signoff run` on both configurations in 29 min 36 s of wall time on 8 cores and 132
+CPU-minutes (user 7689 s, system 231 s). Both ended SIGNOFF PASS.
+`signoff/caetia_core.toml` holds zero DRC errors, an LVS match, and core_bw_20k at 40.6 MHz
 worst (ss_hot) on the extracted core, and its layout fault is caught. In
-`signoff/caetia.toml` every row is met at the five corners and its four planted faults are
-caught. The two stretch rows are printed unmet and gate nothing (signoff/pending).
+`signoff/caetia.toml` every row is met at the five corners and its five planted faults are
+caught. The 20k stretch row is printed unmet and gates nothing (signoff/pending). The 800k
+noise stretch row is met at tt with no margin to speak of (0.99992 nA against 1 nA).
 
 In the column "From", "extracted core" means that caetia_core was simulated from its
 capacitance extraction, with caetia_bias, caetia_cmp and the gate-level caetia_ctrl from their
 schematics (xschem leaves with junction areas, the controller as kit cells at transistor
-level). The phase-margin and gain-bandwidth rows are read on the schematic core, because the
-loop probe must sit between the output stage and its loads, and the comparator's offset on
-its schematic. The model row compares the real-number model with the extracted core's .ac
-bandwidth, the logic rows run in Icarus, and the flow rows come from the routed controller.
+level). The loop rows are read on the extracted core too, with Tian's probe between the
+output-stage drains (drvp, drvn) and the outputs (outp, outn), and the comparator's offset on
+its schematic. The model rows compare the real-number model with the extracted core, the half
+cell's share comes from the model bench's operating points of the extracted core, the logic
+rows run in Icarus, and the flow rows come from the routed controller.
 
 | Row | Limit | Worst | Unit | Where | From | Status |
 |---|---|---|---|---|---|---|
-| Bandwidth at 20 kOhm | at least 35 | 39.875 | MHz | ss_hot rsel=0 | extracted core | met |
-| Bandwidth at 20 kOhm, stretch | at least 60 | 50.505 | MHz | tt rsel=0 | extracted core | missed (stretch) |
-| Step overshoot, every range | at most 5 | 3.7917 | % | ss_cold rsel=0 | extracted core | met |
-| Phase margin of the differential loop, every range | at least 55 | 65.921 | deg | ss_cold_rc_low rsel=3 | schematic core | met |
-| Phase margin of the common-mode loop, every range | at least 50 | 69.135 | deg | ff_cold rsel=0 | schematic core | met |
-| Amplifier gain-bandwidth over closed-loop bandwidth, every range | at least 4 | 8.2013 |  | ss_cold rsel=0 | schematic core | met |
+| Bandwidth at 20 kOhm | at least 35 | 40.527 | MHz | ss_hot rsel=0 | extracted core | met |
+| Bandwidth at 20 kOhm, stretch | at least 60 | 50.978 | MHz | tt rsel=0 | extracted core | missed (stretch) |
+| Step overshoot, every range | at most 5 | 3.2958 | % | ss_cold rsel=3 | extracted core | met |
+| Phase margin of the differential loop, every range | at least 55 | 60.632 | deg | ss_cold_rc_low rsel=2 | extracted core | met |
+| Phase margin of the common-mode loop, every range | at least 50 | 69.867 | deg | ss_cold_rc_low rsel=0 | extracted core | met |
+| Amplifier gain-bandwidth over closed-loop bandwidth, every range | at least 4 | 7.8255 |  | ss_cold rsel=0 | extracted core | met |
 | Beta-multiplier current after a supply ramp | at least 10, at most 40 | 13.975 | uA | ss_cold | extracted core | met |
-| Output common mode against vocm after a supply ramp from 0 V | at most 50 | 18.64 | mV | ff_cold | extracted core | met |
-| Input-referred noise at 20 kOhm, 1 kHz to 50 MHz | at most 25 | 9.5255 | nA | ss_cold_rc_low rsel=0 | extracted core | met |
-| Input-referred noise at 800 kOhm, 1 kHz to 50 MHz, stretch | at most 1 | 1.4199 | nA | tt rsel=5 | extracted core | missed (stretch) |
-| Differential output offset at 20 kOhm after trim | at most 5 | 1.6473 | mV | ss_hot sample 13 | extracted core | met |
-| Differential output offset at 20 kOhm before trim (reported) | no limit | 0.63008 | mV | tt sample 1 | extracted core | measured (stretch) |
-| Output offset step of one trim code (reported) | at least 0.5, at most 1.5 | 1.3373 | mV | ss_hot | extracted core | met (stretch) |
-| Comparator input offset, sigma | at most 1 | 0.69575 | mV | tt, sigma of 30 samples | schematic comparator | met |
-| Wake-up from power-down to within 1 mV at 20 kOhm | at most 1 | 0.22942 | us | ss_cold | extracted core | met |
-| Analog supply current | at most 6.5 | 4.2732 | mA | tt | extracted core | met |
-| Power-down current at typical process and 85 C | at most 5 | 0.027102 | uA | tt temp=85 | extracted core | met |
-| Channel transimpedance from a 10 uA pulse after self-trim, typical | at least 19, at most 21 | 20.132 | kOhm | tt sample 3 | extracted core | met |
-| Channel transimpedance from a 10 uA pulse after self-trim, every corner | at least 15, at most 25 | 16.191 | kOhm | ss_cold_rc_low | extracted core | met |
-| Model 20 kOhm bandwidth against the transistors | at most 10 | 4.7806 | % | ss_hot | model against extracted core | met |
+| Output common mode against vocm after a supply ramp from 0 V | at most 50 | 5.9969 | mV | ff_cold | extracted core | met |
+| Input-referred noise at 20 kOhm, 1 kHz to 50 MHz | at most 25 | 9.8144 | nA | ss_cold_rc_low rsel=0 | extracted core | met |
+| Input-referred noise at 800 kOhm, 1 kHz to 50 MHz, stretch | at most 1 | 0.99992 | nA | tt rsel=5 | extracted core | met (stretch) |
+| Differential output offset at 20 kOhm after trim | at most 5 | 2.2489 | mV | ss_hot sample 12 | extracted core | met |
+| Differential output offset at 20 kOhm before trim (reported) | no limit | 0.19795 | mV | tt sample 1 | extracted core | measured (stretch) |
+| Output offset step of one trim code (reported) | at least 0.5, at most 1.5 | 1.2614 | mV | ss_hot | extracted core | met (stretch) |
+| Comparator input offset, sigma | at most 1 | 0.69312 | mV | tt, sigma of 30 samples | schematic comparator | met |
+| Wake-up from power-down to within 1 mV at 20 kOhm | at most 1 | 0.20358 | us | ss_cold | extracted core | met |
+| Analog supply current | at most 6.5 | 4.2484 | mA | tt | extracted core | met |
+| Power-down current at typical process and 85 C | at most 5 | 0.027928 | uA | tt temp=85 | extracted core | met |
+| Channel transimpedance from a 10 uA pulse after self-trim, typical | at least 19, at most 21 | 19.869 | kOhm | tt sample 1 | extracted core | met |
+| Channel transimpedance from a 10 uA pulse after self-trim, every corner | at least 15, at most 25 | 16.199 | kOhm | ss_cold_rc_low | extracted core | met |
+| Model 20 kOhm bandwidth against the transistors | at most 10 | 4.1856 | % | ss_hot | model against extracted core | met |
 | Self-checking logic bench around the model, failures | at most 0 | 0 |  | tt | RTL and gate-level netlist | met |
 | Logic outputs unknown after reset | at most 0 | 0 |  | tt | RTL and gate-level netlist | met |
 | Routed logic, worst setup slack at slow and fast with 5% derate | at least 0 | 16.62 | ns | tt | routed logic | met |
 | Routed logic, worst hold slack at slow and fast with 5% derate | at least 0 | 0.072 | ns | tt | routed logic | met |
 | Routed logic, routing, antenna and electrical violations | at most 0 | 0 |  | tt | routed logic | met |
-| Settled Vod after wake-up with 10 uA of photocurrent at 20k, within the channel's transimpedance band | at least 150, at most 250 | 161.25 | mV | ss_cold_rc_low | extracted core | met |
-| Vod back within 1 mV after 2 us of 10 uA into the 800k range | at most 5 | 3.4377 | us | ss_cold | extracted core | met |
-| Settled step response over the nominal feedback resistance, every range | at least 0.75, at most 1.25 | 0.80852 |  | ss_cold_rc_low rsel=0 | extracted core | met |
+| Settled Vod after wake-up with 10 uA of photocurrent at 20k, within the channel's transimpedance band | at least 150, at most 250 | 161.38 | mV | ss_cold_rc_low | extracted core | met |
+| Vod back within 1 mV after 2 us of 10 uA into the 800k range | at most 5 | 2.792 | us | ss_cold | extracted core | met |
+| Settled step response over the nominal feedback resistance, every range | at least 0.75, at most 1.25 | 0.80881 |  | ss_cold_rc_low rsel=5 | extracted core | met |
 | Beta-multiplier current after a supply ramp to 1.56 V, the lowest supply less 60 mV of drop | at least 10 | 13.826 | uA | ss_cold vdd=1.56 | extracted core | met |
-| Power-down current at typical process and 85 C with avdd 1.98 V and dvdd 1.62 V | at most 5 | 0.024649 | uA | tt dvdd=1.62 temp=85 vdd=1.98 | extracted core | met |
-| Closed-loop peaking of the transimpedance, every range; 0.82 dB is a second-order loop with 55 deg of phase margin | at most 0.82 | 0.2184 | dB | ss_cold rsel=4 | extracted core | met |
+| Power-down current at typical process and 85 C with avdd 1.98 V and dvdd 1.62 V | at most 5 | 0.025453 | uA | tt dvdd=1.62 temp=85 vdd=1.98 | extracted core | met |
+| Closed-loop peaking of the transimpedance, every range; 0.82 dB is a second-order loop with 55 deg of phase margin | at most 0.82 | 0.1724 | dB | ss_cold rsel=4 | extracted core | met |
+| Conductors of the drawn core above the kit's DC current limits at ss, 85 C with R and C low, both supplies | at most 0 | 0 |  | ss_cold_rc_low temp=85 vdd=1.62 | extracted core | met |
+| Drawn shapes of the core's current-carrying nets that no conductor record covers | at most 0 | 0 |  | ss_cold_rc_low temp=85 vdd=1.62 | extracted core | met |
+| Self-trim code against the ideal code of the channel, typical | at most 1 | 0 |  | tt sample 1 | extracted core | met |
+| Self-trim code against the ideal code of the channel, every corner | at most 1 | 0 |  | tt | extracted core | met |
+| Differential output offset of the channel after self-trim, typical | at most 2.7 | 0.47713 | mV | tt sample 3 | extracted core | met |
+| Differential output offset of the channel after self-trim, every corner | at most 2.7 | 0.4429 | mV | ss_hot | extracted core | met |
+| Offset of the channel after self-trim over the step at the found code, every corner | at most 0.6 | 0.39458 |  | ss_hot | extracted core | met |
+| Bandwidth at 20 kOhm of the real-number model | at least 35 | 42.268 | MHz | ss_hot | model against extracted core | met |
+| Shift of the half-LSB cell over the mean step of one trim code, every corner | at least 0.4, at most 0.6 | 0.50694 |  | tt | extracted core | met |
+| Largest change between the parameters fitted at tt and model/caetia_tt.params | at most 1 | 0 | % | tt | model against extracted core | met |
 
 The comparator's offset sigma from 30 samples was also run once at ff_cold (0.711 mV) and at
-ss_cold_rc_low (0.701 mV), on its schematic. In the CI run the search of the channel bench is
-clocked at 4 MHz, twice the rated clock, to shorten the run. The corner crossings are in
-doc/crossings.rst, where every figure met its row. Note that the analog supply current, held
-to 6.5 mA at typical only, reaches 7.45 mA at ss, 85 C, 1.62 V with R and C low, because the
-bias current rises as the resistors fall.
+ss_cold_rc_low (0.701 mV) on its schematic, before its kickback filter was added. In the CI
+run the search of the channel bench is clocked at 4 MHz, twice the rated clock, to shorten the
+run. The corner crossings are in doc/crossings.rst, where every figure met its row on the
+core of that record. Note that the analog supply current, held to 6.5 mA at typical only,
+is highest at ss, 85 C with R and C low, where the core alone draws 7.28 mA at 1.62 V and
+7.90 mA at 1.98 V (the wire bench of the same CI run), because the bias current rises as the
+resistors fall.
 
 ## Layout
 
@@ -170,35 +184,30 @@ array's box grown by 0.2 um also covers the metal that it lands on. The run fold
 wires_report.txt lists every conductor, every uncovered shape and each net's current at each
 code.
 
-From `signoff sim signoff/caetia.toml wires --corner ss_cold_rc_low` on commit c29d6f0:
+From the wire bench of the CI run on commit 42c8e52 (ss, 85 C, R and C low):
 
 | Supply | avdd | Worst conductor | Overloaded | Uncovered shapes |
 |---|---|---|---|---|
-| 1.62 V | 7.28 mA | 84.8 % (a via3 array of 18 cuts on an avss spine) | 0 | 5139 |
-| 1.98 V | 7.90 mA | 91.9 % (the same arrays) | 0 | 5139 |
-
-Every shape of a current-carrying net now has its record, so wire_uncovered reads 0. On commit
-d26d3cc the wire bench gives no conductor over its limit and no uncovered shape at either
-supply, with the worst conductor at 84.8 % at 1.62 V (7.28 mA) and 92.0 % at 1.98 V (7.90 mA).
+| 1.62 V | 7.28 mA | 84.8 % (the via3 arrays of 18 cuts on the avss spines) | 0 | 0 |
+| 1.98 V | 7.90 mA | 92.0 % (the same arrays) | 0 | 0 |
 
 `make core-rc` extracts the core with wire resistance (about 100,000 resistors) and solves its
 operating point in the same condition at 1.62 V, then its 20k bandwidth at tt. A supply's drop
 runs from its pin to the farthest piece of the net, and a net's spread is the largest
 difference between its pieces. Rows of studies/core_rc.toml hold them, with the reason for
-each limit. From `make core-rc` on commit c29d6f0, where avdd supplied 7.16 mA to the core and
-its bias:
+each limit. From `make core-rc` on commit 42c8e52:
 
 | Net | Drop from the pin | Spread | Limits |
 |---|---|---|---|
-| avdd | 18.2 mV | 9.5 mV | drop 30 mV, spread 20 mV |
-| avss | 18.4 mV | 15.9 mV | drop 30 mV, spread 20 mV |
-| drvp | | 8.9 mV | spread 20 mV |
+| avdd | 18.1 mV | 9.8 mV | drop 30 mV, spread 20 mV |
+| avss | 17.7 mV | 15.9 mV | drop 30 mV, spread 20 mV |
+| drvp | | 8.8 mV | spread 20 mV |
 | drvn | | 8.9 mV | spread 20 mV |
 | outp, outn | | below 0.001 mV | |
 
 The 20k bandwidth with wire resistance at tt is 51.2 MHz. Both operating points converge from
-the nodesets of the macro bench, and `make core-rc` took 298 CPU-seconds, about one minute for
-the spreads and the rest for the bandwidth.
+the nodesets of the macro bench, and `make core-rc` took 7 CPU-minutes, about one for the
+spreads and the rest for the bandwidth.
 
 The drawing primitives (rectangles in a side's frame, wires and cut arrays with their records,
 kit cells, strapped rings) are in `layout/draw.tcl`. `make mirror` (scripts/mirror_check.py)
@@ -260,8 +269,7 @@ outside the p side's region, which is why o1p stays 3 % above its twin.
 The core measures 162.2 um by 170.5 um (27,662 um2, against the plan's budget of 0.03 mm2),
 with zero DRC errors in the kit's KLayout deck and in Magic, and an LVS match
 (`signoff run signoff/caetia_core.toml`). Every row of `signoff/caetia.toml` is simulated on
-its capacitance extraction, and the phase-margin rows on the schematic core, as the
-specification asks. The bias block, the comparator and the controller stay schematic.
+its capacitance extraction, the loop rows included. The bias block, the comparator and the controller stay schematic.
 
 ![caetia_core as drawn](doc/layout_core.png)
 
