@@ -43,14 +43,6 @@ set miller_width 24.1
 
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
-# third-metal cuts are kept, so that a drop can join its net's cut on a track
-set cutpos {}
-rename via draw_via
-proc via {level x y} {
-    if {$level >= 2} {lappend ::cutpos [list [tx $x] [grid $y] $level $::paint_net]}
-    draw_via $level $x $y
-}
-
 # Finger pitch and footprint of a transistor drawn by mos
 proc finger_pitch {l nf} {
     set le [expr {($nf > 1 && $l < 0.185) ? 0.185 : $l}]
@@ -257,18 +249,16 @@ proc ring_ties {index} {
 }
 
 # Drop from a second-metal pin to a fourth-metal track.  A body drop that
-# lands on a cut of a current-carrying drop leaves that cut and its landing
-# to the other drop's records.
+# lands where an earlier drop of its net stands leaves the shared cut and
+# its landing to the earlier drop's records.
 proc drop {net x ystrap ytrack {nx 1} {ny 1} {carrier net} {share 1}} {
     set width [expr {($nx - 1) * 0.6 + 0.4}]
     set low [expr {min($ystrap, $ytrack)}]
     set high [expr {max($ystrap, $ytrack)}]
     if {$high - $low < 0.4} {set high [expr {$low + 0.4}]}
-    set shared 0
-    foreach c $::cutpos {
-        lassign $c cx cy level
-        if {$level == 3 && $cx == [tx $x] && $cy == [grid $ytrack]} {set shared 1}
-    }
+    set place $::side,$net,[tx $x],[grid $ytrack]
+    set shared [info exists ::landed($place)]
+    set ::landed($place) 1
     if {$shared && $carrier eq "body"} {
         set half [expr {$width / 2.0}]
         wire m3 $net $x $low $x $high $width {}
@@ -297,12 +287,9 @@ proc reach {net y x} {
     lappend ::reach($::side,$net,$y) $x
 }
 
-proc nearest_track {net y} {
-    set best {}
-    foreach t $::tracks($::side,$net) {
-        if {$best eq {} || abs([lindex $t 0] - $y) < abs([lindex $best 0] - $y)} {set best $t}
-    }
-    return $best
+# y of a row's track, by role or net
+proc ty {row name} {
+    return $::ty($::side,$row,$name)
 }
 
 # One row of transistors in its ring, from y (kept in ::yrow).  Each spec is {name model w l nf a g
@@ -333,6 +320,7 @@ proc row {row x0 y kind specs tracks} {
         }
         set x [mos $name $model $w $l $nf [expr {$x + 1.2}] $yc $a $g $b $options]
         set ::row_of($name) [list $y $y2 $supply]
+        set ::rowname($name) $row
     }
     set x1 [expr {$x0 - 0.4}]
     set x2 [expr {$x + 0.6}]
@@ -344,19 +332,25 @@ proc row {row x0 y kind specs tracks} {
     }
     set yt [expr {$y + 1.1}]
     foreach t $tracks {
-        lassign $t nets width
-        foreach net $nets {track $net [expr {$yt + $width / 2.0}] $width}
+        lassign $t nets width roles
+        if {$roles eq {}} {set roles $nets}
+        foreach net $nets role $roles {
+            set y [expr {$yt + $width / 2.0}]
+            track $net $y $width
+            foreach key [list $role $net] {
+                if {![info exists ::ty($::side,$row,$key)]} {set ::ty($::side,$row,$key) $y}
+            }
+        }
         set yt [expr {$yt + $width + 0.3}]
     }
     return $y2
 }
 
-# Drops from every pin of this side to its net's nearest track: supply pins
-# to their own row's supply, the rest to the track of their net nearest in
-# y.  A pin's drops share it evenly, each at the place nearest its share,
-# moved by the pin's shift (in places) where it would meet the drops of the
-# device's other side.  A lone drop whose cut would stand closer than 0.4 um
-# to a cut that its net already has on the track joins that cut.
+# Drops from every pin of this side: supply pins to their own row's supply,
+# the rest to their net's track in their own row or else in the paired row.
+# A pin's drops share it evenly, each at the place nearest its share, moved
+# by the pin's shift (in places) where it would meet the drops of the
+# device's other side, or standing on the drop of the pin named last.
 proc route_pins {} {
     foreach pin $::pins_of($::side) {
         lassign [split $pin .] name end
@@ -367,12 +361,12 @@ proc route_pins {} {
         } elseif {[info exists ::row_of($name)] && $net eq [lindex $::row_of($name) 2]} {
             lassign $::row_of($name) y1 y2
             set ytrack [expr {abs($ystrap - $y1) < abs($ystrap - $y2) ? $y1 : $y2}]
-        } elseif {[info exists ::tracks($::side,$net)]} {
-            set ytrack [lindex [nearest_track $net $ystrap] 0]
         } else {
-            error "no track for $net of $pin"
+            set row $::rowname($name)
+            if {![info exists ::ty($::side,$row,$net)]} {set row [dict get $::partner $row]}
+            set ytrack [ty $row $net]
         }
-        lassign [dict get $::options($name) $end] count nx ny shift
+        lassign [dict get $::options($name) $end] count nx ny shift with
         if {$shift eq {}} {set shift 0}
         set low [lindex $places 0]
         set high [lindex $places end]
@@ -384,14 +378,8 @@ proc route_pins {} {
                 if {abs([lindex $places $j] - $want) < abs([lindex $places $i] - $want)} {set i $j}
             }
             set best [lindex $places [expr {$i + $shift}]]
-            if {$nx == 1} {
-                foreach c $::cutpos {
-                    lassign $c cx cy level owner
-                    if {$owner ne $net || $level != 3 || $cy != [grid $ytrack]} continue
-                    set u [expr {$::side eq "n" ? 2 * $::axis - $cx / 200.0 : $cx / 200.0}]
-                    if {abs($u - $best) < 0.4} {set best $u}
-                }
-            }
+            if {$with ne {}} {set best $::drop_x($::side,$with)}
+            set ::drop_x($::side,$pin) $best
             if {$end eq "g"} {
                 set ystrap [expr {$ystrap + 0.2}]
                 record wire $net m1 body 1 [rect m1 [expr {$best - 0.115}] [expr {$ystrap - 0.2}] [expr {$best + 0.115}] $ystrap]
@@ -472,7 +460,7 @@ proc roles {list} {
     set out {}
     foreach t $list {
         lassign $t names width
-        lappend out [list [lmap r $names {expr {[info exists ::N($r)] ? $::N($r) : $r}}] $width]
+        lappend out [list [lmap r $names {expr {[info exists ::N($r)] ? $::N($r) : $r}}] $width $names]
     }
     return $out
 }
@@ -552,11 +540,10 @@ proc half_rows {y} {
             {wa 0.6 wb 0.6 drops {a {2 2 1} b {2 2 1 1}}}]
     set y [row B $xrow [expr {$y + $gap}] n $specs \
         [roles {{{onb1 onb2} 0.4} {{t1 t2} 0.4} {s0 0.4} {s1 0.4} {fb 0.4} {cmd 0.4} {pdb 0.4} {o1 0.6} {cmfb 0.4}}]]
-    set ::ycmfb [lindex $::tracks($::side,xfda_cmfb) end 0]
     # on the p side the CMFB load's drain is the CMFB line itself, and its
     # pins keep to the drain's own track as the n side's do
-    set ycmd [lindex $::tracks($::side,$N(cmd)) 0 0]
-    foreach pin [list cmload$sfx.g cmload$sfx.b cmclamp$sfx.b] {set ::track_of($::side,$pin) $ycmd}
+    foreach pin [list cmload$sfx.g cmload$sfx.b cmclamp$sfx.b] {set ::track_of($::side,$pin) [ty B cmd]}
+    set ::track_of($::side,load$sfx.g) [ty B cmfb]
 
     # C: gates of taps 3 to 6, DAC inverters, first-stage clamp
     set specs {}
@@ -578,7 +565,7 @@ proc half_rows {y} {
         lappend specs [list dacinv${k}n$sfx nfet_01v8 $size(dac_inv_n_w) $size(dac_inv_l) 1 avss $N(di$k) $N(dg$k)]
     }
     lappend specs \
-        [list pull$sfx nfet_01v8 $size(start_pull_w) $size(start_pull_l) 1 avss $N(st) $N(o1)]
+        [list pull$sfx nfet_01v8 $size(start_pull_w) $size(start_pull_l) 1 avss $N(st) $N(o1) [list drops [list b [list 1 1 1 0 o1clamp$sfx.b]]]]
     set y [row D $xrow [expr {$y + $gap}] p $specs \
         [roles {{{on3 on4 on5 on6} 0.4} {{t3 t4 t5 t6} 0.4} {fb 0.4} {dg4 0.4} {dg3 0.4} {dg2 0.4} {dg1 0.4} {dg0 0.4}
                 {ib_fda 0.4} {st 0.4}}]]
@@ -834,6 +821,7 @@ proc pair_half {yq xleft} {
             [list wa 0.6 wb 0.6 flip 1 drops $drops]
         mos dummy$row$s nfet_01v8 $dummy_w $size(pair_l) 2 [expr {$xleft + 1.9}] $yc avss avss avss
         set ::local($s,pair$row$s.g) 1
+        set ::rowname(pair$row$s) pair
         set ::row_of(dummy$row$s) [list $yq $y2 avss]
     }
     set wf [expr {$w / $nf}]
@@ -847,6 +835,7 @@ proc pair_half {yq xleft} {
     }
     set ytail [expr {($yb + $yt) / 2.0}]
     track $N(tail) $ytail 1.0
+    set ::ty($s,pair,$N(tail)) $ytail
     reach $N(tail) $ytail $axis
     return $y2
 }
@@ -924,6 +913,9 @@ proc top_half {y} {
     return [expr {$yz + $size(null_l) + 4.16}]
 }
 
+# a row's pins that have no track of their net in it drop to the paired row's
+set partner {A B B A C D D C E D H G}
+
 # the pair ring's supply tracks and their ties carry the dummies' current alone
 set dummies dummybp+dummytp+dummybn+dummytn
 
@@ -957,6 +949,8 @@ foreach side {p n} {
     set yquad_top [pair_half $yquad $xquad]
     track $N(o1) [lindex $yo1 0] 0.6
     track $N(other_o1) [lindex $yo1 1] 0.6
+    set ty($side,pair,$N(o1)) [lindex $yo1 0]
+    set ty($side,pair,$N(other_o1)) [lindex $yo1 1]
     reach $N(o1) [lindex $yo1 0] [expr {$axis - 1.8}]
     reach $N(other_o1) [lindex $yo1 1] [expr {$axis - 1.8}]
     set yband [half_rows $yrows]
@@ -1059,7 +1053,7 @@ foreach side {p n} {
     cuts 3 $N(other_drv) $x $ydrv2 2 1 body
     reach $N(other_drv) $ydrv2 $x
     lassign [dict get $miller(upper,$side) plate] ux1 uy1 ux2 uy2
-    set ydg [lindex [nearest_track $N(drv) [expr {$yrow(G) + 4.0}]] 0]
+    set ydg [ty G $N(drv)]
     set x [expr {$ux1 - 1.8}]
     wire m3 $N(drv) $x $ydg [expr {$ux1 + 0.5}] $ydg 0.8 body
     cuts 3 $N(drv) $x $ydg 2 1 body
@@ -1078,7 +1072,7 @@ foreach side {p n} {
     set carry [list $N(o1) body]
     via 1 $xz $yzo
     set carry {}
-    set yo [lindex [nearest_track $N(o1) $yzo] 0]
+    set yo [ty H $N(o1)]
     drop $N(o1) $xz $yzo $yo 1 1 body
     reach $N(o1) $yo $xz
 
@@ -1116,25 +1110,14 @@ wire m3 xfda_zn $xb $ygap $xa $ygap 0.4 {}
 via 3 $xa $ygap
 wire m4 xfda_zn $xa $ygap $xa [expr {$qy2 - 0.5}] 0.48 {}
 
-# Track of a net nearest to y, and the middle of what it reaches
-proc track_y {net y} {
-    return [lindex [nearest_track $net $y] 0]
-}
-
 proc reach_range {net y} {
     set xs $::reach($::side,$net,$y)
     return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
 }
 
-# Link the tracks of net nearest to y1 and y2 at x
-proc join_tracks {net y1 y2 x {width 0.4} {ncut 1} {share 1} {rows 1} {carrier net}} {
-    link $net [track_y $net $y1] [track_y $net $y2] $x $width $ncut $share $rows $carrier
-}
-
 # The twin of a link that only the other side has: a run of net from its
-# track nearest y to yend at x, with no cut at the far end
-proc stub {net y yend x} {
-    set yt [track_y $net $y]
+# track at yt to yend at x, with no cut at the far end
+proc stub {net yt yend x} {
     wire m3 $net $x $yt $x $yend 0.4 body
     cuts 3 $net $x $yt 1 1 body
     reach $net $yt $x
@@ -1149,9 +1132,9 @@ foreach side {p n} {
 # DAC: the p side's first inverters feed the n side's second ones across the axis
 foreach k {0 1 2 3 4} {
     set side p
-    set y1 [track_y xdac_c${k}b [expr {$yrow(D) + 4.0}]]
+    set y1 [ty D xdac_c${k}b]
     set side n
-    set y2 [track_y xdac_c${k}b [expr {$yrow(C) + 4.0}]]
+    set y2 [ty C xdac_c${k}b]
     set side p
     set x [expr {$axis - 0.5 - 0.7 * $k}]
     set side n
@@ -1165,8 +1148,8 @@ foreach k {0 1 2 3 4} {
     # the twin tracks run as far out of the axis band
     foreach side {p n} {
         side_nets
-        reach $N(di$k) [track_y $N(di$k) [expr {$yrow(C) + 4.0}]] [expr {$axis - 6.2}]
-        reach $N(dg$k) [track_y $N(dg$k) [expr {$yrow(D) + 4.0}]] [expr {$axis - 6.2}]
+        reach $N(di$k) [ty C $N(di$k)] [expr {$axis - 6.2}]
+        reach $N(dg$k) [ty D $N(dg$k)] [expr {$axis - 6.2}]
     }
 }
 
@@ -1178,12 +1161,12 @@ foreach side {p n} {
     # taps, from the channel to their gates
     foreach k {1 2 3 4 5 6} {
         if {$k <= 2} {
-            set yr [track_y $N(t$k) [expr {$yrow(A) + 3.0}]]
+            set yr [ty A $N(t$k)]
             lassign [reach_range $N(t$k) $yr] lo hi
             link $N(t$k) [lindex $ychannel [expr {$k - 1}]] $yr [expr {($lo + $hi) / 2.0}]
         } else {
             # beside the first inverter's gate; t6 passes the segment MIMs' strips
-            set yr [track_y $N(t$k) [expr {$yrow(C) + 3.0}]]
+            set yr [ty C $N(t$k)]
             set x [expr {$::colstart($k) + ($k == 6 ? 8.35 : 2.15)}]
             link $N(t$k) [lindex $ychannel [expr {$k - 1}]] $yr $x
         }
@@ -1192,35 +1175,35 @@ foreach side {p n} {
     # taps and the ladder's output between the two rows of each gate column
     foreach k {1 2 3 4 5 6} {
         set rows [expr {$k <= 2 ? {A B} : {D C}}]
-        set y1 [track_y $N(t$k) [expr {$yrow([lindex $rows 0]) + 3.0}]]
-        set y2 [track_y $N(t$k) [expr {$yrow([lindex $rows 1]) + 3.0}]]
+        set y1 [ty [lindex $rows 0] $N(t$k)]
+        set y2 [ty [lindex $rows 1] $N(t$k)]
         lassign [reach_range $N(t$k) $y1] lo hi
         link $N(t$k) $y1 $y2 [expr {($lo + $hi) / 2.0}]
     }
-    join_tracks $N(fb) [expr {$yrow(A) + 3.0}] [expr {$yrow(B) + 3.0}] [expr {$xsense + 2.3}]
-    join_tracks $N(fb) [expr {$yrow(D) + 3.0}] [expr {$yrow(C) + 3.0}] [expr {$xsense - 0.7}]
+    link $N(fb) [ty A $N(fb)] [ty B $N(fb)] [expr {$xsense + 2.3}]
+    link $N(fb) [ty D $N(fb)] [ty C $N(fb)] [expr {$xsense - 0.7}]
 
     # first-stage output: the load in row B feeds the pair below it (1.17 mA
     # a side at the hottest corner) and the DAC switches above it (0.30 mA with
     # every unit on one side); beyond row E it reaches gates alone
     set switches [join [lmap k {4 3 2 1 0} {set _ dacsw$k$s}] +]
     if {$s eq "p"} {append switches +dachalfsw}
-    join_tracks $N(o1) [lindex $yo1 0] [expr {$yrow(B) + 5.0}] [expr {$xquad + 5.3}] 1.6 3 1 1 pairb$s
+    link $N(o1) [ty pair $N(o1)] [ty B $N(o1)] [expr {$xquad + 5.3}] 1.6 3 1 1 pairb$s
 
     # tail from the pair to the tail devices: 2.35 mA, half on each side
-    join_tracks $N(tail) [expr {$yquad + 8.0}] [expr {$yrow(A) + 5.0}] [expr {$xquad - 1.45}] 1.0 2 2 2
-    join_tracks $N(o1) [expr {$yrow(B) + 5.0}] [expr {$yrow(C) + 8.0}] [expr {$xdac - 2.1}] 0.4 3 1 1 $switches
-    join_tracks $N(o1) [expr {$yrow(C) + 8.0}] [expr {$yrow(E) + 3.0}] [expr {$xdac - 4.05}] 0.4 3 1 1 $switches
-    join_tracks $N(o1) [expr {$yrow(E) + 3.0}] [expr {$yrow(H) + 3.0}] [expr {$xsense - 4.7}] 0.4 3 1 1
+    link $N(tail) [ty pair $N(tail)] [ty A $N(tail)] [expr {$xquad - 1.45}] 1.0 2 2 2
+    link $N(o1) [ty B $N(o1)] [ty C $N(o1)] [expr {$xdac - 2.1}] 0.4 3 1 1 $switches
+    link $N(o1) [ty C $N(o1)] [ty E $N(o1)] [expr {$xdac - 4.05}] 0.4 3 1 1 $switches
+    link $N(o1) [ty E $N(o1)] [ty H $N(o1)] [expr {$xsense - 4.7}] 0.4 3 1 1
 
     # ladder output, bias, power-down and start-up lines between rows
-    join_tracks $N(fb) [expr {$yrow(B) + 5.0}] [expr {$yrow(C) + 5.0}] [expr {$xinner - 2.35}]
-    join_tracks $N(fb) [expr {$yrow(C) + 5.0}] $yfb [expr {$xinner + 0.85}]
-    join_tracks ib_fda [expr {$yrow(A) + 4.0}] [expr {$yrow(D) + 4.0}] [expr {$xinner + 5.4}]
-    join_tracks ib_fda [expr {$yrow(D) + 4.0}] [expr {$yrow(G) + 2.0}] [expr {$xsense - 1.65}]
-    join_tracks $N(pdb) [expr {$yrow(B) + 5.0}] [expr {$yrow(C) + 5.0}] [expr {$xdac + 1.85}]
-    join_tracks $N(pdb) [expr {$yrow(C) + 5.0}] $ypdb [expr {$xdac - 0.35}]
-    join_tracks $N(pdb) $ypdb [expr {$yrow(H) + 3.0}] [expr {$xsense + 0.8}]
+    link $N(fb) [ty B $N(fb)] [ty C $N(fb)] [expr {$xinner - 2.35}]
+    link $N(fb) [ty C $N(fb)] $yfb [expr {$xinner + 0.85}]
+    link ib_fda [ty A ib_fda] [ty D ib_fda] [expr {$xinner + 5.4}]
+    link ib_fda [ty D ib_fda] [ty G ib_fda] [expr {$xsense - 1.65}]
+    link $N(pdb) [ty B $N(pdb)] [ty C $N(pdb)] [expr {$xdac + 1.85}]
+    link $N(pdb) [ty C $N(pdb)] $ypdb [expr {$xdac - 0.35}]
+    link $N(pdb) $ypdb [ty H $N(pdb)] [expr {$xsense + 0.8}]
 
     # the p side's own rows, with their links in the column beside them up
     # to the sense resistor; the other side gets the part of each link
@@ -1228,41 +1211,39 @@ foreach side {p n} {
     set ylow [expr {$yrow(F1) - 0.5}]
     set yhigh [expr {$yrow(G) - 1.5}]
     if {$s eq "p"} {
-        join_tracks xfda_cmfb [expr {$yrow(B) + 4.0}] [expr {$yrow(B) + 6.0}] [expr {$axis - 4.8}]
-        set xcms [join_tracks xfda_cms $ycms [expr {$yrow(A) + 5.0}] [expr {$xrow + 10.4}]]
-        join_tracks xfda_cms $ycms [expr {$yrow(F2) + 2.0}] [expr {$xsense - 4.0}]
-        join_tracks xfda_st [expr {$yrow(D) + 4.0}] [expr {$yrow(F2) + 2.0}] [expr {$xsense + 3.95}]
-        join_tracks xfda_pdb $ypdb [expr {$yrow(F2) + 2.0}] [expr {$xsense - 0.7}]
-        join_tracks xfda_pdb [expr {$yrow(F2) + 2.0}] [expr {$yrow(F3) + 2.0}] [expr {$xsense - 0.7}]
-        join_tracks ib_fda [expr {$yrow(G) + 2.0}] [expr {$yrow(F2) + 2.0}] [expr {$xsense + 8.2}]
-        join_tracks ib_dac [expr {$yrow(E) + 3.0}] [expr {$yrow(F1) + 2.0}] [expr {$xsense + 1.5}]
-        join_tracks ib_dac [expr {$yrow(F1) + 2.0}] [expr {$yrow(F2) + 8.0}] [expr {$xsense - 2.35}]
-        join_tracks o1p [expr {$yrow(E) + 3.0}] [expr {$yrow(F1) + 2.0}] [expr {$xsense + 3.25}] 0.4 1 1 1 dachalfsw
-        join_tracks pd [expr {$yrow(F1) + 2.0}] [expr {$yrow(F2) + 2.0}] $xsense
-        join_tracks pd [expr {$yrow(F2) + 2.0}] [expr {$yrow(F3) + 2.0}] $xsense
+        link xfda_cmfb [ty B cmd] [ty B cmfb] [expr {$axis - 4.8}]
+        set xcms [link xfda_cms $ycms [ty A xfda_cms] [expr {$xrow + 10.4}]]
+        link xfda_cms $ycms [ty F2 xfda_cms] [expr {$xsense - 4.0}]
+        link xfda_st [ty D xfda_st] [ty F2 xfda_st] [expr {$xsense + 3.95}]
+        link xfda_pdb $ypdb [ty F2 xfda_pdb] [expr {$xsense - 0.7}]
+        link xfda_pdb [ty F2 xfda_pdb] [ty F3 xfda_pdb] [expr {$xsense - 0.7}]
+        link ib_fda [ty G ib_fda] [ty F2 ib_fda] [expr {$xsense + 8.2}]
+        link ib_dac [ty E ib_dac] [ty F1 ib_dac] [expr {$xsense + 1.5}]
+        link ib_dac [ty F1 ib_dac] [ty F2 ib_dac] [expr {$xsense - 2.35}]
+        link o1p [ty E o1p] [ty F1 o1p] [expr {$xsense + 3.25}] 0.4 1 1 1 dachalfsw
+        link pd [ty F1 pd] [ty F2 pd] $xsense
+        link pd [ty F2 pd] [ty F3 pd] $xsense
         foreach net {half xdac_halfa xdac_halfb} dx {1.5 -3.05 2.2} {
-            join_tracks $net [expr {$yrow(F1) + 2.0}] [expr {$yrow(F3) + 2.0}] [expr {$xsense + $dx}]
+            link $net [ty F1 $net] [ty F3 $net] [expr {$xsense + $dx}]
         }
-        stub xfda_cmfb [expr {$yrow(B) + 5.0}] $ylow [expr {$xrow + 16.85}]
+        stub xfda_cmfb [ty B xfda_cmfb] $ylow [expr {$xrow + 16.85}]
     } else {
-        join_tracks xfda_earef [expr {$yrow(B) + 5.0}] [expr {$yrow(F3n) + 2.0}] [expr {$xrow + 16.85}]
-        join_tracks xfda_st [expr {$yrow(D) + 4.0}] [expr {$yrow(F3n) + 2.0}] [expr {$xsense + 3.95}]
-        stub o1n [expr {$yrow(E) + 3.0}] $ylow [expr {$xsense + 3.25}]
+        link xfda_earef [ty B xfda_earef] [ty F3n xfda_earef] [expr {$xrow + 16.85}]
+        link xfda_st [ty D xfda_st] [ty F3n xfda_st] [expr {$xsense + 3.95}]
+        stub o1n [ty E o1n] $ylow [expr {$xsense + 3.25}]
         stub xfda_cms $ycms $ylow [expr {$xsense - 4.0}]
         stub xfda_pdb $ypdb $ylow [expr {$xsense - 0.7}]
         reach xfda_cms $ycms $xcms
-        stub ib_dac [expr {$yrow(E) + 3.0}] $ylow [expr {$xsense + 1.5}]
-        stub ib_fda [expr {$yrow(G) + 2.0}] $yhigh [expr {$xsense + 8.2}]
+        stub ib_dac [ty E ib_dac] $ylow [expr {$xsense + 1.5}]
+        stub ib_fda [ty G ib_fda] $yhigh [expr {$xsense + 8.2}]
     }
 
     # shared lines meet their twins at the axis
-    reach xfda_cmfb $ycmfb $axis
-    reach $N(cmd) [lindex $::tracks($side,$N(cmd)) 0 0] [expr {$axis - 4.8}]
-    foreach {net y} [list xfda_eatail $yrow(A) $N(tail) $yrow(A) \
-            $N(pdb) $yrow(C) xfda_st $yrow(D) ib_fda $yrow(A) ib_dac $yrow(E) \
-            s0 $yrow(B) s1 $yrow(B) s2 $yrow(C) s3 $yrow(C) s4 $yrow(C) s5 $yrow(C) \
-            xdac_d0 $yrow(E) xdac_d1 $yrow(E) xdac_d2 $yrow(E) xdac_d3 $yrow(E) xdac_d4 $yrow(E)] {
-        reach $net [track_y $net [expr {$y + 4.0}]] $axis
+    reach xfda_cmfb [ty B cmfb] $axis
+    reach $N(cmd) [ty B cmd] [expr {$axis - 4.8}]
+    foreach {net row} [list xfda_eatail A $N(tail) A $N(pdb) C xfda_st D ib_fda A ib_dac E \
+            s0 B s1 B s2 C s3 C s4 C s5 C xdac_d0 E xdac_d1 E xdac_d2 E xdac_d3 E xdac_d4 E] {
+        reach $net [ty $row $net] $axis
     }
 }
 
@@ -1271,7 +1252,7 @@ foreach side {p n} {
 # gets the same run as a stub of its own CMFB input (vocm), so that the two
 # ladders see the same neighbours
 set side n
-set ya [track_y vocm [expr {$yrow(A) + 5.0}]]
+set ya [ty A vocm]
 wire m3 vocm $xcms $ya $xcms $ycms 0.4 {}
 via 3 $xcms $ya
 reach vocm $ya $xcms
@@ -1306,19 +1287,17 @@ set carry {}
 foreach side {p n} {
     side_nets
     reach $N(out) $yout 0.3
-    reach $N(drv) [track_y $N(drv) [expr {$yrow(G) + 3.0}]] 0.3
-    foreach {role y} [list s0 $yrow(B) s1 $yrow(B) s2 $yrow(C) s3 $yrow(C) s4 $yrow(C) s5 $yrow(C) \
-            di0 $yrow(C) di1 $yrow(C) di2 $yrow(C) di3 $yrow(C) di4 $yrow(C) ib_fda $yrow(A) ib_dac $yrow(E) \
-            cmg $yrow(A)] {
+    reach $N(drv) [ty G $N(drv)] 0.3
+    foreach {role row} {s0 B s1 B s2 C s3 C s4 C s5 C di0 C di1 C di2 C di3 C di4 C ib_fda A ib_dac E cmg A} {
         set net [expr {[info exists N($role)] ? $N($role) : $role}]
-        set yt [track_y $net [expr {$y + 3.0}]]
+        set yt [ty $row $role]
         reach $net $yt 0.3
         if {($side eq "p" && $role ne "cmg") || ($side eq "n" && $role eq "cmg")} {set port($net) [list $side $yt]}
     }
 }
 set side p
-foreach {net y} [list pd $yrow(F1) half $yrow(F3)] {
-    set yt [track_y $net [expr {$y + 3.0}]]
+foreach {net row} {pd F1 half F3} {
+    set yt [ty $row $net]
     reach $net $yt 0.3
     set port($net) [list p $yt]
 }
@@ -1364,7 +1343,7 @@ for {set i 0} {$i < [llength $rings]} {incr i} {ring_ties $i}
 foreach side {p n} {
     side_nets
     label_port $N(out) m4 0.6 $yout
-    label_port $N(drv) m4 0.6 [track_y $N(drv) [expr {$yrow(G) + 3.0}]]
+    label_port $N(drv) m4 0.6 [ty G $N(drv)]
     label_port $N(in) m2 [expr {$axis - 1.2}] 0.5
 }
 foreach net [array names port] {
