@@ -56,10 +56,11 @@ proc footprint {w l nf} {
 # A transistor with its gate strapped on first metal and its two diffusion
 # sides strapped on second metal: a on the even columns, b on the odd ones
 # and leaving at the right, the gate pin at the left.  Options: wa and wb,
-# the strap widths, and flip, which mirrors the device about its own centre.
-# Each pin keeps the places where a drop may leave it.
+# the strap widths, flip, which mirrors the device about its own centre,
+# and drops and to for device_drops.  Each pin keeps the places where a drop
+# may leave it.
 proc mos {name model w l nf xl yc a g b {options {}}} {
-    array set opt {wa 0.32 wb 0.32 flip 0 drops {}}
+    array set opt {wa 0.32 wb 0.32 flip 0 drops {} to {}}
     array set opt $options
     set wf [expr {double($w) / $nf}]
     set pitch [finger_pitch $l $nf]
@@ -172,9 +173,9 @@ proc mos {name model w l nf xl yc a g b {options {}}} {
     set map [list apply {{centre flip x} {expr {$flip ? $centre / 200.0 - $x : $x}}} $centre $opt(flip)]
     foreach pin {a b g} y [list $ya $yb $ytop] net [list $a $b $g] places [list $places_a $places_b $places_g] {
         set ::pin($name.$pin) [list $net $y [lsort -real [lmap x $places {{*}$map $x}]]]
-        lappend ::pins_of($::side) $name.$pin
     }
     set ::options($name) [dict merge {a {1 1 1} b {1 1 1} g {1 1 1}} $opt(drops)]
+    set ::to($name) $opt(to)
     return [expr {$xb + 0.35}]
 }
 
@@ -320,7 +321,7 @@ proc row {row x0 y kind specs tracks} {
         }
         set x [mos $name $model $w $l $nf [expr {$x + 1.2}] $yc $a $g $b $options]
         set ::row_of($name) [list $y $y2 $supply]
-        set ::rowname($name) $row
+        lappend ::devices($::side,$row) $name
     }
     set x1 [expr {$x0 - 0.4}]
     set x2 [expr {$x + 0.6}]
@@ -346,25 +347,24 @@ proc row {row x0 y kind specs tracks} {
     return $y2
 }
 
-# Drops from every pin of this side: supply pins to their own row's supply,
-# the rest to their net's track in their own row or else in the paired row.
-# A pin's drops share it evenly, each at the place nearest its share, moved
-# by the pin's shift (in places) where it would meet the drops of the
-# device's other side, or standing on the drop of the pin named last.
-proc route_pins {} {
-    foreach pin $::pins_of($::side) {
-        lassign [split $pin .] name end
+# Drops from a device's pins: supply pins to their own row's supply, the
+# rest to their net's track (or the role named in the option to) in the
+# row, or else in the paired row.  A pin's drops share it evenly, each at
+# the place nearest its share, moved by the pin's shift (in places) where
+# it would meet the drops of the device's other side, or standing on the
+# drop of the pin named last.
+proc device_drops {name row} {
+    foreach end {a b g} {
+        set pin $name.$end
         lassign $::pin($pin) net ystrap places
-        if {[info exists ::local($::side,$pin)]} continue
-        if {[info exists ::track_of($::side,$pin)]} {
-            set ytrack $::track_of($::side,$pin)
-        } elseif {[info exists ::row_of($name)] && $net eq [lindex $::row_of($name) 2]} {
+        set target [expr {[dict exists $::to($name) $end] ? [dict get $::to($name) $end] : $net}]
+        if {$target eq "none"} continue
+        if {$net eq [lindex $::row_of($name) 2]} {
             lassign $::row_of($name) y1 y2
             set ytrack [expr {abs($ystrap - $y1) < abs($ystrap - $y2) ? $y1 : $y2}]
         } else {
-            set row $::rowname($name)
-            if {![info exists ::ty($::side,$row,$net)]} {set row [dict get $::partner $row]}
-            set ytrack [ty $row $net]
+            set at [expr {[info exists ::ty($::side,$row,$target)] ? $row : [dict get $::partner $row]}]
+            set ytrack [ty $at $target]
         }
         lassign [dict get $::options($name) $end] count nx ny shift with
         if {$shift eq {}} {set shift 0}
@@ -397,6 +397,12 @@ proc route_pins {} {
             drop $net $best $ystrap $ytrack $nx $ny [expr {$end eq "g" ? "body" : $name}] $count
             reach $net $ytrack $best
         }
+    }
+}
+
+proc row_drops {args} {
+    foreach row $args {
+        foreach name $::devices($::side,$row) {device_drops $name $row}
     }
 }
 
@@ -533,17 +539,17 @@ proc half_rows {y} {
     # B: gates of taps 1 and 2, CMFB load half and its clamp, first-stage load
     set specs {}
     foreach k {1 2} {lappend specs [list @ $col($k)] {*}[gate_column $k n]}
-    lappend specs [list @ $xinner] \
-        [list cmload$sfx pfet_01v8 $size(cm_load_w) $size(cm_load_l) $fingers(cm_load) avdd $N(cmd) $N(cmd)] \
-        [list cmclamp$sfx pfet_01v8 $size(clamp_w) $size(clamp_l) 1 avdd $N(pdb) $N(cmd)] \
-        [list load$sfx pfet_01v8 $size(load_w) $size(load_l) $fingers(load) avdd $N(cmfb) $N(o1) \
-            {wa 0.6 wb 0.6 drops {a {2 2 1} b {2 2 1 1}}}]
-    set y [row B $xrow [expr {$y + $gap}] n $specs \
-        [roles {{{onb1 onb2} 0.4} {{t1 t2} 0.4} {s0 0.4} {s1 0.4} {fb 0.4} {cmd 0.4} {pdb 0.4} {o1 0.6} {cmfb 0.4}}]]
     # on the p side the CMFB load's drain is the CMFB line itself, and its
     # pins keep to the drain's own track as the n side's do
-    foreach pin [list cmload$sfx.g cmload$sfx.b cmclamp$sfx.b] {set ::track_of($::side,$pin) [ty B cmd]}
-    set ::track_of($::side,load$sfx.g) [ty B cmfb]
+    lappend specs [list @ $xinner] \
+        [list cmload$sfx pfet_01v8 $size(cm_load_w) $size(cm_load_l) $fingers(cm_load) avdd $N(cmd) $N(cmd) \
+            {to {g cmd b cmd}}] \
+        [list cmclamp$sfx pfet_01v8 $size(clamp_w) $size(clamp_l) 1 avdd $N(pdb) $N(cmd) {to {b cmd}}] \
+        [list load$sfx pfet_01v8 $size(load_w) $size(load_l) $fingers(load) avdd $N(cmfb) $N(o1) \
+            {wa 0.6 wb 0.6 drops {a {2 2 1} b {2 2 1 1}} to {g cmfb}}]
+    set y [row B $xrow [expr {$y + $gap}] n $specs \
+        [roles {{{onb1 onb2} 0.4} {{t1 t2} 0.4} {s0 0.4} {s1 0.4} {fb 0.4} {cmd 0.4} {pdb 0.4} {o1 0.6} {cmfb 0.4}}]]
+    row_drops A B
 
     # C: gates of taps 3 to 6, DAC inverters, first-stage clamp
     set specs {}
@@ -585,6 +591,7 @@ proc half_rows {y} {
     }
     set y [row E $xrow [expr {$y + $gap}] p $specs \
         [roles {{d4 0.4} {d3 0.4} {d2 0.4} {d1 0.4} {d0 0.4} {ib_dac 0.4} {o1 0.6}}]]
+    row_drops C D E
     return $y
 }
 
@@ -818,11 +825,11 @@ proc pair_half {yq xleft} {
     foreach row {b t} yc [list $yb $yt] g [list $N(in) $N(other_in)] d [list $N(o1) $N(other_o1)] \
             drops {{a {2 2 1} b {2 2 1 -1}} {a {2 2 1 2} b {2 2 1 1}}} {
         mos pair$row$s nfet_01v8 $w $size(pair_l) $nf $xl $yc $N(tail) $g $d \
-            [list wa 0.6 wb 0.6 flip 1 drops $drops]
+            [list wa 0.6 wb 0.6 flip 1 drops $drops to {g none}]
         mos dummy$row$s nfet_01v8 $dummy_w $size(pair_l) 2 [expr {$xleft + 1.9}] $yc avss avss avss
-        set ::local($s,pair$row$s.g) 1
-        set ::rowname(pair$row$s) pair
+        set ::row_of(pair$row$s) {}
         set ::row_of(dummy$row$s) [list $yq $y2 avss]
+        lappend ::devices($s,pair) pair$row$s dummy$row$s
     }
     set wf [expr {$w / $nf}]
     set ::pair_gates [list [expr {$yb - $wf / 2.0 - 0.275}] [expr {$yb + $wf / 2.0 + 0.275}] \
@@ -837,6 +844,9 @@ proc pair_half {yq xleft} {
     track $N(tail) $ytail 1.0
     set ::ty($s,pair,$N(tail)) $ytail
     reach $N(tail) $ytail $axis
+    set ::ty($s,pair,$N(o1)) [lindex $::yo1 0]
+    set ::ty($s,pair,$N(other_o1)) [lindex $::yo1 1]
+    row_drops pair
     return $y2
 }
 
@@ -901,6 +911,7 @@ proc top_half {y} {
             {wa 1.0 wb 1.0 drops {a {4 2 1} b {4 2 1 1}}}] \
         [list outclamp$s pfet_01v8 $size(clamp_out_w) $size(clamp_l) 1 avdd $N(pdb) $N(drv)] \
     ] [roles {{o1 0.4} {pdb 0.4}}]]
+    row_drops {*}[expr {$s eq "p" ? {F1 F2 F3} : {F3n}}] G H
 
     # nulling resistor from the first-stage output to the Miller top plates
     place rz$s sky130_fd_pr__res_high_po_5p73 l $size(null_l) nx 1 guard 0
@@ -949,8 +960,6 @@ foreach side {p n} {
     set yquad_top [pair_half $yquad $xquad]
     track $N(o1) [lindex $yo1 0] 0.6
     track $N(other_o1) [lindex $yo1 1] 0.6
-    set ty($side,pair,$N(o1)) [lindex $yo1 0]
-    set ty($side,pair,$N(other_o1)) [lindex $yo1 1]
     reach $N(o1) [lindex $yo1 0] [expr {$axis - 1.8}]
     reach $N(other_o1) [lindex $yo1 1] [expr {$axis - 1.8}]
     set yband [half_rows $yrows]
@@ -1121,12 +1130,6 @@ proc stub {net yt yend x} {
     wire m3 $net $x $yt $x $yend 0.4 body
     cuts 3 $net $x $yt 1 1 body
     reach $net $yt $x
-}
-
-# every pin down or up to its track
-foreach side {p n} {
-    side_nets
-    route_pins
 }
 
 # DAC: the p side's first inverters feed the n side's second ones across the axis
