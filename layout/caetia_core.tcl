@@ -278,14 +278,24 @@ proc drop {net x ystrap ytrack {nx 1} {ny 1} {carrier net} {share 1}} {
     cuts 3 $net $x $ytrack $nx $ny $carrier $share
 }
 
-# Fourth-metal tracks: ::tracks(side,net) holds {y width} of each; the
-# places that a track must reach gather in ::reach(side,net,y)
-proc track {net y width} {
-    lappend ::tracks($::side,$net) [list $y $width]
+# Fourth-metal track from the first to the last of the places it reaches,
+# at least 0.6 um long
+proc run {net y width places {carrier net}} {
+    set places [concat {*}$places]
+    set lo [tcl::mathfunc::min {*}$places]
+    set hi [expr {max([tcl::mathfunc::max {*}$places], $lo + 0.6)}]
+    wire m4 $net $lo $y $hi $y $width $carrier
 }
 
-proc reach {net y x} {
-    lappend ::reach($::side,$net,$y) $x
+# A row's track of a role
+proc track {row role args} {
+    lassign $::track_of($::side,$row,$role) net y width
+    run $net $y $width $args
+}
+
+# Places of a pin's drops
+proc at {pin} {
+    return $::drops_at($::side,$pin)
 }
 
 # y of a row's track, by role or net
@@ -327,9 +337,8 @@ proc row {row x0 y kind specs tracks} {
     set x2 [expr {$x + 0.6}]
     ring $row $kind $x1 $y $x2 $y2
     foreach yt [list $y $y2] {
-        track $supply $yt 1.6
-        reach $supply $yt $x1
-        reach $supply $yt [expr {$x2 > $::axis - 2.5 ? $::axis : $x2}]
+        run $supply $yt 1.6 [list $::spine_x($supply) [expr {$x2 > $::axis - 2.5 ? $::axis : $x2}]]
+        cuts 3 $supply $::spine_x($supply) $yt 6 3
     }
     set yt [expr {$y + 1.1}]
     foreach t $tracks {
@@ -337,7 +346,7 @@ proc row {row x0 y kind specs tracks} {
         if {$roles eq {}} {set roles $nets}
         foreach net $nets role $roles {
             set y [expr {$yt + $width / 2.0}]
-            track $net $y $width
+            set ::track_of($::side,$row,$role) [list $net $y $width]
             foreach key [list $role $net] {
                 if {![info exists ::ty($::side,$row,$key)]} {set ::ty($::side,$row,$key) $y}
             }
@@ -378,8 +387,8 @@ proc device_drops {name row} {
                 if {abs([lindex $places $j] - $want) < abs([lindex $places $i] - $want)} {set i $j}
             }
             set best [lindex $places [expr {$i + $shift}]]
-            if {$with ne {}} {set best $::drop_x($::side,$with)}
-            set ::drop_x($::side,$pin) $best
+            if {$with ne {}} {set best [lindex [at $with] 0]}
+            lappend ::drops_at($::side,$pin) $best
             if {$end eq "g"} {
                 set ystrap [expr {$ystrap + 0.2}]
                 record wire $net m1 body 1 [rect m1 [expr {$best - 0.115}] [expr {$ystrap - 0.2}] [expr {$best + 0.115}] $ystrap]
@@ -395,7 +404,6 @@ proc device_drops {name row} {
                 }
             }
             drop $net $best $ystrap $ytrack $nx $ny [expr {$end eq "g" ? "body" : $name}] $count
-            reach $net $ytrack $best
         }
     }
 }
@@ -406,30 +414,11 @@ proc row_drops {args} {
     }
 }
 
-# Each track spans the places that it must reach
-proc draw_tracks {} {
-    foreach key [array names ::tracks $::side,*] {
-        set net [lindex [split $key ,] 1]
-        foreach t $::tracks($key) {
-            lassign $t y width
-            if {![info exists ::reach($::side,$net,$y)]} continue
-            set xs $::reach($::side,$net,$y)
-            set lo [tcl::mathfunc::min {*}$xs]
-            set hi [expr {max([tcl::mathfunc::max {*}$xs], $lo + 0.6)}]
-            set carrier net
-            if {[info exists ::track_carrier($::side,$net,$y)]} {set carrier $::track_carrier($::side,$net,$y)}
-            wire m4 $net $lo $y $hi $y $width $carrier
-        }
-    }
-}
-
 # Third-metal link between two tracks of one net at x
 proc link {net y1 y2 x {width 0.4} {ncut 1} {share 1} {rows 1} {carrier net}} {
     wire m3 $net $x $y1 $x $y2 $width $carrier $share
     cuts 3 $net $x $y1 $ncut $rows $carrier $share
     cuts 3 $net $x $y2 $ncut $rows $carrier $share
-    reach $net $y1 $x
-    reach $net $y2 $x
     return $x
 }
 
@@ -691,7 +680,7 @@ proc ladder {xhead ytop pitch ys} {
         if {$piece == $last} {via 1 $x $yt}
         set y [lindex $ys [expr {$k - 1}]]
         drop $N(t$k) $x $yt $y
-        reach $N(t$k) $y $x
+        set ::tap_x($::side,$k) $x
     }
 
     # segment MIMs
@@ -741,7 +730,7 @@ proc ladder {xhead ytop pitch ys} {
         wire m4 $N(t$k) $xs $y $xs $ygap 0.48 {}
         set xr [expr {[lindex [dict get $cap($upper) plate] 2] + 0.65}]
         wire m4 $N(t$k) $xs $ygap $xr $ygap 0.48 {}
-        rise $N(t$k) $xr $ygap [lindex $ys [expr {$k - 1}]]
+        lappend ::tap_x($::side,$k) [rise $N(t$k) $xr $ygap [lindex $ys [expr {$k - 1}]]]
     }
 
     # t3: C3's strip up to C4's pad, rising from the pad
@@ -754,7 +743,7 @@ proc ladder {xhead ytop pitch ys} {
     wire m4 $N(t3) $xp $ygap $xp [expr {$py1 + 0.5}] 0.48 {}
     set xr [expr {$px1 + 1.0}]
     wire m4 $N(t3) $xr [expr {$py2 - 0.5}] $xr $yabove 0.48 {}
-    rise $N(t3) $xr $yabove [lindex $ys 2]
+    lappend ::tap_x($::side,3) [rise $N(t3) $xr $yabove [lindex $ys 2]]
 
     # t4 and t5: strip to the next pad; t4 to t6 rise from their strips
     foreach k {4 5} {
@@ -767,7 +756,7 @@ proc ladder {xhead ytop pitch ys} {
         lassign [dict get $cap($k) strip] sx1 sy1 sx2 sy2
         set xs [expr {($sx1 + $sx2) / 2.0}]
         wire m4 $N(t$k) $xs [expr {$sy2 - 0.5}] $xs $yabove 0.48 {}
-        rise $N(t$k) $xs $yabove [lindex $ys [expr {$k - 1}]]
+        lappend ::tap_x($::side,$k) [rise $N(t$k) $xs $yabove [lindex $ys [expr {$k - 1}]]]
     }
 }
 
@@ -776,7 +765,7 @@ proc rise {net x y ytrack} {
     wire m3 $net $x $y $x $ytrack 0.4 {}
     via 3 $x $y
     via 3 $x $ytrack
-    reach $net $ytrack $x
+    return $x
 }
 
 # Two nets swap tracks at the axis: a runs from (axis - d, ya) to
@@ -834,16 +823,10 @@ proc pair_half {yq xleft} {
     set wf [expr {$w / $nf}]
     set ::pair_gates [list [expr {$yb - $wf / 2.0 - 0.275}] [expr {$yb + $wf / 2.0 + 0.275}] \
         [expr {$yt - $wf / 2.0 - 0.275}] [expr {$yt + $wf / 2.0 + 0.275}]]
-    foreach y [list $yq $y2] {
-        track avss $y 1.6
-        set ::track_carrier($s,avss,$y) $::dummies
-        reach avss $y $xleft
-        reach avss $y $axis
-    }
+    foreach y [list $yq $y2] {run avss $y 1.6 [list $xleft $axis] $::dummies}
     set ytail [expr {($yb + $yt) / 2.0}]
-    track $N(tail) $ytail 1.0
+    run $N(tail) $ytail 1.0 [list [expr {$::xquad - 1.45}] $axis]
     set ::ty($s,pair,$N(tail)) $ytail
-    reach $N(tail) $ytail $axis
     set ::ty($s,pair,$N(o1)) [lindex $::yo1 0]
     set ::ty($s,pair,$N(other_o1)) [lindex $::yo1 1]
     row_drops pair
@@ -926,6 +909,7 @@ proc top_half {y} {
 
 # a row's pins that have no track of their net in it drop to the paired row's
 set partner {A B B A C D D C E D H G}
+array set spine_x {avss 2.1 avdd 6.3}
 
 # the pair ring's supply tracks and their ties carry the dummies' current alone
 set dummies dummybp+dummytp+dummybn+dummytn
@@ -955,13 +939,8 @@ set rings {}
 # both halves: ladder, half of the pair, rows, channel, output stage
 foreach side {p n} {
     side_nets
-    foreach k {1 2 3 4 5 6} y $ychannel {track $N(t$k) $y 0.4}
     ladder $xhead $ybank 1.4 $ychannel
     set yquad_top [pair_half $yquad $xquad]
-    track $N(o1) [lindex $yo1 0] 0.6
-    track $N(other_o1) [lindex $yo1 1] 0.6
-    reach $N(o1) [lindex $yo1 0] [expr {$axis - 1.8}]
-    reach $N(other_o1) [lindex $yo1 1] [expr {$axis - 1.8}]
     set yband [half_rows $yrows]
 
     # channel: own output and the ladder's output swap sides at the axis,
@@ -972,21 +951,6 @@ foreach side {p n} {
     set ydrv2 [expr {$yband + 6.0}]
     set ycms [expr {$yband + 7.1}]
     set ypdb [expr {$yband + 2.3}]
-    track $N(out) $yout 0.6
-    track $N(fb) $yfb 0.6
-    track $N(drv) $ydrv 0.8
-    track $N(other_drv) $ydrv2 0.8
-    # both lead to the Miller plates alone
-    set track_carrier($side,$N(drv),$ydrv) body
-    set track_carrier($side,$N(other_drv),$ydrv2) body
-    track xfda_cms $ycms 0.4
-    track xfda_pdb $ypdb 0.4
-    reach xfda_pdb $ypdb $axis
-    reach $N(out) $yout [expr {$axis - $twist_d}]
-    reach $N(fb) $yfb [expr {$axis - $twist_d}]
-    reach $N(drv) $ydrv [expr {$axis - $twist_d}]
-    reach $N(other_drv) $ydrv2 [expr {$axis - $twist_d}]
-    reach xfda_cms $ycms $axis
 
     set ytop_region [expr {$yband + 8.0}]
     set ytop [top_half $ytop_region]
@@ -1060,17 +1024,14 @@ foreach side {p n} {
     set x [expr {$lx1 + 18.0}]
     wire m3 $N(other_drv) $x $ydrv2 $x [expr {$ly1 + 0.5}] 0.8 body
     cuts 3 $N(other_drv) $x $ydrv2 2 1 body
-    reach $N(other_drv) $ydrv2 $x
     lassign [dict get $miller(upper,$side) plate] ux1 uy1 ux2 uy2
     set ydg [ty G $N(drv)]
     set x [expr {$ux1 - 1.8}]
     wire m3 $N(drv) $x $ydg [expr {$ux1 + 0.5}] $ydg 0.8 body
     cuts 3 $N(drv) $x $ydg 2 1 body
-    reach $N(drv) $ydg $x
     set x [expr {$ux1 - 2.1}]
     wire m3 $N(drv) $x $ydg $x $ydrv 0.4 body
     cuts 3 $N(drv) $x $ydrv 1 1 body
-    reach $N(drv) $ydrv $x
 
     # nulling resistor: the first-stage output below, the top plate above
     lassign $rz xz yzo yzz
@@ -1083,14 +1044,11 @@ foreach side {p n} {
     set carry {}
     set yo [ty H $N(o1)]
     drop $N(o1) $xz $yzo $yo 1 1 body
-    reach $N(o1) $yo $xz
 
     # CM sense: the own output and cms down to the channel, and its MIM
     lassign $sense_ends xa ya xb yb
     drop $N(out) $xa $ya $yout
-    reach $N(out) $yout $xa
     drop xfda_cms $xb $yb $ycms
-    reach xfda_cms $ycms $xb
     lassign [dict get $sense_cap strip] sx1 sy1 sx2 sy2
     set x [expr {($sx1 + $sx2) / 2.0}]
     wire m4 $N(out) $x [expr {$sy1 + 0.3}] $x [expr {$sy1 - 1.5}] 0.48 {}
@@ -1119,17 +1077,11 @@ wire m3 xfda_zn $xb $ygap $xa $ygap 0.4 {}
 via 3 $xa $ygap
 wire m4 xfda_zn $xa $ygap $xa [expr {$qy2 - 0.5}] 0.48 {}
 
-proc reach_range {net y} {
-    set xs $::reach($::side,$net,$y)
-    return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
-}
-
 # The twin of a link that only the other side has: a run of net from its
 # track at yt to yend at x, with no cut at the far end
 proc stub {net yt yend x} {
     wire m3 $net $x $yt $x $yend 0.4 body
     cuts 3 $net $x $yt 1 1 body
-    reach $net $yt $x
 }
 
 # DAC: the p side's first inverters feed the n side's second ones across the axis
@@ -1140,48 +1092,29 @@ foreach k {0 1 2 3 4} {
     set y2 [ty C xdac_c${k}b]
     set side p
     set x [expr {$axis - 0.5 - 0.7 * $k}]
-    set side n
-    reach xdac_c${k}b $y2 [expr {2 * $axis - $x}]
-    set side p
-    reach xdac_c${k}b $y1 $x
     wire m3 xdac_c${k}b $x $y1 $x $y2 0.4 {}
     via 3 $x $y1
     via 3 $x $y2
-
-    # the twin tracks run as far out of the axis band
-    foreach side {p n} {
-        side_nets
-        reach $N(di$k) [ty C $N(di$k)] [expr {$axis - 6.2}]
-        reach $N(dg$k) [ty D $N(dg$k)] [expr {$axis - 6.2}]
-    }
 }
 
 foreach side {p n} {
     side_nets
     set s $side
-    set limit [expr {$axis - 1.6}]
 
-    # taps, from the channel to their gates
+    # taps from the channel to their gates, and between the two rows of each
+    # gate column at the switch's drop; taps 3 to 6 enter beside the first
+    # inverter's gate, and t6 passes the segment MIMs' strips
     foreach k {1 2 3 4 5 6} {
+        set xswitch [at l${s}_mn$k.b]
         if {$k <= 2} {
-            set yr [ty A $N(t$k)]
-            lassign [reach_range $N(t$k) $yr] lo hi
-            link $N(t$k) [lindex $ychannel [expr {$k - 1}]] $yr [expr {($lo + $hi) / 2.0}]
+            set xtap($k) $xswitch
+            link $N(t$k) [lindex $ychannel [expr {$k - 1}]] [ty A $N(t$k)] $xswitch
+            link $N(t$k) [ty A $N(t$k)] [ty B $N(t$k)] $xswitch
         } else {
-            # beside the first inverter's gate; t6 passes the segment MIMs' strips
-            set yr [ty C $N(t$k)]
-            set x [expr {$::colstart($k) + ($k == 6 ? 8.35 : 2.15)}]
-            link $N(t$k) [lindex $ychannel [expr {$k - 1}]] $yr $x
+            set xtap($k) [expr {$::colstart($k) + ($k == 6 ? 8.35 : 2.15)}]
+            link $N(t$k) [lindex $ychannel [expr {$k - 1}]] [ty C $N(t$k)] $xtap($k)
+            link $N(t$k) [ty D $N(t$k)] [ty C $N(t$k)] $xswitch
         }
-    }
-
-    # taps and the ladder's output between the two rows of each gate column
-    foreach k {1 2 3 4 5 6} {
-        set rows [expr {$k <= 2 ? {A B} : {D C}}]
-        set y1 [ty [lindex $rows 0] $N(t$k)]
-        set y2 [ty [lindex $rows 1] $N(t$k)]
-        lassign [reach_range $N(t$k) $y1] lo hi
-        link $N(t$k) $y1 $y2 [expr {($lo + $hi) / 2.0}]
     }
     link $N(fb) [ty A $N(fb)] [ty B $N(fb)] [expr {$xsense + 2.3}]
     link $N(fb) [ty D $N(fb)] [ty C $N(fb)] [expr {$xsense - 0.7}]
@@ -1236,17 +1169,8 @@ foreach side {p n} {
         stub o1n [ty E o1n] $ylow [expr {$xsense + 3.25}]
         stub xfda_cms $ycms $ylow [expr {$xsense - 4.0}]
         stub xfda_pdb $ypdb $ylow [expr {$xsense - 0.7}]
-        reach xfda_cms $ycms $xcms
         stub ib_dac [ty E ib_dac] $ylow [expr {$xsense + 1.5}]
         stub ib_fda [ty G ib_fda] $yhigh [expr {$xsense + 8.2}]
-    }
-
-    # shared lines meet their twins at the axis
-    reach xfda_cmfb [ty B cmfb] $axis
-    reach $N(cmd) [ty B cmd] [expr {$axis - 4.8}]
-    foreach {net row} [list xfda_eatail A $N(tail) A $N(pdb) C xfda_st D ib_fda A ib_dac E \
-            s0 B s1 B s2 C s3 C s4 C s5 C xdac_d0 E xdac_d1 E xdac_d2 E xdac_d3 E xdac_d4 E] {
-        reach $net [ty $row $net] $axis
     }
 }
 
@@ -1258,21 +1182,12 @@ set side n
 set ya [ty A vocm]
 wire m3 vocm $xcms $ya $xcms $ycms 0.4 {}
 via 3 $xcms $ya
-reach vocm $ya $xcms
 set side p
 
 
 # Supply spines at each side's outer edge, avss from the bottom strap and
 # avdd from above the ladder MIMs, both up to the avdd strap at the top
 set yspine_top [expr {$ytop + 0.6}]
-foreach side {p n} {
-    foreach net {avss avdd} x {2.1 6.3} {
-        foreach t $tracks($side,$net) {
-            set y [lindex $t 0]
-            if {[lindex [reach_range $net $y] 0] < $xrow} {reach $net $y $x}
-        }
-    }
-}
 
 # the pair's ring reaches avss through the shield between the inputs
 set side p
@@ -1288,34 +1203,113 @@ set carry {}
 # n side's DAC inputs and the p side's CMFB input), so that the halves match
 # at the edges.
 foreach side {p n} {
-    side_nets
-    reach $N(out) $yout 0.3
-    reach $N(drv) [ty G $N(drv)] 0.3
     foreach {role row} {s0 B s1 B s2 C s3 C s4 C s5 C di0 C di1 C di2 C di3 C di4 C ib_fda A ib_dac E cmg A} {
-        set net [expr {[info exists N($role)] ? $N($role) : $role}]
-        set yt [ty $row $role]
-        reach $net $yt 0.3
-        if {($side eq "p" && $role ne "cmg") || ($side eq "n" && $role eq "cmg")} {set port($net) [list $side $yt]}
+        if {($side eq "p") == ($role ne "cmg")} {
+            lassign $track_of($side,$row,$role) net yt
+            set port($net) [list $side $yt]
+        }
     }
 }
-set side p
-foreach {net row} {pd F1 half F3} {
-    set yt [ty $row $net]
-    reach $net $yt 0.3
-    set port($net) [list p $yt]
+foreach {net row} {pd F1 half F3} {set port($net) [list p [lindex $track_of(p,$row,$net) 1]]}
+
+# Fourth-metal tracks, each from the first to the last place that it
+# reaches: drops (at), links, the port edge (0.3) and the axis
+foreach side {p n} {
+    side_nets
+    set s $side
+    set edge 0.3
+    set xtwist [expr {$axis - $twist_d}]
+
+    # tap gate columns: the switch and inverters below, their p twins above
+    foreach k {1 2 3 4 5 6} {
+        lassign [expr {$k <= 2 ? {A B} : {D C}}] low high
+        run $N(t$k) [lindex $ychannel [expr {$k - 1}]] 0.4 [concat $tap_x($side,$k) $xtap($k)]
+        track $low on$k [at l${s}_inv${k}bp.b] [at l${s}_inv${k}bn.b] [at l${s}_mn$k.g]
+        track $high onb$k [at l${s}_inv${k}ap.b] [at l${s}_inv${k}an.b] [at l${s}_mp$k.g]
+        track $low t$k [at l${s}_mn$k.b]
+        track $high t$k [at l${s}_mp$k.b] $xtap($k)
+    }
+    foreach {row k} {B 0 B 1 C 2 C 3 C 4 C 5} {track $row s$k $edge $axis}
+
+    # ladder output
+    track A fb [at l${s}_mn1.a] [at l${s}_mn2.a]
+    track B fb [at l${s}_mp1.a] [expr {$xinner - 2.35}]
+    track C fb [at l${s}_mp3.a] [at l${s}_mp6.a]
+    track D fb [at l${s}_mn3.a] [at l${s}_mn6.a]
+    run $N(fb) $yfb 0.6 [list [expr {$xinner + 0.85}] $xtwist]
+    run $N(out) $yout 0.6 [list $edge $xtwist]
+
+    # first stage, CMFB and bias
+    track A eatail [at cm$s.a] $axis
+    track A ib_fda $edge $axis
+    track A tail [expr {$xquad - 1.45}] $axis
+    track A cmg $edge [at cm$s.g]
+    track B cmd [expr {$xrow + 16.85}] [expr {$axis - 4.8}]
+    track B pdb [at cmclamp$s.g] [expr {$xdac + 1.85}]
+    track B o1 [expr {$xdac - 2.1}] [at load$s.b]
+    track B cmfb [at load$s.g] $axis
+    track C pdb [expr {$xdac - 0.35}] $axis
+    track C o1 [expr {$xdac - 4.05}] [at o1clamp$s.b]
+    track D ib_fda [expr {$xsense - 1.65}] [expr {$xinner + 5.4}]
+    track D st [expr {$xsense + 3.95}] $axis
+    run $N(o1) [lindex $yo1 0] 0.6 [list [expr {$xquad + 5.3}] [expr {$axis - 1.8}]]
+    run $N(other_o1) [lindex $yo1 1] 0.6 [list [at pairt$s.b] [expr {$axis - 1.8}]]
+    run xfda_cms $ycms 0.4 [list [expr {$xrow + 10.4}] $axis]
+    run xfda_pdb $ypdb 0.4 [list [expr {$xsense - 0.7}] $axis]
+
+    # DAC: inverter outputs cross the axis at xcross, the twin tracks run as
+    # far out of the axis band
+    foreach k {0 1 2 3 4} {
+        set xcross [expr {$axis - 0.5 - 0.7 * $k}]
+        track C di$k $edge [expr {$s eq "p" ? $axis - 6.2 : 2 * $axis - $xcross}]
+        track D dg$k [at dacinv${k}n$s.b] [expr {$s eq "p" ? $xcross : $axis - 6.2}]
+        track E d$k [at dacsrc$k$s.b] $axis
+    }
+    track E ib_dac $edge $axis
+    track E o1 [expr {$xsense - 4.7}] [at dacsw0$s.b]
+
+    # output stage and Miller drains
+    track G ib_fda [at sink$s.g] [expr {$xsense + 8.2}]
+    track G drv $edge [expr {$xcap - 1.8}]
+    track H o1 [at source$s.g] [expr {$xsense - 4.7}]
+    track H pdb [expr {$xsense + 0.8}] [at outclamp$s.g]
+    run $N(drv) $ydrv 0.8 [list [expr {$xcap - 2.1}] $xtwist] body
+    run $N(other_drv) $ydrv2 0.8 [list [expr {$xcap + 18.0}] $xtwist] body
 }
 
-foreach side {p n} {draw_tracks}
+# the p side's own rows, and the n side's start-up load
+set side p
+foreach {row net lo hi} {
+    F1 ib_dac {[at dacref.g]} {$xsense + 1.5}
+    F1 xdac_dh {[at dachalf.b]} {[at dachalfsw.a]}
+    F1 xdac_halfa {[at dachalfinv2n.b]} {$xsense - 3.05}
+    F1 xdac_halfb {[at dachalfinvn.b]} {$xsense + 2.2}
+    F1 pd 0.3 {$xsense}
+    F1 half {[at dachalfinvn.g]} {$xsense + 1.5}
+    F1 o1p {[at dachalfsw.b]} {$xsense + 3.25}
+    F2 xfda_cms {[at startsense.g]} {$xsense - 4.0}
+    F2 xfda_st {[at startsense.b]} {$xsense + 3.95}
+    F2 pd {[at pdinvn.g]} {$xsense}
+    F2 xfda_pdb {[at pdinvn.b]} {$xsense - 0.7}
+    F2 ib_fda {[at biasclamp.b]} {$xsense + 8.2}
+    F2 ib_dac {[at dacpd.b]} {$xsense - 2.35}
+    F3 half 0.3 {$xsense + 1.5}
+    F3 pd {[at pdinvp.g]} {$xsense}
+    F3 xfda_pdb {[at pdinvp.b]} {$xsense - 0.7}
+    F3 xdac_halfa {[at dachalfinv2p.b]} {$xsense - 3.05}
+    F3 xdac_halfb {[at dachalfinvp.b]} {$xsense + 2.2}
+} {
+    track $row $net [expr $lo] [expr $hi]
+}
+set side n
+track F3n xfda_earef [at startload.g] [expr {$xrow + 16.85}]
+track F3n xfda_st [at startload.b] [expr {$xsense + 3.95}]
 
-# spines, with the supply tracks landing on them
+# spines
 foreach side {p n} {
-    foreach net {avss avdd} x {2.1 6.3} ybottom [list 0.2 [expr {$ybank + 0.5}]] {
+    foreach net {avss avdd} ybottom [list 0.2 [expr {$ybank + 0.5}]] {
+        set x $spine_x($net)
         record wire $net m3 net 1 [rect m3 [expr {$x - 1.8}] $ybottom [expr {$x + 1.8}] [expr {$yspine_top + ($net eq "avdd" ? 1.6 : 0.0)}]]
-        foreach t $tracks($side,$net) {
-            set y [lindex $t 0]
-            if {$y < $ybottom || [lindex [reach_range $net $y] 0] > $x + 0.1} continue
-            cuts 3 $net $x $y 6 3
-        }
     }
 }
 set side p
