@@ -287,10 +287,14 @@ proc run {net y width places {carrier net}} {
     wire m4 $net $lo $y $hi $y $width $carrier
 }
 
-# A row's track of a role
+# A row's track of a role, and its y by role or net
 proc track {row role args} {
     lassign $::track_of($::side,$row,$role) net y width
     run $net $y $width $args
+}
+
+proc ty {row name} {
+    return [lindex $::track_of($::side,$row,$name) 1]
 }
 
 # Places of a pin's drops
@@ -298,15 +302,11 @@ proc at {pin} {
     return $::drops_at($::side,$pin)
 }
 
-# y of a row's track, by role or net
-proc ty {row name} {
-    return $::ty($::side,$row,$name)
-}
-
-# One row of transistors in its ring, from y (kept in ::yrow).  Each spec is {name model w l nf a g
-# b options}; {@ X} starts the next device at X or later.  The supply runs
-# over both long sides of the ring on 1.6 um fourth metal; each of tracks,
-# {net width}, gets a track over the devices.  Returns the row's top.
+# One row of transistors in its ring, from y (kept in ::yrow).  Each spec
+# is {name model w l nf a g b options}; {@ X} starts the next device at X or
+# later.  The supply runs over both long sides of the ring on 1.6 um fourth
+# metal from the spine.  Each of tracks, {nets width}, gets its place over
+# the devices, where track draws it later.  Returns the row's top.
 proc row {row x0 y kind specs tracks} {
     set ::yrow($row) $y
     set supply [expr {$kind eq "p" ? "avss" : "avdd"}]
@@ -345,10 +345,10 @@ proc row {row x0 y kind specs tracks} {
         lassign $t nets width roles
         if {$roles eq {}} {set roles $nets}
         foreach net $nets role $roles {
-            set y [expr {$yt + $width / 2.0}]
-            set ::track_of($::side,$row,$role) [list $net $y $width]
             foreach key [list $role $net] {
-                if {![info exists ::ty($::side,$row,$key)]} {set ::ty($::side,$row,$key) $y}
+                if {![info exists ::track_of($::side,$row,$key)]} {
+                    set ::track_of($::side,$row,$key) [list $net [expr {$yt + $width / 2.0}] $width]
+                }
             }
         }
         set yt [expr {$yt + $width + 0.3}]
@@ -372,7 +372,7 @@ proc device_drops {name row} {
             lassign $::row_of($name) y1 y2
             set ytrack [expr {abs($ystrap - $y1) < abs($ystrap - $y2) ? $y1 : $y2}]
         } else {
-            set at [expr {[info exists ::ty($::side,$row,$target)] ? $row : [dict get $::partner $row]}]
+            set at [expr {[info exists ::track_of($::side,$row,$target)] ? $row : [dict get $::partner $row]}]
             set ytrack [ty $at $target]
         }
         lassign [dict get $::options($name) $end] count nx ny shift with
@@ -428,16 +428,14 @@ proc side_nets {} {
     global N
     array unset N
     set p [expr {$::side eq "p"}]
-    array set N [list \
-        in [expr {$p ? "inp" : "inn"}]  other_in [expr {$p ? "inn" : "inp"}] \
-        o1 [expr {$p ? "o1p" : "o1n"}]  other_o1 [expr {$p ? "o1n" : "o1p"}] \
-        drv [expr {$p ? "drvp" : "drvn"}]  other_drv [expr {$p ? "drvn" : "drvp"}] \
-        out [expr {$p ? "outp" : "outn"}] \
-        fb [expr {$p ? "outn" : "outp"}]  z [expr {$p ? "xfda_zp" : "xfda_zn"}] \
-        lad [expr {$p ? "xladder_p" : "xladder_n"}] \
-        cmd [expr {$p ? "xfda_cmfb" : "xfda_earef"}]  cmg [expr {$p ? "xfda_cms" : "vocm"}] \
-        cmfb xfda_cmfb  tail xfda_tail  eatail xfda_eatail  pdb xfda_pdb  st xfda_st \
-    ]
+    foreach {role netp netn} {
+        in inp inn  other_in inn inp  o1 o1p o1n  other_o1 o1n o1p  drv drvp drvn  other_drv drvn drvp
+        out outp outn  fb outn outp  z xfda_zp xfda_zn  lad xladder_p xladder_n
+        cmd xfda_cmfb xfda_earef  cmg xfda_cms vocm
+    } {
+        set N($role) [expr {$p ? $netp : $netn}]
+    }
+    array set N {cmfb xfda_cmfb  tail xfda_tail  eatail xfda_eatail  pdb xfda_pdb  st xfda_st}
     foreach k {1 2 3 4 5 6} {
         set N(t$k) $N(lad)_t$k
         set N(on$k) $N(lad)_on$k
@@ -826,9 +824,9 @@ proc pair_half {yq xleft} {
     foreach y [list $yq $y2] {run avss $y 1.6 [list $xleft $axis] $::dummies}
     set ytail [expr {($yb + $yt) / 2.0}]
     run $N(tail) $ytail 1.0 [list [expr {$::xquad - 1.45}] $axis]
-    set ::ty($s,pair,$N(tail)) $ytail
-    set ::ty($s,pair,$N(o1)) [lindex $::yo1 0]
-    set ::ty($s,pair,$N(other_o1)) [lindex $::yo1 1]
+    set ::track_of($s,pair,$N(tail)) [list $N(tail) $ytail 1.0]
+    set ::track_of($s,pair,$N(o1)) [list $N(o1) [lindex $::yo1 0] 0.6]
+    set ::track_of($s,pair,$N(other_o1)) [list $N(other_o1) [lindex $::yo1 1] 0.6]
     row_drops pair
     return $y2
 }
@@ -1086,11 +1084,8 @@ proc stub {net yt yend x} {
 
 # DAC: the p side's first inverters feed the n side's second ones across the axis
 foreach k {0 1 2 3 4} {
-    set side p
-    set y1 [ty D xdac_c${k}b]
-    set side n
-    set y2 [ty C xdac_c${k}b]
-    set side p
+    set y1 [lindex $track_of(p,D,xdac_c${k}b) 1]
+    set y2 [lindex $track_of(n,C,xdac_c${k}b) 1]
     set x [expr {$axis - 0.5 - 0.7 * $k}]
     wire m3 xdac_c${k}b $x $y1 $x $y2 0.4 {}
     via 3 $x $y1
