@@ -145,8 +145,12 @@ other side the device moves its drops by whole columns (the pair, the tail gates
 the source). Each link between two tracks has its column given from the floorplan's origins
 (`xrow`, `xinner`, `xdac`, `xquad`, `xsense`) or from its tap column. A ring tie stands midway
 between two of the strap's contacts, nearest its evenly spaced place, and a row's table moves
-the ties that would meet a drop by whole contact pitches. Both sides run the same procedures
-with the same figures, so the n side is the mirror image of the p side by construction.
+the ties that would meet a drop by whole contact pitches. A device's drops land on its own
+row's track of the net, or on the paired row's where its own row has none, and each
+fourth-metal track is drawn once, from the first to the last of the places that the script
+lists for it (a pin's drops, a link's column, the port edge or the axis). Both sides run the
+same procedures with the same figures, so the n side is the mirror image of the p side by
+construction.
 
 Every wire and via array is sized for its current at ss, 85 C with R and C low, where the
 extracted core draws 7.28 mA from avdd at 1.62 V and 7.90 mA at 1.98 V, and each output-stage
