@@ -126,12 +126,8 @@ proc mos {name model w l nf xl yc a g b {options {}}} {
         lappend columns_a $x0
         lappend columns_b $x1
         set first_b $x1
-        set places_a {}
-        for {set u $xa} {$u < $x0 - 0.001} {set u [expr {$u + 0.05}]} {lappend places_a $u}
-        lappend places_a $x0
-        set places_b {}
-        for {set u $x1} {$u < $xb - 0.001} {set u [expr {$u + 0.05}]} {lappend places_b $u}
-        lappend places_b $xb
+        set places_a [list $xa $x0]
+        set places_b [list $x1 $xb]
         set places_g [list $xg]
     } else {
         set ya [expr {$yc + $wf / 4.0}]
@@ -1215,7 +1211,8 @@ foreach side {p n} {
     set edge 0.3
     set xtwist [expr {$axis - $twist_d}]
 
-    # tap gate columns: the switch and inverters below, their p twins above
+    # taps in the channel, and the gate columns with their n devices in the
+    # low row and their p devices in the high one
     foreach k {1 2 3 4 5 6} {
         lassign [expr {$k <= 2 ? {A B} : {D C}}] low high
         run $N(t$k) [lindex $ychannel [expr {$k - 1}]] 0.4 [concat $tap_x($side,$k) $xtap($k)]
@@ -1226,7 +1223,7 @@ foreach side {p n} {
     }
     foreach {row k} {B 0 B 1 C 2 C 3 C 4 C 5} {track $row s$k $edge $axis}
 
-    # ladder output
+    # ladder output and own output
     track A fb [at l${s}_mn1.a] [at l${s}_mn2.a]
     track B fb [at l${s}_mp1.a] [expr {$xinner - 2.35}]
     track C fb [at l${s}_mp3.a] [at l${s}_mp6.a]
@@ -1373,7 +1370,7 @@ for {set i 0} {$i < [llength $rings]} {incr i} {
             }
         }
     } else {
-        set spine [expr {$net eq "avss" ? 2.1 : 6.3}]
+        set spine $spine_x($net)
         foreach y [list $y1 $y2] {set exits($i,$y) [list [list $spine [strap_ohms $side $spine $y $net]]]}
     }
 }
