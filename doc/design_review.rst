@@ -386,14 +386,17 @@ each finding.
        only where the search agreed (340 of 2923 um2 of met4 on one side only).
      - serious
      - Every drop, link and ring tie stands at a place computed from the device columns and
-       the row origins, and the clearance searches (free_near, clear_m3 and the search
-       windows) are gone. The DAC's half-unit switch and the mirror's diode moved into the p
-       side's own rows, and a link that one side has gets a stub on the other side. Both
-       sides run the same procedures with the same figures. Still open: the script is 1465
-       lines, route_pins, nearest_track and draw_tracks remain as computations, and the
-       link columns and tie shifts are tables set by hand.
+       the row origins. The clearance searches and the routing layer (route_pins,
+       free_near, clear_m3, nearest_track, draw_tracks and the search windows) are gone:
+       each row draws its own drops, and each track is drawn once between the places listed
+       for it. The DAC's half-unit switch and the mirror's diode moved into the p side's own
+       rows, and a link that one side has gets a stub on the other side. Both sides run the
+       same procedures with the same figures. Still open: the script is 1433 lines, not
+       well under half of the 1505 of the searched one, and the link columns and tie shifts
+       are tables set by hand.
      - ``make mirror`` in make test: no area on one side only outside the p side's own
-       rows, the detector and the 6 um band at the axis (on 284b575). ``make twins``
+       rows, the detector and the 6 um band at the axis (on 284b575, and the same GDS on
+       2306484). ``make twins``
    * - W6
      - The wire-resistance study had no nodeset, took about 25 CPU-minutes of gmin stepping,
        and its result was written nowhere.
