@@ -33,7 +33,10 @@ timing, the tester trim procedure, and how to run the real-number model and an O
 
 From `.ci/run` in a clean clone with an empty HOME on commit 42c8e52 (2026-12-24), which ran
 `signoff run` on both configurations in 29 min 36 s of wall time on 8 cores and 132
-CPU-minutes (user 7689 s, system 231 s). Both ended SIGNOFF PASS.
+CPU-minutes (user 7689 s, system 231 s). Both ended SIGNOFF PASS. `.ci/run` ran once more,
+in the same way, on commit 31a368d, whose core script was refactored to draw the same GDS:
+every figure came out the same, in 28 min 47 s of wall time and 137 CPU-minutes (user 7945 s,
+system 243 s).
 `signoff/caetia_core.toml` holds zero DRC errors, an LVS match, and core_bw_20k at 40.6 MHz
 worst (ss_hot) on the extracted core, and its layout fault is caught. In
 `signoff/caetia.toml` every row is met at the five corners and its five planted faults are
