@@ -351,6 +351,7 @@ signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/p
 | `make logic` | the logic bench and the reset test in Icarus, on the RTL and the gate-level controller |
 | `make flow` | caetia_ctrl through the kit's stock OpenROAD flow (sky130hd) into build/flow, with its slack and violations |
 | `make model-params` | the model bench at tt, then copies its parameters to model/caetia_tt.params |
+| `make core-rc` | the core extracted with wire resistance at ss, 85 C, 1.62 V with R and C low: supply drops and spreads held by the rows of studies/core_rc.toml, and the 20k bandwidth at tt. About 7 CPU-minutes, outside CI |
 | `make otdr` | the OTDR study through the model, with the first 10 us on transistors, and doc/otdr_trace.png |
 | `make datasheet` | the datasheet's tables and curves from a finished `signoff run` of signoff/caetia.toml |
 | `signoff sim signoff/caetia.toml BENCH --corner tt` | one bench at one corner, while designing |
