@@ -158,8 +158,8 @@ Each curve is drawn by ``scripts/datasheet.py`` from the run named in its captio
 
 .. image:: layout_core.png
 
-The last picture is the drawn caetia_core (125.7 um by 214.5 um), made by ``make layout-png``
-from the GDS that ``make layout`` builds as of commit 425ba90. It is the layout, not an
+The last picture is the drawn caetia_core (162.2 um by 170.5 um), made by ``make layout-png``
+from the GDS that ``make layout`` builds as of commit d26d3cc. It is the layout, not an
 extraction.
 
 Power-down and wake-up
